@@ -1,0 +1,920 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} -400 20 0 1 {name=p_VSS lab=VSS}
+C {ipin.sym} -400 40 0 1 {name=p_INP lab=INP}
+C {ipin.sym} -400 60 0 1 {name=p_INN lab=INN}
+C {ipin.sym} -400 80 0 1 {name=p_REFP lab=REFP}
+C {ipin.sym} -400 100 0 1 {name=p_REFN lab=REFN}
+C {ipin.sym} -400 120 0 1 {name=p_VBP lab=VBP}
+C {ipin.sym} -400 140 0 1 {name=p_CLK lab=CLK}
+C {ipin.sym} -400 160 0 1 {name=p_WAKE lab=WAKE}
+C {ipin.sym} -400 180 0 1 {name=p_LATCH lab=LATCH}
+C {ipin.sym} -400 200 0 1 {name=p_TRIM0 lab=TRIM0}
+C {ipin.sym} -400 220 0 1 {name=p_TRIM1 lab=TRIM1}
+C {ipin.sym} -400 240 0 1 {name=p_TRIM2 lab=TRIM2}
+C {ipin.sym} -400 260 0 1 {name=p_TRIM3 lab=TRIM3}
+C {opin.sym} -400 280 0 0 {name=p_OUT lab=OUT}
+C {opin.sym} -400 300 0 0 {name=p_OUTB lab=OUTB}
+T {local clock buffers, the CLK inverter sized as the load the track-and-hold expects} -60 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCLK1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MCLK1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 20 190 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 160 0 0 {name=l7 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MCLK2P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 30 0 0 {name=l10 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MCLK2N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 130 0 0 {name=l13 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 220 190 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 160 0 0 {name=l15 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 220 160 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MWAKE1P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 30 0 0 {name=l18 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 420 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MWAKE1N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 130 0 0 {name=l21 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 420 190 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 160 0 0 {name=l23 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 420 160 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MWAKE2P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MWAKE2N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 130 0 0 {name=l29 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 620 190 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 160 0 0 {name=l31 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 620 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MLATCH1P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 30 0 0 {name=l34 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 820 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MLATCH1N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 130 0 0 {name=l37 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 820 190 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 160 0 0 {name=l39 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 820 160 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {input devices W=14u L=0.36u, 5 um2 each for 3.5 mV offset sigma, n-well at VDD so a pair near 0 V stays saturated} -60 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MA_INP
+l=0.36u
+w=14u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 520 0 0 {name=l41 sig_type=std_logic lab=source_a}
+C {lab_pin.sym} 20 580 0 0 {name=l42 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} -20 550 0 0 {name=l43 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 20 550 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MA_REFP
+l=0.36u
+w=14u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 520 0 0 {name=l45 sig_type=std_logic lab=source_a}
+C {lab_pin.sym} 220 580 0 0 {name=l46 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 180 550 0 0 {name=l47 sig_type=std_logic lab=REFP}
+C {lab_pin.sym} 220 550 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 550 0 0 {name=MB_INN
+l=0.36u
+w=14u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 520 0 0 {name=l49 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 420 580 0 0 {name=l50 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 380 550 0 0 {name=l51 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 420 550 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 550 0 0 {name=MB_REFN
+l=0.36u
+w=14u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 520 0 0 {name=l53 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 620 580 0 0 {name=l54 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 580 550 0 0 {name=l55 sig_type=std_logic lab=REFN}
+C {lab_pin.sym} 620 550 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {neutralising capacitors, each from an input to the output opposite its device's drain, cancel the drain-gate charge that the outputs kick back into the hold lines and taps} 800 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CNEUT_A
+model=cap_cmim
+w=2.2u
+l=2.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 520 0 0 {name=lneut0a sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 800 580 0 0 {name=lneut0b sig_type=std_logic lab=INP}
+C {sg13g2_pr/cap_cmim.sym} 1000 550 0 0 {name=CNEUT_AREF
+model=cap_cmim
+w=2.2u
+l=2.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 520 0 0 {name=lneut1a sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 1000 580 0 0 {name=lneut1b sig_type=std_logic lab=REFP}
+C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=CNEUT_B
+model=cap_cmim
+w=2.2u
+l=2.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 520 0 0 {name=lneut2a sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 1200 580 0 0 {name=lneut2b sig_type=std_logic lab=INN}
+C {sg13g2_pr/cap_cmim.sym} 1400 550 0 0 {name=CNEUT_BREF
+model=cap_cmim
+w=2.2u
+l=2.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 520 0 0 {name=lneut3a sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 1400 580 0 0 {name=lneut3b sig_type=std_logic lab=REFN}
+T {2.2u square, 7.6 fF, matches the input device's drain-gate capacitance at typ} 800 620 0 0 0.3 0.3 {}
+T {tails of 20 uA awake at twice the master, standby devices of one eighth, wide drain switches} -60 820 0 0 0.3 0.3 {}
+T {dummies with a tail's gate area at 0.6 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 920 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 980 0 0 {name=l58 sig_type=std_logic lab=tail_a}
+C {lab_pin.sym} -20 950 0 0 {name=l59 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 950 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=MSWITCH_A
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 920 0 0 {name=l61 sig_type=std_logic lab=tail_a}
+C {lab_pin.sym} 220 980 0 0 {name=l62 sig_type=std_logic lab=source_a}
+C {lab_pin.sym} 180 950 0 0 {name=l63 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 220 950 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MSTANDBY_A
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 920 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 980 0 0 {name=l66 sig_type=std_logic lab=source_a}
+C {lab_pin.sym} 380 950 0 0 {name=l67 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 420 950 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 950 0 0 {name=MDUMMY_A
+l=7u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 920 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 980 0 0 {name=l70 sig_type=std_logic lab=dummy_a}
+C {lab_pin.sym} 580 950 0 0 {name=l71 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 950 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1130 0 0 {name=MLIFT_A
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1100 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1160 0 0 {name=l74 sig_type=std_logic lab=dummy_a}
+C {lab_pin.sym} 580 1130 0 0 {name=l75 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 620 1130 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1130 0 0 {name=MDROP_A
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1100 0 0 {name=l77 sig_type=std_logic lab=dummy_a}
+C {lab_pin.sym} 420 1160 0 0 {name=l78 sig_type=std_logic lab=source_a}
+C {lab_pin.sym} 380 1130 0 0 {name=l79 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 420 1130 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 780 1130 0 0 {name=CKICK_A
+model=cap_cmim
+w=1.7u
+l=1.7u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 780 1100 0 0 {name=l81 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 780 1160 0 0 {name=l82 sig_type=std_logic lab=dummy_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=MTAIL_B
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 920 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 980 0 0 {name=l84 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 880 950 0 0 {name=l85 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 920 950 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MSWITCH_B
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 920 0 0 {name=l87 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 1120 980 0 0 {name=l88 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 1080 950 0 0 {name=l89 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 1120 950 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 950 0 0 {name=MSTANDBY_B
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 920 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 980 0 0 {name=l92 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 1280 950 0 0 {name=l93 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1320 950 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 950 0 0 {name=MDUMMY_B
+l=7u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 920 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 980 0 0 {name=l96 sig_type=std_logic lab=dummy_b}
+C {lab_pin.sym} 1480 950 0 0 {name=l97 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 950 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1130 0 0 {name=MLIFT_B
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1100 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1160 0 0 {name=l100 sig_type=std_logic lab=dummy_b}
+C {lab_pin.sym} 1480 1130 0 0 {name=l101 sig_type=std_logic lab=wake_bar}
+C {lab_pin.sym} 1520 1130 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1130 0 0 {name=MDROP_B
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 1100 0 0 {name=l103 sig_type=std_logic lab=dummy_b}
+C {lab_pin.sym} 1320 1160 0 0 {name=l104 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 1280 1130 0 0 {name=l105 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 1320 1130 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1680 1130 0 0 {name=CKICK_B
+model=cap_cmim
+w=1.7u
+l=1.7u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1100 0 0 {name=l107 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1680 1160 0 0 {name=l108 sig_type=std_logic lab=dummy_b}
+T {4.3 fF for the overlap charge the narrow dummy lacks} 1680 1170 0 0 0.3 0.3 {}
+T {loads and cross pair of equal size for 19 dB without hysteresis, L=1u lowering VT for headroom} -60 1470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MLOAD_N
+l=1u
+w=4.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1570 0 0 {name=l109 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 20 1630 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1600 0 0 {name=l111 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 20 1600 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MLOAD_P
+l=1u
+w=4.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1570 0 0 {name=l113 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 220 1630 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1600 0 0 {name=l115 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 220 1600 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MCROSS_N
+l=1u
+w=4.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1570 0 0 {name=l117 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 420 1630 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1600 0 0 {name=l119 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 420 1600 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MCROSS_P
+l=1u
+w=4.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1570 0 0 {name=l121 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 620 1630 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1600 0 0 {name=l123 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 620 1600 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MEQUAL
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1570 0 0 {name=l125 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 920 1630 0 0 {name=l126 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 880 1600 0 0 {name=l127 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 920 1600 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {wide, so a full-scale input leaves a few mV at the sampling edge} 960 1660 0 0 0.3 0.3 {}
+T {trim fingers of 0.2u/2.1u in units of 1, 2, 4 and 8, about 0.18 uA each for 1 mV a step, a set bit steering to preamp_p} -60 1920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=MUNIT0
+l=2.1u
+w=0.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2020 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2080 0 0 {name=l130 sig_type=std_logic lab=unit0}
+C {lab_pin.sym} -20 2050 0 0 {name=l131 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 2050 0 0 {name=l132 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2050 0 0 {name=MSTEER_N0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2020 0 0 {name=l133 sig_type=std_logic lab=unit0}
+C {lab_pin.sym} 220 2080 0 0 {name=l134 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 180 2050 0 0 {name=l135 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 220 2050 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2050 0 0 {name=MSTEER_P0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2020 0 0 {name=l137 sig_type=std_logic lab=unit0}
+C {lab_pin.sym} 420 2080 0 0 {name=l138 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 380 2050 0 0 {name=l139 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 420 2050 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2050 0 0 {name=MUNIT1
+l=2.1u
+w=0.4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2020 0 0 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 2080 0 0 {name=l142 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 580 2050 0 0 {name=l143 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 2050 0 0 {name=l144 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2050 0 0 {name=MSTEER_N1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2020 0 0 {name=l145 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 820 2080 0 0 {name=l146 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 780 2050 0 0 {name=l147 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 820 2050 0 0 {name=l148 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2050 0 0 {name=MSTEER_P1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2020 0 0 {name=l149 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 1020 2080 0 0 {name=l150 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 980 2050 0 0 {name=l151 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 1020 2050 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2050 0 0 {name=MUNIT2
+l=2.1u
+w=0.8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2020 0 0 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2080 0 0 {name=l154 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 1180 2050 0 0 {name=l155 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1220 2050 0 0 {name=l156 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2050 0 0 {name=MSTEER_N2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 2020 0 0 {name=l157 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 1420 2080 0 0 {name=l158 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 1380 2050 0 0 {name=l159 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1420 2050 0 0 {name=l160 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2050 0 0 {name=MSTEER_P2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2020 0 0 {name=l161 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 1620 2080 0 0 {name=l162 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 1580 2050 0 0 {name=l163 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1620 2050 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2050 0 0 {name=MUNIT3
+l=2.1u
+w=1.6u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 2020 0 0 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2080 0 0 {name=l166 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1780 2050 0 0 {name=l167 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 2050 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2050 0 0 {name=MSTEER_N3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 2020 0 0 {name=l169 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 2020 2080 0 0 {name=l170 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 1980 2050 0 0 {name=l171 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2050 0 0 {name=MSTEER_P3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 2020 0 0 {name=l173 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 2220 2080 0 0 {name=l174 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2180 2050 0 0 {name=l175 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 2220 2050 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2050 0 0 {name=MGATE_N
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 2020 0 0 {name=l177 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 2420 2080 0 0 {name=l178 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 2380 2050 0 0 {name=l179 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2420 2050 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2050 0 0 {name=MGATE_P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 2020 0 0 {name=l181 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2620 2080 0 0 {name=l182 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 2580 2050 0 0 {name=l183 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2620 2050 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2250 0 0 {name=MRAISE_N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 2220 0 0 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 2280 0 0 {name=l186 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 2380 2250 0 0 {name=l187 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2420 2250 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2250 0 0 {name=MRAISE_P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 2220 0 0 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 2280 0 0 {name=l190 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2620 2250 0 0 {name=l192 sig_type=std_logic lab=VDD}
+T {trim gated with the tails, the raises stopping the unit current at once} 2340 2340 0 0 0.3 0.3 {}
+T {PMOS-input StrongARM with 2u/0.25u inputs, outputs and stack nodes reset low while LATCH is low} -60 2570 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2670 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2730 0 0 {name=l194 sig_type=std_logic lab=latch_tail}
+C {lab_pin.sym} -20 2700 0 0 {name=l195 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 20 2700 0 0 {name=l196 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MLATCH_N
+l=0.25u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2670 0 0 {name=l197 sig_type=std_logic lab=latch_tail}
+C {lab_pin.sym} 220 2730 0 0 {name=l198 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 180 2700 0 0 {name=l199 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 220 2700 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=MLATCH_P
+l=0.25u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2670 0 0 {name=l201 sig_type=std_logic lab=latch_tail}
+C {lab_pin.sym} 420 2730 0 0 {name=l202 sig_type=std_logic lab=stack_n}
+C {lab_pin.sym} 380 2700 0 0 {name=l203 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 420 2700 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2700 0 0 {name=MREGEN_PP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2670 0 0 {name=l205 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 620 2730 0 0 {name=l206 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 580 2700 0 0 {name=l207 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 620 2700 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MREGEN_PN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2670 0 0 {name=l209 sig_type=std_logic lab=stack_n}
+C {lab_pin.sym} 820 2730 0 0 {name=l210 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 780 2700 0 0 {name=l211 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 820 2700 0 0 {name=l212 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MREGEN_NP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2870 0 0 {name=l213 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 620 2930 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 2900 0 0 {name=l215 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 620 2900 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MREGEN_NN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2870 0 0 {name=l217 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 820 2930 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 2900 0 0 {name=l219 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 820 2900 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2900 0 0 {name=MRESET0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2870 0 0 {name=l221 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 1020 2930 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 2900 0 0 {name=l223 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 1020 2900 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2900 0 0 {name=MRESET1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2870 0 0 {name=l225 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 1220 2930 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 2900 0 0 {name=l227 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 1220 2900 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2900 0 0 {name=MRESET2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 2870 0 0 {name=l229 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 1420 2930 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 2900 0 0 {name=l231 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 1420 2900 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2900 0 0 {name=MRESET3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2870 0 0 {name=l233 sig_type=std_logic lab=stack_n}
+C {lab_pin.sym} 1620 2930 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2900 0 0 {name=l235 sig_type=std_logic lab=latch_bar}
+C {lab_pin.sym} 1620 2900 0 0 {name=l236 sig_type=std_logic lab=VSS}
+T {NOR latch holds the decision through the StrongARM reset} -60 3170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MNOR0_PA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3270 0 0 {name=l237 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3330 0 0 {name=l238 sig_type=std_logic lab=nor_out}
+C {lab_pin.sym} -20 3300 0 0 {name=l239 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 20 3300 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3300 0 0 {name=MNOR0_PB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 3270 0 0 {name=l241 sig_type=std_logic lab=nor_out}
+C {lab_pin.sym} 220 3330 0 0 {name=l242 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 180 3300 0 0 {name=l243 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 220 3300 0 0 {name=l244 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MNOR0_NA
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3470 0 0 {name=l245 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 20 3530 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 3500 0 0 {name=l247 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 20 3500 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3500 0 0 {name=MNOR0_NB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 3470 0 0 {name=l249 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 220 3530 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 3500 0 0 {name=l251 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 220 3500 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MNOR1_PA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 3270 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 3330 0 0 {name=l254 sig_type=std_logic lab=nor_outb}
+C {lab_pin.sym} 780 3300 0 0 {name=l255 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 820 3300 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3300 0 0 {name=MNOR1_PB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 3270 0 0 {name=l257 sig_type=std_logic lab=nor_outb}
+C {lab_pin.sym} 1020 3330 0 0 {name=l258 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 980 3300 0 0 {name=l259 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1020 3300 0 0 {name=l260 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3500 0 0 {name=MNOR1_NA
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 3470 0 0 {name=l261 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 820 3530 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 3500 0 0 {name=l263 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 820 3500 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3500 0 0 {name=MNOR1_NB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 3470 0 0 {name=l265 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 1020 3530 0 0 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 3500 0 0 {name=l267 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1020 3500 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CDECOUPLE
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 3870 0 0 {name=l269 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 0 3930 0 0 {name=l270 sig_type=std_logic lab=VDD}
+T {local VBP decoupling, 1 pF} 60 3880 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CWIRE_N
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 3870 0 0 {name=l271 sig_type=std_logic lab=preamp_n}
+C {lab_pin.sym} 400 3930 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 3900 0 0 {name=CWIRE_P
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 3870 0 0 {name=l273 sig_type=std_logic lab=preamp_p}
+C {lab_pin.sym} 600 3930 0 0 {name=l274 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3900 0 0 {name=CWIRE_DP
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 800 3870 0 0 {name=l275 sig_type=std_logic lab=decide_p}
+C {lab_pin.sym} 800 3930 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 3900 0 0 {name=CWIRE_DN
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 3870 0 0 {name=l277 sig_type=std_logic lab=decide_n}
+C {lab_pin.sym} 1000 3930 0 0 {name=l278 sig_type=std_logic lab=VSS}
+T {estimated wire loads of 5 fF and 2 fF, dropped once the slice is drawn} 340 3960 0 0 0.3 0.3 {}
