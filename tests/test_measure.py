@@ -1,0 +1,232 @@
+import numpy as np
+import pytest
+
+from virta.measure import (
+    LSB,
+    code_errors,
+    fit_hold,
+    ideal_codes,
+    ideal_sndr_db,
+    sndr_db,
+    thd_dbc,
+)
+
+LENGTH = 64
+CYCLES = 29
+RATE = 50e6
+FREQUENCY = CYCLES / LENGTH * RATE
+AMPLITUDE = 0.3 * 10 ** (-0.5 / 20)
+
+
+def tone(order, amplitude, phase=0.0, length=LENGTH, cycles=CYCLES):
+    n = np.arange(length)
+    return amplitude * np.sin(2 * np.pi * order * cycles * n / length + phase)
+
+
+def nominal_times():
+    return 10e-9 + np.arange(LENGTH) / RATE
+
+
+def held_record(gain=1.0, delay=0.0, offset=0.0):
+    return gain * AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (nominal_times() + delay)) + offset
+
+
+# thd
+
+def test_thd_of_known_harmonics():
+    record = tone(1, 1.0) + tone(2, 0.01, 0.3) + tone(3, 0.003, 1.1) + 0.05
+    expected = 10 * np.log10(0.01**2 + 0.003**2)
+    assert thd_dbc(record, CYCLES) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_counts_harmonics_up_to_the_order_asked():
+    record = tone(1, 1.0) + tone(2, 0.01) + tone(7, 0.02)
+    assert thd_dbc(record, CYCLES) == pytest.approx(-40.0, abs=0.01)
+    assert thd_dbc(record, CYCLES, harmonics=7) == pytest.approx(10 * np.log10(5e-4), abs=0.01)
+
+
+def test_thd_folds_harmonics_into_the_first_zone():
+    # 29/64 puts the second harmonic at bin 58, which folds to bin 6
+    record = tone(1, 1.0) + 0.01 * np.sin(2 * np.pi * 6 * np.arange(LENGTH) / LENGTH)
+    assert thd_dbc(record, CYCLES) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_thd_of_a_harmonic_on_nyquist():
+    # the fifth harmonic of 3 cycles in 10 samples lands on bin 5
+    n = np.arange(10)
+    record = np.sin(2 * np.pi * 3 * n / 10) + 0.01 * np.cos(np.pi * n)
+    assert thd_dbc(record, 3) == pytest.approx(10 * np.log10(2 * 0.01**2), abs=0.01)
+
+
+def test_thd_ignores_other_bins():
+    record = tone(1, 1.0) + tone(2, 0.001) + 0.1 * np.sin(2 * np.pi * 11 * np.arange(LENGTH) / LENGTH)
+    assert thd_dbc(record, CYCLES) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_thd_rejects_a_harmonic_on_the_signal():
+    with pytest.raises(ValueError):
+        thd_dbc(np.sin(2 * np.pi * np.arange(4) / 4), 1, harmonics=3)
+
+
+# sndr
+
+def test_sndr_of_a_known_spur():
+    record = tone(1, 1.0) + 0.01 * np.sin(2 * np.pi * 11 * np.arange(LENGTH) / LENGTH) + 0.2
+    assert sndr_db(record, CYCLES) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sndr_sums_every_spur():
+    n = np.arange(LENGTH)
+    spurs = 0.01 * np.sin(2 * np.pi * 5 * n / LENGTH) + 0.02 * np.cos(2 * np.pi * 30 * n / LENGTH)
+    expected = 10 * np.log10(1 / (0.01**2 + 0.02**2))
+    assert sndr_db(tone(1, 1.0) + spurs, CYCLES) == pytest.approx(expected, abs=0.01)
+
+
+def test_sndr_of_a_pure_tone_is_unbounded():
+    assert sndr_db(tone(1, 1.0) + 0.3, CYCLES) > 200
+
+
+# hold fit
+
+def test_fit_returns_gain_delay_and_offset():
+    fit = fit_hold(held_record(0.985, 180e-12, 2e-3), nominal_times(), FREQUENCY, AMPLITUDE)
+    assert fit.gain == pytest.approx(0.985, rel=1e-4)
+    assert fit.delay == pytest.approx(180e-12, abs=1e-12)
+    assert fit.offset == pytest.approx(2e-3, abs=1e-6)
+    assert fit.residual < 1e-9
+
+
+def test_fit_returns_a_negative_delay():
+    fit = fit_hold(held_record(0.5, -150e-12, -1e-3), nominal_times(), FREQUENCY, AMPLITUDE)
+    assert fit.gain == pytest.approx(0.5, rel=1e-4)
+    assert fit.delay == pytest.approx(-150e-12, abs=1e-12)
+    assert fit.offset == pytest.approx(-1e-3, abs=1e-6)
+
+
+def test_fit_residual_is_the_rms_of_what_the_sine_leaves():
+    third = 1e-3 * np.sin(2 * np.pi * 3 * FREQUENCY * nominal_times())
+    fit = fit_hold(held_record(1.0, 250e-12) + third, nominal_times(), FREQUENCY, AMPLITUDE)
+    assert fit.residual == pytest.approx(1e-3 / np.sqrt(2), rel=1e-3)
+    assert fit.delay == pytest.approx(250e-12, abs=1e-12)
+
+
+# codes
+
+def test_ideal_codes_at_thresholds_and_centres():
+    assert list(ideal_codes([-0.4, -0.3, 0.0, 1e-9, 0.3, 0.4])) == [0, 0, 15, 16, 31, 31]
+    centres = (np.arange(32) - 15.5) * LSB
+    assert list(ideal_codes(centres)) == list(range(32))
+    assert ideal_codes([10.5 * LSB])[0] == 26
+
+
+def test_delayed_ideal_record_counts_no_error():
+    held = held_record(0.99, 500e-12, 1e-3)
+    codes = ideal_codes(held)
+
+    # the delay alone moves some codes by more than 1 LSB from the nominal edge
+    assert np.max(np.abs(codes - ideal_codes(held_record()))) > 1
+    assert code_errors(codes, held) == 0
+
+
+def test_codes_one_lsb_off_are_not_errors():
+    held = held_record(delay=300e-12)
+    codes = np.clip(ideal_codes(held + 0.9 * LSB * np.cos(np.arange(LENGTH))), 0, 31)
+    assert code_errors(codes, held) == 0
+
+
+@pytest.mark.parametrize("position", [0, LENGTH - 1])
+def test_one_flipped_code_counts_one_error(position):
+    held = held_record(delay=300e-12)
+    codes = ideal_codes(held)
+    codes[position] = codes[position] + 2 if codes[position] < 16 else codes[position] - 2
+    assert code_errors(codes, held) == 1
+
+
+def test_ideal_sndr_matches_the_ideal_quantiser():
+    held = held_record(delay=2.5e-9)
+    assert ideal_sndr_db(held, CYCLES) == sndr_db(ideal_codes(held), CYCLES)
+
+
+def test_ideal_sndr_spans_the_planned_range_with_phase():
+    # an ideal 5-bit quantiser at -0.5 dBFS gives 30.3 to 31.7 dB in this record
+    sweep = [ideal_sndr_db(held_record(delay=d), CYCLES) for d in np.arange(0, 1.4e-9, 10e-12)]
+    assert min(sweep) == pytest.approx(30.3, abs=0.05)
+    assert max(sweep) == pytest.approx(31.7, abs=0.05)
+
+
+# garbled inputs
+
+@pytest.mark.parametrize(
+    "values, cycles",
+    [
+        ([], 1),
+        (np.full(LENGTH, np.nan), CYCLES),
+        (np.append(tone(1, 1.0)[:-1], np.inf), CYCLES),
+        (tone(1, 1.0), 32),
+        (tone(1, 1.0), 40),
+        (tone(1, 1.0), 0),
+        (tone(1, 1.0), 30),
+        (tone(1, 1.0), 29.0),
+        (tone(1, 1.0), True),
+        (tone(1, 1.0).reshape(8, 8), CYCLES),
+        (["a"] * LENGTH, CYCLES),
+        (np.zeros(LENGTH), CYCLES),
+    ],
+)
+def test_garbled_records_fail(values, cycles):
+    with pytest.raises(ValueError):
+        sndr_db(values, cycles)
+    with pytest.raises(ValueError):
+        thd_dbc(values, cycles)
+
+
+def test_thd_rejects_a_garbled_order():
+    with pytest.raises(ValueError):
+        thd_dbc(tone(1, 1.0), CYCLES, harmonics=1)
+    with pytest.raises(ValueError):
+        thd_dbc(tone(1, 1.0), CYCLES, harmonics=2.5)
+
+
+@pytest.mark.parametrize(
+    "held, times, frequency, amplitude",
+    [
+        (held_record()[:-1], nominal_times(), FREQUENCY, AMPLITUDE),
+        (held_record(), nominal_times()[:-1], FREQUENCY, AMPLITUDE),
+        ([], [], FREQUENCY, AMPLITUDE),
+        (held_record()[:3], nominal_times()[:3], FREQUENCY, AMPLITUDE),
+        (np.append(held_record()[:-1], np.nan), nominal_times(), FREQUENCY, AMPLITUDE),
+        (held_record(), np.zeros(LENGTH), FREQUENCY, AMPLITUDE),
+        (held_record(), nominal_times(), 0.0, AMPLITUDE),
+        (held_record(), nominal_times(), FREQUENCY, -AMPLITUDE),
+        (held_record(), nominal_times(), np.nan, AMPLITUDE),
+        (held_record(), nominal_times(), FREQUENCY, None),
+    ],
+)
+def test_garbled_fits_fail(held, times, frequency, amplitude):
+    with pytest.raises(ValueError):
+        fit_hold(held, times, frequency, amplitude)
+
+
+@pytest.mark.parametrize(
+    "codes",
+    [
+        np.full(LENGTH, 15.5),
+        np.full(LENGTH, 32),
+        np.full(LENGTH, -1),
+        np.full(LENGTH, np.nan),
+        np.full(LENGTH - 1, 15),
+        np.full(LENGTH, True),
+        [],
+    ],
+)
+def test_garbled_codes_fail(codes):
+    with pytest.raises(ValueError):
+        code_errors(codes, held_record())
+
+
+@pytest.mark.parametrize("held", [[], [np.nan], [np.inf, 0.0], [[0.0, 0.1]], ["0.1"]])
+def test_garbled_held_samples_fail(held):
+    with pytest.raises(ValueError):
+        ideal_codes(held)
+    with pytest.raises(ValueError):
+        ideal_sndr_db(held, 1)

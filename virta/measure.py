@@ -1,0 +1,158 @@
+from dataclasses import dataclass
+from math import gcd
+from numbers import Integral
+
+import numpy as np
+
+FULL_SCALE = 0.6
+CODES = 32
+LSB = FULL_SCALE / CODES
+THRESHOLDS = (np.arange(1, CODES) - CODES // 2) * LSB
+
+
+@dataclass(frozen=True)
+class HoldFit:
+    gain: float
+    delay: float
+    offset: float
+    residual: float
+
+
+def _samples(values, name):
+    array = np.asarray(values)
+    if array.dtype == bool or not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"{name} must be numbers")
+    array = array.astype(float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or inf")
+    return array
+
+
+def _positive(value, name):
+    if isinstance(value, bool) or not np.isscalar(value):
+        raise ValueError(f"{name} must be a number")
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite")
+    return value
+
+
+def _integer(value, name):
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise ValueError(f"{name} must be an integer")
+    return int(value)
+
+
+def _coherent(values, cycles):
+    samples = _samples(values, "values")
+    cycles = _integer(cycles, "cycles")
+    length = samples.size
+    if not 0 < cycles < length / 2:
+        raise ValueError(f"{cycles} cycles do not fit below half of {length} samples")
+    if gcd(cycles, length) != 1:
+        raise ValueError(f"{cycles} cycles are not coprime with {length} samples")
+    return samples, cycles
+
+
+def _bin_powers(samples):
+    # DC and Nyquist have no mirror image, so only the other bins are doubled
+    length = samples.size
+    power = np.abs(np.fft.rfft(samples)) ** 2 / length**2
+    power[1:] *= 2
+    if length % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
+def _folded(frequency_bin, length):
+    frequency_bin %= length
+    return min(frequency_bin, length - frequency_bin)
+
+
+def _ratio_db(signal, other):
+    if signal <= 0:
+        raise ValueError("the record holds no signal in its signal bin")
+    if other <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / other))
+
+
+def thd_dbc(values, cycles, harmonics=5):
+    samples, cycles = _coherent(values, cycles)
+    harmonics = _integer(harmonics, "harmonics")
+    if harmonics < 2:
+        raise ValueError("harmonics must be 2 or more")
+    length = samples.size
+
+    bins = set()
+    for order in range(2, harmonics + 1):
+        harmonic_bin = _folded(order * cycles, length)
+        if harmonic_bin in (0, cycles):
+            raise ValueError(f"harmonic {order} folds onto DC or the signal in {length} samples")
+        bins.add(harmonic_bin)
+
+    power = _bin_powers(samples)
+    distortion = sum(power[b] for b in bins)
+    return -_ratio_db(power[cycles], distortion)
+
+
+def sndr_db(values, cycles):
+    samples, cycles = _coherent(values, cycles)
+    power = _bin_powers(samples)
+    noise = power[1:cycles].sum() + power[cycles + 1:].sum()
+    return _ratio_db(power[cycles], noise)
+
+
+def fit_hold(held, times, frequency, amplitude):
+    """Fit held samples to gain * amplitude * sin(2 pi frequency (times + delay)) + offset.
+
+    A positive delay means that the circuit sampled the input later than the
+    nominal times. The delay is returned within half an input period of zero.
+    """
+    held = _samples(held, "held")
+    times = _samples(times, "times")
+    if held.size != times.size:
+        raise ValueError(f"{held.size} held samples against {times.size} times")
+    if held.size < 4:
+        raise ValueError("a fit of three parameters needs at least four samples")
+    frequency = _positive(frequency, "frequency")
+    amplitude = _positive(amplitude, "amplitude")
+
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, held, rcond=None)
+    if rank < 3:
+        raise ValueError("the sample times do not determine the sine")
+    in_phase, quadrature, offset = solution
+
+    # a sin(wt) + b cos(wt) = g A sin(w(t + d)), so tan(w d) = b / a
+    gain = np.hypot(in_phase, quadrature) / amplitude
+    delay = np.arctan2(quadrature, in_phase) / (2 * np.pi * frequency)
+    residual = np.sqrt(np.mean((held - basis @ solution) ** 2))
+    return HoldFit(float(gain), float(delay), float(offset), float(residual))
+
+
+def ideal_codes(held):
+    held = _samples(held, "held")
+    return np.sum(held[:, None] > THRESHOLDS[None, :], axis=1)
+
+
+def _codes(codes):
+    codes = _samples(codes, "codes")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > CODES - 1)):
+        raise ValueError(f"codes must be integers from 0 to {CODES - 1}")
+    return codes.astype(int)
+
+
+def code_errors(codes, held):
+    codes = _codes(codes)
+    expected = ideal_codes(held)
+    if codes.size != expected.size:
+        raise ValueError(f"{codes.size} codes against {expected.size} held samples")
+    return int(np.count_nonzero(np.abs(codes - expected) > 1))
+
+
+def ideal_sndr_db(held, cycles):
+    return sndr_db(ideal_codes(held), cycles)
