@@ -1,0 +1,70 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def inline(path, seen=()):
+    """The deck's text with the project's own includes read in and $ROOT filled in, so that it runs from any folder."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        target = match and (path.parent / match[1]).resolve()
+        if target and target.is_relative_to(ROOT) and target.exists():
+            lines += inline(target, (*seen, path)).split("\n")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def compose(deck, folder, params=None, keep_measures=True):
+    """A runnable copy of a plain deck in folder: its title, the corner's header and cells, then its body."""
+    title, _, body = inline(deck).partition("\n")
+    if not keep_measures:
+        body = re.sub(r"(?im)^\.meas.*$", "", body)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    # params follow the deck's own, since the last definition wins
+    text = re.sub(r"(?im)^\.end\s*$", extra.replace("\\", "\\\\") + ".end", text)
+    target = Path(folder) / Path(deck).name
+    target.write_text(text)
+    return target
+
+
+def run(deck, folder):
+    """Run ngspice in batch in folder, and raise on any error it reports. Returns the log's text."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or (found := ERROR.search(text)):
+        where = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck} ({where}); see {log}")
+    return text
+
+
+def measures(text):
+    """{name: value} of the 'name = number' lines that ngspice printed."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def columns(path):
+    """The time column and the value columns of a wrdata file, which repeats the time before each vector."""
+    table = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    if not table or len({len(row) for row in table}) != 1 or len(table[0]) % 2:
+        raise ValueError(f"{path} is not a wrdata table")
+    data = np.array(table, dtype=float)
+    return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
