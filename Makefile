@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := build/venv/bin/python
+CELLS := track_hold ladder bias comparator clock_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= typ
+SEEDS ?= 10
+
+.PHONY: all netlists venv sim mc trim test layout model datasheet clean
+
+all: netlists build/encoder.vvp
+
+# leaf netlists
+# xschem exits 0 even when it writes nothing, so the file is checked afterwards.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $<
+	@test -s $@
+
+# encoder
+# d_cosim loads the design's single root module, so the wrapper is named as the top.
+build/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s encoder_cosim -o $@ $^
+
+# python environment
+venv: build/venv/.done
+
+build/venv/.done: pyproject.toml
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install -q -e '.[test]'
+	@touch $@
+
+# converter and slice runs
+sim: all venv
+	signoff sim signoff/virta.toml converter --corner $(CORNER)
+
+mc: all venv
+	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
+
+trim: all venv
+	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
+	$(PYTHON) benches/collect_codes.py build/signoff/virta.sim.trim/spec/trim build/trim/$(CORNER).csv
+
+test: all venv
+	$(PYTHON) -m pytest -q tests
+
+# not built yet
+layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

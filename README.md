@@ -1,0 +1,119 @@
+# virta
+
+virta is a 5-bit, 50 MS/s flash analog-to-digital converter hard macro on IHP SG13G2. It samples the
+current-sense signal of a motor-control microcontroller, differential over ±0.3 V, and delivers a
+registered 5-bit code each period. Its 31 comparators carry 4-bit trim DACs whose codes are found in
+production and stored by the host, so that residual offsets stay within a few millivolts.
+
+The converter is built on transistors at schematic level. Layout, the real-number model, the
+encoder's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists them.
+
+## Block diagram
+
+```
+            CLK ──► clock_buffer ─────────────────┐
+           WAKE ──► clock_buffer ───────────────┐ │
+          LATCH ──► clock_buffer ─────────────┐ │ │
+                                              ▼ ▼ ▼
+ INP, INN ──► track_hold ── HOLDP, HOLDN ──► comparator_array ── THERM1..31 ──► encoder ──► CODE0..4
+                                              ▲    ▲     (31 slices,              ▲
+ REFP, REFN ──► ladder ───── TAP1..TAP31 ─────┘    │      4 trim bits each)       │
+                                                   │                          CLK, RST_N
+ IBIAS ──────► bias ─────── VBP ───────────────────┘
+```
+
+Comparator k compares HOLDP against TAP k and HOLDN against TAP 32−k, so that its threshold is the
+differential input (2k − 32)/32 × 0.3 V. The track-and-hold tracks while CLK is high and samples on
+its falling edge. The preamplifier tails run at full current while WAKE is high, the StrongARM
+latches decide on LATCH, and the encoder registers the bubble-corrected code on the next CLK rising
+edge.
+
+| Cell | Source | Contents |
+|---|---|---|
+| track_hold | xschem/track_hold.sch | bootstrapped NMOS switches, 0.5 pF MIM hold capacitors |
+| ladder | xschem/ladder.sch | 32 rppd segments of about 25 Ω from REFP to REFN |
+| bias | xschem/bias.sch | diode-connected PMOS master for 10 µA on IBIAS, giving VBP |
+| comparator | xschem/comparator.sch | dual-pair preamplifier with gated tails, trim DAC, StrongARM, SR latch |
+| clock_buffer | xschem/clock_buffer.sch | inverter chain for one bench clock |
+| comparator_array | spice/comparator_array.sp | 31 slices on their taps, with wire loads |
+| flash_adc | spice/flash_adc.sp | the macro: all blocks, wire loads and the encoder |
+| encoder | rtl/encoder.sv | majority bubble correction, thermometer to binary, output register |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply and ground |
+| INP, INN | input | differential analog input, common mode 0.15 V |
+| REFP, REFN | input | references, 0.3 V and 0 V |
+| IBIAS | input | 10 µA bias current drawn from the macro |
+| CLK | input | 50 MHz sample clock, tracking while high |
+| WAKE | input | preamplifier wake, high from 6 ns to 16 ns of each period |
+| LATCH | input | comparator decision, high from 13 ns to 18 ns of each period |
+| RST_N | input | active-low reset of the output register |
+| TRIMk_0..TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
+| CODE0..CODE4 | output | output code, registered on CLK rising |
+
+## Results
+
+All figures are from the schematic with estimated wire loads. None is from an extracted layout or
+from the model.
+
+The figures come from three runs on 2026-12-21. Run A is `signoff run signoff/virta.toml -j 6`,
+run B is `signoff sim signoff/virta.toml converter --corner slow` after CLK was made to start high,
+and run C is `signoff sim signoff/virta.toml slice_step --corner slow`. In run A the converter and
+staircase clocks still started low, which differs from the committed benches only in the first
+0.1 ns. Trim figures are the worst of 10 mismatch seeds at each corner.
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| sndr | ≥ 28 dB | 30.19 dB | 30.77 dB | 30.81 dB | A, B at slow |
+| function, code errors in the record | 0 | 0 | 0 | 0 | A, B at slow |
+| power | ≤ 2 mW at typ | 1.57 mW | 1.30 mW | 1.87 mW | A, B at slow |
+| function_typ, staircase code errors | 0 at typ | 0 | not run | not run | A |
+| track_hold_thd | ≤ −50 dBc | −75.0 dBc | −70.1 dBc | −79.1 dBc | A |
+| residual_offset, after trim | ≤ 6 mV | 0.87 mV | 1.20 mV | 2.04 mV | A |
+| wake_time | ≤ 4 ns at slow | not run | 0.12 ns | not run | A |
+| slice_step, wrong decisions | 0 at typ | 0 | 0 | not run | A, C at slow |
+| offset_sigma_untrimmed, stretch | none | 4.42 mV | 3.95 mV | 6.19 mV | A |
+| model_agreement | ≤ 1.5 dB | not built | not built | not built | |
+| trimmed_inl | ≤ 0.5 LSB | not built | not built | not built | |
+
+The converter bench also prints diagnostics. The ideal SNDR of the held samples was 30.76 dB at typ,
+32.23 dB at slow and 31.00 dB at fast. The hold gain fitted to the held samples was 1.002, 1.032 and
+0.967, and the sampling delay after the nominal edge 137 ps, 251 ps and 71 ps. The wake bench's VBP
+step at slow was 0.36 mV. The encoder's bench, reset test and flow rows are not built yet.
+
+## Setup
+
+The project needs ngspice, xschem, Icarus Verilog, Python 3 and the IHP SG13G2 kit under PDK_ROOT.
+It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
+`signoff/pending`.
+
+Two commands set up a fresh machine. The first converts the 64-sample record at typ and prints the
+SNDR, and the second runs the tests.
+
+```
+make sim CORNER=typ
+make test
+```
+
+`.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| all | netlists from the schematics and the encoder for d_cosim, into build/ |
+| sim CORNER=… | the converter bench at one corner |
+| mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner |
+| trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv |
+| test | the Python tests of the measurements, the trim search and the encoder |
+| layout, model, datasheet | not built yet; each prints so and fails |
+
+## Documents
+
+doc/design_review.rst keeps the review of the plan and the test that covers each finding.
+doc/design_notes.md keeps each design failure met so far, with its cause and fix.

@@ -1,0 +1,149 @@
+# Design notes
+
+Each design failure met while building the converter is kept here with its cause and fix. Figures name
+the bench and corner that gave them.
+
+## Converter run time
+
+The first converter deck used gear integration with a relative tolerance of 1e-4 and a largest step of
+20 ps. One 20 ns period took 190 s of CPU at typ, about 2,000 timepoints, so the 68-period record would
+have taken 3.6 hours. The device load took 80 % of that time, about 14 us for each PSP transistor and
+Newton iteration, with about 1,950 transistors in the converter. The deck now uses trapezoidal
+integration, a relative tolerance of 1e-3 and a largest step of 1 ns, and most timepoints fall at the
+six clock edges of each period.
+
+Measured on one core at typ with the present circuit, a 5-period run (`benches/converter.py
+--periods 5`) took 243 s of ngspice CPU, and the whole 68-period record took 2,893 s, 48 minutes. The
+record at fast took 2,780 s in the same signoff run of 2026-12-21, and the record at slow took 2,492 s
+in a `signoff sim` run of the converter alone on the same day.
+
+The record stays over the plan's 15 minutes and the 20 minutes allowed for one core, and it cannot
+come down much on this circuit. Each period needed about 440 timepoints in the first trapezoidal runs,
+set by the clock edges and the 31 latch decisions, and each timepoint evaluates all 1,950 transistors a few times at about 14 us
+each. A tolerance looser than 1e-3 was not tried, since the held samples that it would move are the
+ones the agreement row compares. The three corners run in parallel in CI, so the converter sets the CI wall time
+at about one record. The bench's `minutes` is twice the slowest corner's measured time.
+
+## Trim bench applied no trim code
+
+The first trim bench measured a step of 0 mV at typ and returned code 0 for every seed. ngspice's
+`alterparam` takes one parameter a command, and the bench had given the delta and the four trim bits
+in one command, so only the delta changed. Each parameter now has its own command. The bench then
+measured steps of 0.9 to 1.25 mV at typ.
+
+## Wide single-finger PMOS in the clock buffer
+
+A 30 um single-finger PMOS in the clock buffer's last stage drove 3.3 mA, no more than a 16 um
+device, and the rising edge stayed at 141 ps at typ and 274 ps at slow. In the kit's models a finger
+wider than about 5 um loses drive. The stage is now six fingers of 5 um, which drives about 6 mA and
+gives 80 ps edges at typ and 123 ps at slow (scratch run with 0.45 pF on each output).
+
+## Bootstrap bottom plate below ground
+
+At fast the bootstrap capacitor's bottom plate fell to -0.32 V on each track edge, which put 1.70 V
+across the release device and 1.64 V across the connecting device. The plate floated between its reset
+letting go and the input device turning on, while the capacitor was already lifting the gate. The
+plate is now released through a delay stage, the bottom device was widened from 2 to 6 um, the input
+device from 2 to 4 um, and the top PMOS narrowed from 4 to 1 um. The dip is now at most -44 mV.
+
+## Delay stage kicked past the rails
+
+A long-channel delay inverter (L = 0.4 um) in the track-and-hold was pushed to -0.22 V and 1.51 V by
+its own input edge and the next stage's coupling, 1.54 V across one device at fast. A minimum-length
+weak stage driving a larger second stage replaced it.
+
+## Clock edges above the supply (open)
+
+At fast (1.32 V) the clock buffer's OUT reaches 1.345 V and the track-and-hold's internal clock nodes
+1.357 V for a few tens of picoseconds at each edge, through the devices' gate-drain capacitance. The
+plan allows no device more than VDD apart from the bootstrapped gate, so this stays open. The
+bootstrapped switch, the input device and the cascode also see up to 1.42 V to the substrate at fast,
+which the bootstrapped gate's allowance covers.
+
+## Batch deck ran its transient twice
+
+The first converter runs took twice the CPU time that a period count predicted. In batch mode ngspice
+runs the deck's `.tran` once and then runs it again from the `run` in the `.control` block. Each deck
+that uses a control block now ends it with `quit`, so the transient runs once.
+
+## Comparator kickback cut the held signal
+
+The first whole-converter run at typ gave a hold gain of 0.793 against the track-and-hold block's
+unloaded 0.995, and an SNDR of 27.7 dB against an ideal 30.0 dB for its held samples. Each StrongARM
+decision and each wake edge coupled through the preamplifier's input devices onto the hold capacitors,
+31 slices at once. A kick bench with one slice on a 0.5 pF hold node showed the held voltage sagging
+by several percent a conversion. Each slice now carries four 2.2 um by 2.2 um MIM capacitors that
+cross-couple the preamplifier outputs back to the opposite input, so that the charge through each
+input device's gate-drain capacitance is returned with the opposite sign. This follows the
+cross-coupled neutralisation of "A 6-bit Low-Power High-Speed Flash ADC using 180 nm CMOS process",
+section "New low kick-back noise comparator". The kick bench's sag fell to 0.8 %. The track-and-hold
+bench carries the same capacitors as part of its load.
+
+## Ladder taps kicked by the slices
+
+With 250 ohm segments the taps moved by 50 to 85 mV at each latch edge, and comparator 23 decided
+wrongly with 8.8 mV of overdrive in the staircase bench at typ. A 1 pF capacitor on each tap fixed it
+and 250 fF did not. The segments are now 25 ohm (rppd 20 um by 1.66 um), which also fixes it and
+costs 0.11 mW from the reference. The staircase bench at typ then gave every one of its 34 codes.
+
+## Preamplifier gain with a weak cross-coupled load
+
+The first preamplifier sized the cross-coupled NMOS load well under its diode load and gave 11 dB of
+static gain, under the 14 dB that the budget of review finding R1 asks for. Diode and cross-coupled
+devices of equal size give 19 dB without hysteresis, since the equalisation device resets the
+outputs each period.
+
+## Input pair in triode at fast
+
+With the n-well of the PMOS input pair tied to its source, the pair fell into triode at fast near the
+bottom of the input range. The n-well is now tied to VDD, whose body effect keeps the pair saturated.
+
+## Equaliser too weak
+
+A narrow equalisation device left part of the previous decision on the preamplifier outputs at the
+end of CLK high, against review finding R1. The device was widened until a full-scale input leaves a
+few millivolts at the sampling edge (bench slice_step).
+
+## StrongARM reset
+
+The first StrongARM reset only its output nodes, and its internal stack nodes kept charge from the
+previous decision. The stack nodes now have their own reset devices, low while LATCH is low.
+
+## Trim DAC steps
+
+Trim units of one device each, at 1, 2, 4 and 8 times the width, gave steps that were not binary.
+Each unit is now a number of equal fingers of 0.2 um by 2.1 um. The unit's gating left the current
+running on after the tail had stopped, and pull-ups on the gates now stop it at once.
+
+## Kick of the wake edge
+
+The antiphase dummies of review finding R3 first left the VBP step well above its budget, since their
+drains did not move as the tail drains do. Their drains now swing against the tail drains, and a
+4.3 fF capacitor stands in for the overlap charge that the narrow dummy lacks. The VBP step at slow is
+0.36 mV (bench wake).
+
+## Wake bench measured against the pulse end
+
+The first wake bench took the tail current at the end of the WAKE pulse as its active current, which
+passes a tail that never reaches its true DC current. The bench now measures each tail's DC current
+at the same corner with WAKE held high and VBP settled, and reports the slowest of the 62 tails.
+
+## Offset sigma over the plan's target (open)
+
+The plan targets an offset sigma of 3.5 mV before trim. The signoff run of 2026-12-21 measured
+4.42 mV at typ, 3.95 mV at slow and 6.19 mV at fast, from 10 seeds at each corner (bench trim, stretch
+row offset_sigma_untrimmed). The worst residual after trim in the same run was 0.87 mV at typ,
+1.20 mV at slow and 2.04 mV at fast, within the 6 mV of residual_offset, so the trim range still
+covers every seed. The input devices are 5 um2 each, and the latch and trim DAC add offset that the
+plan's budget left out. This stays open until the mismatch closure, where the input pair is to be
+sized against the measured sigma.
+
+## Converter operating point at slow
+
+The first converter run at slow stopped at its operating point: gmin stepping and source stepping
+both failed at ss, 1.08 V and -40 C, while the same deck solved at ss and 27 C and at tt and -40 C.
+The bench clock started low, so the operating point was solved in hold, with the hold capacitors and
+the comparators' input gates on nodes that only leakage defines, and at -40 C that leakage is too
+small for the solver. CLK now starts high, the tracking phase, which ties the hold nodes to the input
+through the bootstrapped switches. The clock waveform is unchanged after the first 0.1 ns. The
+staircase bench uses the same clock.
