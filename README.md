@@ -59,22 +59,21 @@ edge.
 All figures are from the schematic with estimated wire loads. None is from an extracted layout or
 from the model.
 
-The figures come from three runs on 2026-12-21. Run A is `signoff run signoff/virta.toml -j 6`,
-run B is `signoff sim signoff/virta.toml converter --corner slow` after CLK was made to start high,
-and run C is `signoff sim signoff/virta.toml slice_step --corner slow`. In run A the converter and
-staircase clocks still started low, which differs from the committed benches only in the first
-0.1 ns. Trim figures are the worst of 10 mismatch seeds at each corner.
+The figures come from two runs on 2026-12-21. Run A is `.ci/run` on a clean clone, whose
+`signoff run signoff/virta.toml` ended SIGNOFF OPEN, and run B is
+`signoff sim signoff/virta.toml slice_step --corner slow`. Trim figures are the worst of 10 mismatch
+seeds at each corner.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 30.19 dB | 30.77 dB | 30.81 dB | A, B at slow |
-| function, code errors in the record | 0 | 0 | 0 | 0 | A, B at slow |
-| power | ≤ 2 mW at typ | 1.57 mW | 1.30 mW | 1.87 mW | A, B at slow |
+| sndr | ≥ 28 dB | 30.19 dB | 30.77 dB | 30.81 dB | A |
+| function, code errors in the record | 0 | 0 | 0 | 0 | A |
+| power | ≤ 2 mW at typ | 1.57 mW | 1.30 mW | 1.87 mW | A |
 | function_typ, staircase code errors | 0 at typ | 0 | not run | not run | A |
 | track_hold_thd | ≤ −50 dBc | −75.0 dBc | −70.1 dBc | −79.1 dBc | A |
 | residual_offset, after trim | ≤ 6 mV | 0.87 mV | 1.20 mV | 2.04 mV | A |
 | wake_time | ≤ 4 ns at slow | not run | 0.12 ns | not run | A |
-| slice_step, wrong decisions | 0 at typ | 0 | 0 | not run | A, C at slow |
+| slice_step, wrong decisions | 0 at typ | 0 | 0 | not run | A, B at slow |
 | offset_sigma_untrimmed, stretch | none | 4.42 mV | 3.95 mV | 6.19 mV | A |
 | model_agreement | ≤ 1.5 dB | not built | not built | not built | |
 | trimmed_inl | ≤ 0.5 LSB | not built | not built | not built | |

@@ -13,9 +13,9 @@ integration, a relative tolerance of 1e-3 and a largest step of 1 ns, and most t
 six clock edges of each period.
 
 Measured on one core at typ with the present circuit, a 5-period run (`benches/converter.py
---periods 5`) took 243 s of ngspice CPU, and the whole 68-period record took 2,893 s, 48 minutes. The
-record at fast took 2,780 s in the same signoff run of 2026-12-21, and the record at slow took 2,492 s
-in a `signoff sim` run of the converter alone on the same day.
+--periods 5`) took 243 s of ngspice CPU. In the clean-clone CI run of 2026-12-21 the whole 68-period
+record took 2,618 s at typ, 2,960 s at slow and 2,577 s at fast, with eight runs sharing the
+machine's eight cores.
 
 The record stays over the plan's 15 minutes and the 20 minutes allowed for one core, and it cannot
 come down much on this circuit. Each period needed about 440 timepoints in the first trapezoidal runs,
@@ -147,3 +147,9 @@ the comparators' input gates on nodes that only leakage defines, and at -40 C th
 small for the solver. CLK now starts high, the tracking phase, which ties the hold nodes to the input
 through the bootstrapped switches. The clock waveform is unchanged after the first 0.1 ns. The
 staircase bench uses the same clock.
+
+## Slice step at slow
+
+The slice step bench of review findings R1 and R2 is a row at typ alone. It was run once at slow with
+`signoff sim signoff/virta.toml slice_step --corner slow` on 2026-12-21, and slices 1, 16 and 31 each
+decided right, with at least 11.8 mV on the preamplifier outputs at LATCH.
