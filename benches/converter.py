@@ -28,10 +28,7 @@ def read_run(path, count):
     if code_times[-1] > time[-1]:
         raise ValueError(f"{path} ends at {time[-1]:.4g} s, before the last code")
     held = np.interp(held_times, time, holdp) - np.interp(held_times, time, holdn)
-    levels = [np.interp(code_times, time, bit) for bit in bits]
-    half = float(os.environ["SIGNOFF_VDD"]) / 2
-    codes = sum((level > half).astype(int) << i for i, level in enumerate(levels))
-    return held, codes
+    return held, deck.codes(code_times, time, bits, float(os.environ["SIGNOFF_VDD"]))
 
 
 def main():

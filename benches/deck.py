@@ -6,8 +6,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+# the shared library prefixes its lines with stdout or stderr
+ERROR = re.compile(r"^(stderr )?\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters|doanalyses: .*fail",
+                   re.I | re.M)
 
 
 def inline(path, seen=()):
@@ -56,7 +59,7 @@ def run(deck, folder):
 def measures(text):
     """{name: value} of the 'name = number' lines that ngspice printed."""
     found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", text):
+    for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\b", text):
         found[name.lower()] = float(value)
     return found
 
@@ -68,3 +71,8 @@ def columns(path):
         raise ValueError(f"{path} is not a wrdata table")
     data = np.array(table, dtype=float)
     return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
+
+
+def codes(times, time, bits, vdd):
+    """The output codes at times, from the waveforms of the code bits, least significant first."""
+    return sum((np.interp(times, time, bit) > vdd / 2).astype(int) << i for i, bit in enumerate(bits))

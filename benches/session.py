@@ -3,9 +3,8 @@ import os
 import re
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-ERROR = re.compile(r"^(stderr )?\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters|doanalyses: .*fail", re.I)
+from deck import ERROR, NUMBER
+
 PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)

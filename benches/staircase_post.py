@@ -21,8 +21,7 @@ def main():
     times = (SETTLING + 1 + np.arange(len(EXPECTED))) * PERIOD + CODE_AT
     if times[-1] > time[-1]:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
-    half = float(os.environ["SIGNOFF_VDD"]) / 2
-    codes = sum((np.interp(times, time, bit) > half).astype(int) << i for i, bit in enumerate(bits))
+    codes = deck.codes(times, time, bits, float(os.environ["SIGNOFF_VDD"]))
     print("staircase codes: " + " ".join(map(str, codes)))
     print(f"code_errors = {int(np.sum(codes != np.array(EXPECTED)))}")
 
