@@ -40,8 +40,7 @@ sim: all venv
 mc: all venv
 	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
 
-trim: all venv
-	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
+trim: mc
 	$(PYTHON) benches/collect_codes.py build/signoff/virta.sim.trim/spec/trim build/trim/$(CORNER).csv
 
 test: all venv
