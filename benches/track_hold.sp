@@ -29,8 +29,8 @@ xwire_clk clk_buffered 0 cparasitic c=165f
 * the bench holds each pair's common source and drain where the preamplifier puts them
 vsource pair_source 0 0.85
 vdrain pair_drain 0 0.35
-xpair_p pair_drain holdp pair_source vdd sg13_lv_pmos w=14u l=0.36u m=31
-xpair_n pair_drain holdn pair_source vdd sg13_lv_pmos w=14u l=0.36u m=31
+xpair_p pair_drain holdp pair_source vdd sg13_lv_pmos w=14u l=0.36u ng=4 m=31
+xpair_n pair_drain holdn pair_source vdd sg13_lv_pmos w=14u l=0.36u ng=4 m=31
 xneutral_p pair_drain holdp cap_cmim w=2.2u l=2.2u m=31
 xneutral_n pair_drain holdn cap_cmim w=2.2u l=2.2u m=31
 xwire_holdp holdp 0 cparasitic c=175f

@@ -141,11 +141,11 @@ C {lab_pin.sym} 820 130 0 0 {name=l37 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 820 190 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 160 0 0 {name=l39 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 820 160 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {input devices W=14u L=0.36u, 5 um2 each for 3.5 mV offset sigma, n-well at VDD so a pair near 0 V stays saturated} -60 420 0 0 0.3 0.3 {}
+T {input devices W=14u L=0.36u in four fingers, 5 um2 each for 3.5 mV offset sigma, n-well at VDD so a pair near 0 V stays saturated} -60 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MA_INP
 l=0.36u
 w=14u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -157,7 +157,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MA_REFP
 l=0.36u
 w=14u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -169,7 +169,7 @@ C {lab_pin.sym} 220 550 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 550 0 0 {name=MB_INN
 l=0.36u
 w=14u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,7 +181,7 @@ C {lab_pin.sym} 420 550 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 550 0 0 {name=MB_REFN
 l=0.36u
 w=14u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -233,7 +233,7 @@ T {dummies with a tail's gate area at 0.6 % of its current, drains swinging agai
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
 l=0.5u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -314,7 +314,7 @@ C {lab_pin.sym} 780 1160 0 0 {name=l82 sig_type=std_logic lab=dummy_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=MTAIL_B
 l=0.5u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -445,7 +445,7 @@ C {lab_pin.sym} 620 1600 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MEQUAL
 l=0.13u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
