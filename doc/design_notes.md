@@ -153,3 +153,45 @@ staircase bench uses the same clock.
 The slice step bench of review findings R1 and R2 is a row at typ alone. It was run once at slow with
 `signoff sim signoff/virta.toml slice_step --corner slow` on 2026-12-21, and slices 1, 16 and 31 each
 decided right, with at least 11.8 mV on the preamplifier outputs at LATCH.
+
+## Offset closure table
+
+The offset closure was chosen from the table below, which describes the slice as it stood before the
+closure (input devices 14 um by 0.36 um in four fingers, loads 4.5 um by 1 um, StrongARM pair 2 um by
+0.25 um, LATCH at 13 ns). Operating points come from a transient of one slice at its own taps with
+the input at its threshold, read at 12.9 ns while awake (scratch deck on the trim bench's circuit,
+`signoff sim` at typ, slow and fast, 2026-12-21). The StrongARM pair carries no current before LATCH,
+so its figures are the peak of the evaluation.
+
+Each group's share of the offset sigma is the kit's mismatch coefficient times the simulated
+sensitivity of the threshold to that device. The preamplifier's devices were shifted one at a time by
+`alter` of delvto and factuo in one ngspice session, and the preamplifier's differential output at
+LATCH, divided by its measured gain, gave the input-referred shift. The latch devices were shifted the
+same way and their threshold found by bisection of the decision. The coefficients are those of the
+kit's low-voltage MOS mismatch library: delvto 2.2 mV um (PMOS) and 3.9 mV um (NMOS), factuo 0.33 %
+um and 0.5 % um, each over the square root of the gate area, with 4 nm on the width and 2 nm on the
+length.
+
+| Group | Current, uA (typ, slow, fast) | gm/ID, 1/V | Overdrive, mV | Region | Sigma share, mV (typ, slow, fast) | C on each output, fF | Power at typ, uW |
+|---|---|---|---|---|---|---|---|
+| input quad, 14/0.36 | 11.4, 10.9, 11.8 | 16.4, 19.5, 14.1 | 71, 66, 72 | moderate inversion, saturated (pair at 9 mV: VDS 197, 176, 199 mV against VDsat 139, 113, 168 mV) | 2.09, 2.05, 2.13 | 16.2 (two drains, overlap 6.0 and junction 2.1 each) | carried by the tails |
+| diode loads, 4.5/1 | 11.7, 11.0, 12.3 | 13.1, 16.2, 10.4 | 113, 93, 143 | moderate inversion, VGS 352, 417, 283 mV | 2.03, 2.11, 1.88 | 28.3 | carried by the tails |
+| cross-coupled loads, 4.5/1 | 12.2, 11.5, 12.6 | 12.9, 16.0, 10.3 | 116, 96, 145 | moderate inversion | 1.99, 2.08, 1.85 | 33.8 (gate of the opposite device, drain, overlap between the outputs) | carried by the tails |
+| StrongARM pair, 2/0.25 | peak 41, 12, 85 | 5.3, 10.5, 3.4 at the peak | | strong inversion in evaluation | 1.53, 1.18, 2.11 | 0.7 in reset | with the latch below |
+| StrongARM regeneration and reset | | | | | 1.40, 0.54, 3.11 | | 12.5 for the latch, SR latch and local clocks |
+| trim units, 0.2/2.1 fingers | 0.187, 0.169, 0.210 a finger | 9.7, 11.9, 8.0 | 180, 152, 214 | strong inversion | 0.13, 0.13, 0.14 at code 8 | 2.0 (gating switch) | 1.7 |
+| neutralising capacitors, MIM 2.2/2.2 | none | | | | none with the inputs driven through 50 ohm | 15.2 (two a node) | none |
+| tails, 8/0.5 with switch and standby device | 20.1, 19.2, 20.7 | 10.2, 11.7, 9.0 | 165, 150, 175 | saturated | under 0.01 | none | 24.0 awake, 6.6 standby |
+| equaliser 10/0.13 and wire | none | | | | 0.01 | 13.3 | none |
+
+The sums are 4.09, 3.83 and 5.06 mV at typ, slow and fast, beside the 10-seed sigma of 4.78 mV at typ
+(`signoff sim signoff/virta.toml trim --corner typ --samples 10`, 2026-12-21) and 4.42, 3.95 and
+6.19 mV in the sign-off run of the same date. The preamplifier's gain at LATCH in the same deck was
+3.25, 3.57 and 2.89, and each output carried about 110 fF.
+
+Three conclusions follow. The loads together outweigh the input quad, and their gate area sits on the
+outputs, so their area cannot grow without a later LATCH. The StrongARM reaches the input through a
+gain of only about 3, and at fast its small regeneration devices (1/0.13 PMOS and 0.5/0.13 NMOS) are
+the largest single group, so the whole latch is enlarged, which costs little output capacitance. The
+trim units add little offset at code 8, but their carry step is set by the unit fingers' width and
+threshold mismatch, 3.3 % and 2 % for a 0.2 um finger, which is why the carry step spread.
