@@ -30,7 +30,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=clock_bar}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MCLK1N
@@ -41,7 +41,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=clock_bar}
 C {lab_pin.sym} 20 190 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 160 0 0 {name=l7 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=VSS}
@@ -54,8 +54,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 30 0 0 {name=l10 sig_type=std_logic lab=clk_buf}
-C {lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 220 30 0 0 {name=l10 sig_type=std_logic lab=clock_buffered}
+C {lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=clock_bar}
 C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MCLK2N
 l=0.13u
@@ -65,9 +65,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 130 0 0 {name=l13 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 220 130 0 0 {name=l13 sig_type=std_logic lab=clock_buffered}
 C {lab_pin.sym} 220 190 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 160 0 0 {name=l15 sig_type=std_logic lab=clk_bar}
+C {lab_pin.sym} 180 160 0 0 {name=l15 sig_type=std_logic lab=clock_bar}
 C {lab_pin.sym} 220 160 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MWAKE1P
 l=0.13u
@@ -102,7 +102,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MWAKE2N
@@ -113,7 +113,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 130 0 0 {name=l29 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 620 130 0 0 {name=l29 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 620 190 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 160 0 0 {name=l31 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 620 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
@@ -141,11 +141,11 @@ C {lab_pin.sym} 820 130 0 0 {name=l37 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 820 190 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 160 0 0 {name=l39 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 820 160 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {input devices W=14u L=0.36u in four fingers, 5 um2 each for 3.5 mV offset sigma, n-well at VDD so a pair near 0 V stays saturated} -60 420 0 0 0.3 0.3 {}
+T {input devices W=28u L=0.36u in eight fingers of 3.5 um, wide for gm/ID near 19 at typ, so the loads refer less offset, n-well at VDD so a pair near 0 V stays saturated} -60 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MA_INP
 l=0.36u
-w=14u
-ng=4
+w=28u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -156,8 +156,8 @@ C {lab_pin.sym} -20 550 0 0 {name=l43 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 550 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MA_REFP
 l=0.36u
-w=14u
-ng=4
+w=28u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -168,8 +168,8 @@ C {lab_pin.sym} 180 550 0 0 {name=l47 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 220 550 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 550 0 0 {name=MB_INN
 l=0.36u
-w=14u
-ng=4
+w=28u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,8 +180,8 @@ C {lab_pin.sym} 380 550 0 0 {name=l51 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 550 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 550 0 0 {name=MB_REFN
 l=0.36u
-w=14u
-ng=4
+w=28u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -190,49 +190,31 @@ C {lab_pin.sym} 620 520 0 0 {name=l53 sig_type=std_logic lab=source_b}
 C {lab_pin.sym} 620 580 0 0 {name=l54 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 580 550 0 0 {name=l55 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 620 550 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {neutralising capacitors, each from an input to the output opposite its device's drain, cancel the drain-gate charge that the outputs kick back into the hold lines and taps} 800 420 0 0 0.3 0.3 {}
+T {neutralising capacitors, each from a held input to the output opposite its device's drain, cancel the drain-gate charge that the outputs kick back into the hold lines} 800 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CNEUT_A
 model=cap_cmim
-w=2.2u
-l=2.2u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 520 0 0 {name=lneut0a sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 800 580 0 0 {name=lneut0b sig_type=std_logic lab=INP}
-C {sg13g2_pr/cap_cmim.sym} 1000 550 0 0 {name=CNEUT_AREF
-model=cap_cmim
-w=2.2u
-l=2.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 520 0 0 {name=lneut1a sig_type=std_logic lab=preamp_n}
-C {lab_pin.sym} 1000 580 0 0 {name=lneut1b sig_type=std_logic lab=REFP}
 C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=CNEUT_B
 model=cap_cmim
-w=2.2u
-l=2.2u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 520 0 0 {name=lneut2a sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1200 580 0 0 {name=lneut2b sig_type=std_logic lab=INN}
-C {sg13g2_pr/cap_cmim.sym} 1400 550 0 0 {name=CNEUT_BREF
-model=cap_cmim
-w=2.2u
-l=2.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 520 0 0 {name=lneut3a sig_type=std_logic lab=preamp_p}
-C {lab_pin.sym} 1400 580 0 0 {name=lneut3b sig_type=std_logic lab=REFN}
-T {2.2u square, 7.6 fF, matches the input device's drain-gate capacitance at typ} 800 620 0 0 0.3 0.3 {}
-T {tails of 20 uA awake at twice the master, standby devices of one eighth, wide drain switches} -60 820 0 0 0.3 0.3 {}
-T {dummies with a tail's gate area at 0.6 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
+T {2.9u square, 13 fF, about the drain-gate capacitance of a 28 um input device, none on the taps, which the 25 ohm ladder holds} 800 620 0 0 0.3 0.3 {}
+T {tails of 25 uA awake at 2.5 times the master, standby devices of one twentieth for 1.4 uA, wide drain switches} -60 820 0 0 0.3 0.3 {}
+T {dummies with a tail's gate area at 0.5 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
 l=0.5u
-w=8u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -244,7 +226,7 @@ C {lab_pin.sym} -20 950 0 0 {name=l59 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 950 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=MSWITCH_A
 l=0.13u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -256,7 +238,7 @@ C {lab_pin.sym} 180 950 0 0 {name=l63 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 220 950 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MSTANDBY_A
 l=0.5u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -300,7 +282,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 1100 0 0 {name=l77 sig_type=std_logic lab=dummy_a}
 C {lab_pin.sym} 420 1160 0 0 {name=l78 sig_type=std_logic lab=source_a}
-C {lab_pin.sym} 380 1130 0 0 {name=l79 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 380 1130 0 0 {name=l79 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 420 1130 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 780 1130 0 0 {name=CKICK_A
 model=cap_cmim
@@ -313,7 +295,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l81 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 780 1160 0 0 {name=l82 sig_type=std_logic lab=dummy_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=MTAIL_B
 l=0.5u
-w=8u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -325,7 +307,7 @@ C {lab_pin.sym} 880 950 0 0 {name=l85 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 950 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MSWITCH_B
 l=0.13u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -337,7 +319,7 @@ C {lab_pin.sym} 1080 950 0 0 {name=l89 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 1120 950 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 950 0 0 {name=MSTANDBY_B
 l=0.5u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -381,7 +363,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 1100 0 0 {name=l103 sig_type=std_logic lab=dummy_b}
 C {lab_pin.sym} 1320 1160 0 0 {name=l104 sig_type=std_logic lab=source_b}
-C {lab_pin.sym} 1280 1130 0 0 {name=l105 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 1280 1130 0 0 {name=l105 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 1320 1130 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1680 1130 0 0 {name=CKICK_B
 model=cap_cmim
@@ -393,11 +375,11 @@ spiceprefix=X
 C {lab_pin.sym} 1680 1100 0 0 {name=l107 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1680 1160 0 0 {name=l108 sig_type=std_logic lab=dummy_b}
 T {4.3 fF for the overlap charge the narrow dummy lacks} 1680 1170 0 0 0.3 0.3 {}
-T {loads and cross pair of equal size for 19 dB without hysteresis, L=1u lowering VT for headroom} -60 1470 0 0 0.3 0.3 {}
+T {loads and cross pair of equal size, four fingers of 1.25u/1u each for a common centroid, W/L of 5 holding VGS to 0.30 V at fast so the pair at 9 mV stays saturated} -60 1470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MLOAD_N
 l=1u
-w=4.5u
-ng=1
+w=5u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -408,8 +390,8 @@ C {lab_pin.sym} -20 1600 0 0 {name=l111 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MLOAD_P
 l=1u
-w=4.5u
-ng=1
+w=5u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -420,8 +402,8 @@ C {lab_pin.sym} 180 1600 0 0 {name=l115 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 220 1600 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MCROSS_N
 l=1u
-w=4.5u
-ng=1
+w=5u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -432,8 +414,8 @@ C {lab_pin.sym} 380 1600 0 0 {name=l119 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 420 1600 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MCROSS_P
 l=1u
-w=4.5u
-ng=1
+w=5u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -452,22 +434,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 1570 0 0 {name=l125 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 920 1630 0 0 {name=l126 sig_type=std_logic lab=preamp_p}
-C {lab_pin.sym} 880 1600 0 0 {name=l127 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 880 1600 0 0 {name=l127 sig_type=std_logic lab=clock_buffered}
 C {lab_pin.sym} 920 1600 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {wide, so a full-scale input leaves a few mV at the sampling edge} 960 1660 0 0 0.3 0.3 {}
-T {trim fingers of 0.2u/2.1u in units of 1, 2, 4 and 8, about 0.18 uA each for 1 mV a step, a set bit steering to preamp_p} -60 1920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=MUNIT0
-l=2.1u
-w=0.2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2020 0 0 {name=l129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2080 0 0 {name=l130 sig_type=std_logic lab=unit0}
-C {lab_pin.sym} -20 2050 0 0 {name=l131 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 2050 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {trim units of 1, 2, 4 and 8 equal fingers of 0.6u/4.2u, one instance a finger for a common-centroid row, about 0.29 uA each for 1 mV a unit at typ, a set bit steering to preamp_p} -60 1920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2050 0 0 {name=MSTEER_N0
 l=0.13u
 w=0.5u
@@ -480,30 +450,6 @@ C {lab_pin.sym} 220 2020 0 0 {name=l133 sig_type=std_logic lab=unit0}
 C {lab_pin.sym} 220 2080 0 0 {name=l134 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 180 2050 0 0 {name=l135 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 220 2050 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2050 0 0 {name=MSTEER_P0
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 2020 0 0 {name=l137 sig_type=std_logic lab=unit0}
-C {lab_pin.sym} 420 2080 0 0 {name=l138 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 380 2050 0 0 {name=l139 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 420 2050 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2050 0 0 {name=MUNIT1
-l=2.1u
-w=0.4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 2020 0 0 {name=l141 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 2080 0 0 {name=l142 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 580 2050 0 0 {name=l143 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 620 2050 0 0 {name=l144 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2050 0 0 {name=MSTEER_N1
 l=0.13u
 w=0.5u
@@ -516,30 +462,6 @@ C {lab_pin.sym} 820 2020 0 0 {name=l145 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 820 2080 0 0 {name=l146 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 780 2050 0 0 {name=l147 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 820 2050 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2050 0 0 {name=MSTEER_P1
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 2020 0 0 {name=l149 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 1020 2080 0 0 {name=l150 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 980 2050 0 0 {name=l151 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 1020 2050 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2050 0 0 {name=MUNIT2
-l=2.1u
-w=0.8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2020 0 0 {name=l153 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 2080 0 0 {name=l154 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 1180 2050 0 0 {name=l155 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1220 2050 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2050 0 0 {name=MSTEER_N2
 l=0.13u
 w=0.5u
@@ -552,30 +474,6 @@ C {lab_pin.sym} 1420 2020 0 0 {name=l157 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1420 2080 0 0 {name=l158 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 1380 2050 0 0 {name=l159 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1420 2050 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2050 0 0 {name=MSTEER_P2
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 2020 0 0 {name=l161 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 1620 2080 0 0 {name=l162 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 1580 2050 0 0 {name=l163 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 1620 2050 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2050 0 0 {name=MUNIT3
-l=2.1u
-w=1.6u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 2020 0 0 {name=l165 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 2080 0 0 {name=l166 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 1780 2050 0 0 {name=l167 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1820 2050 0 0 {name=l168 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2050 0 0 {name=MSTEER_N3
 l=0.13u
 w=0.5u
@@ -588,21 +486,9 @@ C {lab_pin.sym} 2020 2020 0 0 {name=l169 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 2020 2080 0 0 {name=l170 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 1980 2050 0 0 {name=l171 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2050 0 0 {name=MSTEER_P3
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 2020 0 0 {name=l173 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 2220 2080 0 0 {name=l174 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 2180 2050 0 0 {name=l175 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 2220 2050 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2050 0 0 {name=MGATE_N
 l=0.13u
-w=2u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -610,11 +496,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2420 2020 0 0 {name=l177 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 2420 2080 0 0 {name=l178 sig_type=std_logic lab=preamp_n}
-C {lab_pin.sym} 2380 2050 0 0 {name=l179 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2380 2050 0 0 {name=l179 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2420 2050 0 0 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2050 0 0 {name=MGATE_P
 l=0.13u
-w=2u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -622,7 +508,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2620 2020 0 0 {name=l181 sig_type=std_logic lab=steer_p}
 C {lab_pin.sym} 2620 2080 0 0 {name=l182 sig_type=std_logic lab=preamp_p}
-C {lab_pin.sym} 2580 2050 0 0 {name=l183 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2580 2050 0 0 {name=l183 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2620 2050 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2250 0 0 {name=MRAISE_N
 l=0.13u
@@ -634,7 +520,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2420 2220 0 0 {name=l185 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 2280 0 0 {name=l186 sig_type=std_logic lab=steer_n}
-C {lab_pin.sym} 2380 2250 0 0 {name=l187 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2380 2250 0 0 {name=l187 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2420 2250 0 0 {name=l188 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2250 0 0 {name=MRAISE_P
 l=0.13u
@@ -646,10 +532,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2620 2220 0 0 {name=l189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 2280 0 0 {name=l190 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buf}
+C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2620 2250 0 0 {name=l192 sig_type=std_logic lab=VDD}
-T {trim gated with the tails, the raises stopping the unit current at once} 2340 2340 0 0 0.3 0.3 {}
-T {PMOS-input StrongARM with 2u/0.25u inputs, outputs and stack nodes reset low while LATCH is low} -60 2570 0 0 0.3 0.3 {}
+T {trim gated with the tails, the raises stopping the unit current at once, gates of 5 um draining the steering nodes from VDD within the 2 ns between WAKE and the sampling edge at slow} 2340 2340 0 0 0.3 0.3 {}
+T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 8u/0.5u pair in four fingers and the longer cross pairs bring its offset at fast to 1.6 mV at the input, and larger cross pairs would cost 0.1 mW more in the decision nodes} -60 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
 w=2u
@@ -663,9 +549,9 @@ C {lab_pin.sym} 20 2730 0 0 {name=l194 sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} -20 2700 0 0 {name=l195 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 20 2700 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MLATCH_N
-l=0.25u
-w=2u
-ng=1
+l=0.5u
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -675,9 +561,9 @@ C {lab_pin.sym} 220 2730 0 0 {name=l198 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 180 2700 0 0 {name=l199 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 220 2700 0 0 {name=l200 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=MLATCH_P
-l=0.25u
-w=2u
-ng=1
+l=0.5u
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -687,7 +573,7 @@ C {lab_pin.sym} 420 2730 0 0 {name=l202 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 380 2700 0 0 {name=l203 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 420 2700 0 0 {name=l204 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2700 0 0 {name=MREGEN_PP
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -699,7 +585,7 @@ C {lab_pin.sym} 620 2730 0 0 {name=l206 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 580 2700 0 0 {name=l207 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 620 2700 0 0 {name=l208 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MREGEN_PN
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -711,8 +597,8 @@ C {lab_pin.sym} 820 2730 0 0 {name=l210 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 780 2700 0 0 {name=l211 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 820 2700 0 0 {name=l212 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MREGEN_NP
-l=0.13u
-w=0.5u
+l=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -723,8 +609,8 @@ C {lab_pin.sym} 620 2930 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 2900 0 0 {name=l215 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 620 2900 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MREGEN_NN
-l=0.13u
-w=0.5u
+l=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -918,3 +804,328 @@ spiceprefix=X
 C {lab_pin.sym} 1000 3870 0 0 {name=l277 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 1000 3930 0 0 {name=l278 sig_type=std_logic lab=VSS}
 T {estimated wire loads of 5 fF and 2 fF, dropped once the slice is drawn} 340 3960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=MUNIT0_1
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2020 0 0 {name=l279 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2080 0 0 {name=l280 sig_type=std_logic lab=unit0}
+C {lab_pin.sym} -20 2050 0 0 {name=l281 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 2050 0 0 {name=l282 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2050 0 0 {name=MUNIT1_1
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2020 0 0 {name=l283 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 2080 0 0 {name=l284 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 580 2050 0 0 {name=l285 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 2050 0 0 {name=l286 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2050 0 0 {name=MUNIT1_2
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2020 0 0 {name=l287 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2080 0 0 {name=l288 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 1180 2050 0 0 {name=l289 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1220 2050 0 0 {name=l290 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2050 0 0 {name=MUNIT2_1
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 2020 0 0 {name=l291 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2080 0 0 {name=l292 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 1780 2050 0 0 {name=l293 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 2050 0 0 {name=l294 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2250 0 0 {name=MUNIT2_2
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2220 0 0 {name=l295 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2280 0 0 {name=l296 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} -20 2250 0 0 {name=l297 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 2250 0 0 {name=l298 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2250 0 0 {name=MUNIT2_3
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2220 0 0 {name=l299 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2280 0 0 {name=l300 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 180 2250 0 0 {name=l301 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 2250 0 0 {name=l302 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2250 0 0 {name=MUNIT2_4
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2220 0 0 {name=l303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2280 0 0 {name=l304 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 380 2250 0 0 {name=l305 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 420 2250 0 0 {name=l306 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2250 0 0 {name=MUNIT3_1
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2220 0 0 {name=l307 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 2280 0 0 {name=l308 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 580 2250 0 0 {name=l309 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 2250 0 0 {name=l310 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2250 0 0 {name=MUNIT3_2
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2220 0 0 {name=l311 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 2280 0 0 {name=l312 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 780 2250 0 0 {name=l313 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 820 2250 0 0 {name=l314 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2250 0 0 {name=MUNIT3_3
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2220 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 2280 0 0 {name=l316 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 980 2250 0 0 {name=l317 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1020 2250 0 0 {name=l318 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2250 0 0 {name=MUNIT3_4
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2220 0 0 {name=l319 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2280 0 0 {name=l320 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1180 2250 0 0 {name=l321 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1220 2250 0 0 {name=l322 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2250 0 0 {name=MUNIT3_5
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 2220 0 0 {name=l323 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2280 0 0 {name=l324 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1380 2250 0 0 {name=l325 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1420 2250 0 0 {name=l326 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2250 0 0 {name=MUNIT3_6
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2220 0 0 {name=l327 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 2280 0 0 {name=l328 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1580 2250 0 0 {name=l329 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1620 2250 0 0 {name=l330 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2250 0 0 {name=MUNIT3_7
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 2220 0 0 {name=l331 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2280 0 0 {name=l332 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1780 2250 0 0 {name=l333 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 2250 0 0 {name=l334 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2250 0 0 {name=MUNIT3_8
+l=4.2u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 2220 0 0 {name=l335 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 2280 0 0 {name=l336 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 1980 2250 0 0 {name=l337 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2020 2250 0 0 {name=l338 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2050 0 0 {name=MSTEER_P0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2020 0 0 {name=l339 sig_type=std_logic lab=unit0}
+C {lab_pin.sym} 420 2080 0 0 {name=l340 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 380 2050 0 0 {name=l341 sig_type=std_logic lab=trim0_bar}
+C {lab_pin.sym} 420 2050 0 0 {name=l342 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2050 0 0 {name=MTRIM0P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 2020 0 0 {name=l343 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 2080 0 0 {name=l344 sig_type=std_logic lab=trim0_bar}
+C {lab_pin.sym} 2780 2050 0 0 {name=l345 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 2820 2050 0 0 {name=l346 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2250 0 0 {name=MTRIM0N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 2220 0 0 {name=l347 sig_type=std_logic lab=trim0_bar}
+C {lab_pin.sym} 2820 2280 0 0 {name=l348 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 2250 0 0 {name=l349 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 2820 2250 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=MSTEER_P1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2020 0 0 {name=l351 sig_type=std_logic lab=unit1}
+C {lab_pin.sym} 1020 2080 0 0 {name=l352 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 980 2050 0 0 {name=l353 sig_type=std_logic lab=trim1_bar}
+C {lab_pin.sym} 1020 2050 0 0 {name=l354 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2050 0 0 {name=MTRIM1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2020 0 0 {name=l355 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 2080 0 0 {name=l356 sig_type=std_logic lab=trim1_bar}
+C {lab_pin.sym} 2980 2050 0 0 {name=l357 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 3020 2050 0 0 {name=l358 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2250 0 0 {name=MTRIM1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2220 0 0 {name=l359 sig_type=std_logic lab=trim1_bar}
+C {lab_pin.sym} 3020 2280 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 2250 0 0 {name=l361 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 3020 2250 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2050 0 0 {name=MSTEER_P2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2020 0 0 {name=l363 sig_type=std_logic lab=unit2}
+C {lab_pin.sym} 1620 2080 0 0 {name=l364 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 1580 2050 0 0 {name=l365 sig_type=std_logic lab=trim2_bar}
+C {lab_pin.sym} 1620 2050 0 0 {name=l366 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2050 0 0 {name=MTRIM2P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 2020 0 0 {name=l367 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 2080 0 0 {name=l368 sig_type=std_logic lab=trim2_bar}
+C {lab_pin.sym} 3180 2050 0 0 {name=l369 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 3220 2050 0 0 {name=l370 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2250 0 0 {name=MTRIM2N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 2220 0 0 {name=l371 sig_type=std_logic lab=trim2_bar}
+C {lab_pin.sym} 3220 2280 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3180 2250 0 0 {name=l373 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 3220 2250 0 0 {name=l374 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2050 0 0 {name=MSTEER_P3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 2020 0 0 {name=l375 sig_type=std_logic lab=unit3}
+C {lab_pin.sym} 2220 2080 0 0 {name=l376 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2180 2050 0 0 {name=l377 sig_type=std_logic lab=trim3_bar}
+C {lab_pin.sym} 2220 2050 0 0 {name=l378 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 2050 0 0 {name=MTRIM3P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 2020 0 0 {name=l379 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 2080 0 0 {name=l380 sig_type=std_logic lab=trim3_bar}
+C {lab_pin.sym} 3380 2050 0 0 {name=l381 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 3420 2050 0 0 {name=l382 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2250 0 0 {name=MTRIM3N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 2220 0 0 {name=l383 sig_type=std_logic lab=trim3_bar}
+C {lab_pin.sym} 3420 2280 0 0 {name=l384 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 2250 0 0 {name=l385 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 3420 2250 0 0 {name=l386 sig_type=std_logic lab=VSS}
+T {trim bit inverters, so that both steering switches are PMOS, which pass the unit current at slow where an NMOS switch to 0.5 V barely conducts} 2740 1960 0 0 0.3 0.3 {}

@@ -97,7 +97,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l25 sig_type=std_logic lab=HOLDP}
 C {lab_pin.sym} 20 130 0 1 {name=l26 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -20 100 0 0 {name=l27 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {20 um in four fingers, about 40 ohm at typ and 60 ohm at slow against 2.1 pF of hold capacitor, comparator gates and wire} 160 80 0 0 0.3 0.3 {}
+T {20 um in four fingers, about 40 ohm at typ and 60 ohm at slow against 3.2 pF of hold capacitor, comparator gates and wire} 160 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Minput_p
 l=0.13u
 w=4u
@@ -213,15 +213,15 @@ C {lab_pin.sym} 0 1510 0 0 {name=l61 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 0 1570 0 0 {name=l62 sig_type=std_logic lab=bottom_p}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=Chold_p
 model=cap_cmim
-w=18.2u
-l=18.2u
+w=25.7u
+l=25.7u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 0 1670 0 0 {name=l63 sig_type=std_logic lab=HOLDP}
 C {lab_pin.sym} 0 1730 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {0.3 pF lifts the gate about 0.85 VDD above the input} 160 1520 0 0 0.3 0.3 {}
-T {0.5 pF a side, beside about 1.4 pF of comparator input gates} 160 1680 0 0 0.3 0.3 {}
+T {1 pF a side, beside about 2 pF of comparator gates and neutralisers, so the array's kickback moves the held input less} 160 1680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=Msample_n
 l=0.13u
 w=20u
@@ -341,8 +341,8 @@ C {lab_pin.sym} 1400 1510 0 0 {name=l101 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1400 1570 0 0 {name=l102 sig_type=std_logic lab=bottom_n}
 C {sg13g2_pr/cap_cmim.sym} 1400 1700 0 0 {name=Chold_n
 model=cap_cmim
-w=18.2u
-l=18.2u
+w=25.7u
+l=25.7u
 m=1
 spiceprefix=X
 }
