@@ -13,8 +13,9 @@ vtap31 tap31 0 290.625m
 
 * clocks through 50 ohm with 100 ps edges
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-vwake wake_source 0 pulse(0 {vdd} 6n 100p 100p 9.9n 20n)
-vlatch latch_source 0 pulse(0 {vdd} 13n 100p 100p 4.9n 20n)
+* WAKE rises 7 ns before LATCH at 15 ns and falls 3 ns after it
+vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p 9.9n 20n)
+vlatch latch_source 0 pulse(0 {vdd} 15n 100p 100p 3.9n 20n)
 rclk clk_source clk 50
 rwake wake_source wake 50
 rlatch latch_source latch 50
@@ -63,23 +64,27 @@ tran 0.5n 195n
 let half = v(vdd)[0]/2
 let wrong_decisions = 0
 let preamp_min_mv = 1e3
+let preamp_gain_mv = 1e3
 
-* decision n is read over the last nanosecond before decision n+1
+* decision n is read over the last nanosecond before decision n+1, whose LATCH rises at 35 ns + 20 ns*n
 foreach k 1 16 31
   let output = v(out{$k})
   let preamp = v(xs{$k}.preamp_p) - v(xs{$k}.preamp_n)
   foreach n 1 2 5 6
-    let window = (time ge 31.9n + 20n*$n)*(time le 32.9n + 20n*$n)
+    let window = (time ge 33.9n + 20n*$n)*(time le 34.9n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) lt half)
   end
   foreach n 0 3 4 7 8
-    let window = (time ge 31.9n + 20n*$n)*(time le 32.9n + 20n*$n)
+    let window = (time ge 33.9n + 20n*$n)*(time le 34.9n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) gt half)
   end
 
 * preamplifier output at the LATCH edge, signed so that the right sign is positive
+* code 8 moves the threshold down by one trim unit, so the half sum of the margins of a pair of opposite
+* samples is also kept, which is the output for 4.69 mV about the threshold at its code
+  let pair = 0
   foreach n 1 3 5 7
-    let at = 13.05n + 20n*$n
+    let at = 15.05n + 20n*$n
     let early = vecmax(time*(time le at))
     let late = vecmin(time + (time le at))
     let before = mean(preamp*(time eq early))/mean(time eq early)
@@ -88,9 +93,16 @@ foreach k 1 16 31
     if margin lt preamp_min_mv
       let preamp_min_mv = margin
     end
+    let pair = pair + margin/2
+    if ($n eq 3) + ($n eq 7)
+      if pair lt preamp_gain_mv
+        let preamp_gain_mv = pair
+      end
+      let pair = 0
+    end
   end
 end
-print wrong_decisions preamp_min_mv
+print wrong_decisions preamp_min_mv preamp_gain_mv
 .endc
 
 .end

@@ -25,14 +25,14 @@ xslice_clock_n slice_clock clk_buffered 0 0 sg13_lv_nmos w=0.5u l=0.13u m=31
 xslice_clock_p slice_clock clk_buffered vdd vdd sg13_lv_pmos w=1u l=0.13u m=31
 xwire_clk clk_buffered 0 cparasitic c=165f
 
-* comparator input devices on the hold lines
-* the bench holds each pair's common source and drain where the preamplifier puts them
-vsource pair_source 0 0.85
-vdrain pair_drain 0 0.35
-xpair_p pair_drain holdp pair_source vdd sg13_lv_pmos w=14u l=0.36u ng=4 m=31
-xpair_n pair_drain holdn pair_source vdd sg13_lv_pmos w=14u l=0.36u ng=4 m=31
-xneutral_p pair_drain holdp cap_cmim w=2.2u l=2.2u m=31
-xneutral_n pair_drain holdn cap_cmim w=2.2u l=2.2u m=31
+* comparator input devices and their neutralising capacitors on the hold lines
+* the bench holds each pair's common source and drain where the preamplifier puts them at mid-scale
+vsource pair_source 0 0.67
+vdrain pair_drain 0 0.37
+xpair_p pair_drain holdp pair_source vdd sg13_lv_pmos w=28u l=0.36u ng=8 m=31
+xpair_n pair_drain holdn pair_source vdd sg13_lv_pmos w=28u l=0.36u ng=8 m=31
+xneutral_p pair_drain holdp cap_cmim w=2.9u l=2.9u m=31
+xneutral_n pair_drain holdn cap_cmim w=2.9u l=2.9u m=31
 xwire_holdp holdp 0 cparasitic c=175f
 xwire_holdn holdn 0 cparasitic c=175f
 
