@@ -39,6 +39,7 @@ sim: all venv
 
 mc: all venv
 	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
+	$(PYTHON) benches/mismatch_summary.py build/signoff/virta.sim.trim/spec/values.csv $(CORNER)
 
 trim: mc
 	$(PYTHON) benches/collect_codes.py build/signoff/virta.sim.trim/spec/trim build/trim/$(CORNER).csv
