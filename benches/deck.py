@@ -29,11 +29,9 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
-def compose(deck, folder, params=None, keep_measures=True):
+def compose(deck, folder, params=None):
     """A runnable copy of a plain deck in folder: its title, the corner's header and cells, then its body."""
     title, _, body = inline(deck).partition("\n")
-    if not keep_measures:
-        body = re.sub(r"(?im)^\.meas.*$", "", body)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
@@ -71,6 +69,25 @@ def columns(path):
         raise ValueError(f"{path} is not a wrdata table")
     data = np.array(table, dtype=float)
     return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
+
+
+def raw(path):
+    """{name: values} of an ngspice binary raw file of real vectors, time among them."""
+    data = Path(path).read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path} is not a binary raw file")
+    header = head.decode(errors="replace")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", header)
+    if not count or not points or "Flags: real" not in header:
+        raise ValueError(f"{path} has no real vectors with their counts")
+    count, points = int(count[1]), int(points[1])
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", header.partition("\nVariables:")[2])
+    if len(names) != count or len(body) != 8 * count * points:
+        raise ValueError(f"{path} holds {len(body)} bytes for {count} vectors of {points} points")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name.lower(): table[:, i] for i, name in enumerate(names)}
 
 
 def codes(times, time, bits, vdd):

@@ -88,6 +88,8 @@ rinn inn_source inn 50
 .tran 1n {stop}
 
 .control
+* the encoder's XSPICE devices cut trtol to 1 for the whole circuit, so the default is restored
+set xtrtol=7
 run
 wrdata staircase.dat v(code0) v(code1) v(code2) v(code3) v(code4)
 * batch mode runs the .tran card again after the control block unless it quits here

@@ -4,11 +4,14 @@ import pytest
 from virta.measure import (
     LSB,
     code_errors,
+    crossings,
     fit_hold,
+    hold_drift,
     ideal_codes,
     ideal_sndr_db,
     sndr_db,
     thd_dbc,
+    therm_margin,
 )
 
 LENGTH = 64
@@ -230,3 +233,77 @@ def test_garbled_held_samples_fail(held):
         ideal_codes(held)
     with pytest.raises(ValueError):
         ideal_sndr_db(held, 1)
+
+
+# crossings, hold drift and thermometer margin
+
+def test_crossings_of_a_known_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossings(time, values, 0.25) == pytest.approx([0.25, 1.75, 2.25, 3.75])
+    assert crossings(time, values, 0.25, rising=True) == pytest.approx([0.25, 2.25])
+    assert crossings(time, values, 0.25, rising=False) == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_of_a_flat_wave_are_none():
+    assert crossings([0.0, 1.0, 2.0], [0.2, 0.3, 0.2], 0.5).size == 0
+
+
+def test_hold_drift_of_a_known_droop():
+    time = np.linspace(0, 40e-9, 401)
+    held = 0.1 - 1e5 * time
+    starts = np.array([10.6e-9, 30.6e-9])
+    ends = np.array([13e-9, 33e-9])
+    assert hold_drift(time, held, starts, ends) == pytest.approx(2.4e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_hold_drift_takes_the_largest_window_in_either_order(order):
+    time = np.linspace(0, 40e-9, 401)
+    held = np.where(time < 20e-9, 1e4 * time, 2e-4 + 3e5 * (time - 20e-9))
+    starts = np.array([10.6e-9, 30.6e-9])[list(order)]
+    ends = np.array([13e-9, 33e-9])[list(order)]
+    assert hold_drift(time, held, starts, ends) == pytest.approx(7.2e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_therm_margin_takes_the_latest_change_in_either_order(order):
+    latch = [13e-9, 33e-9]
+    clock = [20e-9, 40e-9]
+    changes = np.array([14e-9, 37.5e-9])[list(order)]
+    assert therm_margin(changes, latch, clock) == pytest.approx(2.5e-9)
+
+
+def test_a_change_after_its_clock_rise_gives_a_negative_margin():
+    assert therm_margin([20.5e-9], [13e-9, 33e-9], [20e-9, 40e-9]) == pytest.approx(-0.5e-9)
+
+
+@pytest.mark.parametrize("changes, latch, clock", [
+    ([12e-9], [13e-9], [20e-9]),
+    ([14e-9], [13e-9], [10e-9]),
+    ([], [13e-9], [20e-9]),
+    ([float("nan")], [13e-9], [20e-9]),
+    (["14n"], [13e-9], [20e-9]),
+])
+def test_garbled_margins_fail(changes, latch, clock):
+    with pytest.raises(ValueError):
+        therm_margin(changes, latch, clock)
+
+
+@pytest.mark.parametrize("time, held, starts, ends", [
+    ([0.0, 1.0, 2.0], [0.0, 0.1], [0.5], [1.5]),
+    ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], [1.5], [0.5]),
+    ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], [0.5], [2.5]),
+    ([0.0, 1.0, 2.0], [0.0, float("inf"), 0.2], [0.5], [1.5]),
+    ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], [0.5, 0.6], [1.5]),
+])
+def test_garbled_drifts_fail(time, held, starts, ends):
+    with pytest.raises(ValueError):
+        hold_drift(time, held, starts, ends)
+
+
+def test_garbled_crossings_fail():
+    with pytest.raises(ValueError):
+        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0], [0.0, 1.0, 0.0], 0.5)

@@ -156,3 +156,59 @@ def code_errors(codes, held):
 
 def ideal_sndr_db(held, cycles):
     return sndr_db(ideal_codes(held), cycles)
+
+
+def crossings(time, values, level, rising=None):
+    """Times at which values pass level, by linear interpolation between points.
+
+    rising selects upward (True) or downward (False) crossings, or both (None).
+    """
+    time = _samples(time, "time")
+    values = _samples(values, "values")
+    if time.size != values.size or time.size < 2:
+        raise ValueError(f"{time.size} times against {values.size} values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("times must not decrease")
+
+    above = values > level
+    step = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        step = step[above[step + 1] == bool(rising)]
+    share = (level - values[step]) / (values[step + 1] - values[step])
+    return time[step] + share * (time[step + 1] - time[step])
+
+
+def hold_drift(time, held, starts, ends):
+    """Largest change of the held voltage from each start time to its end time."""
+    time = _samples(time, "time")
+    held = _samples(held, "held")
+    starts = _samples(starts, "starts")
+    ends = _samples(ends, "ends")
+    if time.size != held.size:
+        raise ValueError(f"{time.size} times against {held.size} held values")
+    if starts.size != ends.size:
+        raise ValueError(f"{starts.size} start times against {ends.size} end times")
+    if np.any(ends <= starts):
+        raise ValueError("every end must follow its start")
+    if starts.min() < time[0] or ends.max() > time[-1]:
+        raise ValueError("the windows reach outside the waveform")
+    return float(np.max(np.abs(np.interp(ends, time, held) - np.interp(starts, time, held))))
+
+
+def therm_margin(changes, latch_rises, clock_rises):
+    """Shortest time from a thermometer output's change to the clock rise that registers it.
+
+    A change belongs to the decision of the latest LATCH rise before it, and that
+    decision is registered by the first clock rise after the LATCH rise, so a
+    change that comes after its clock rise gives a negative margin.
+    """
+    changes = _samples(changes, "changes")
+    latch_rises = np.sort(_samples(latch_rises, "latch_rises"))
+    clock_rises = np.sort(_samples(clock_rises, "clock_rises"))
+    decision = np.searchsorted(latch_rises, changes, side="right") - 1
+    if np.any(decision < 0):
+        raise ValueError("a change comes before the first LATCH rise")
+    register = np.searchsorted(clock_rises, latch_rises[decision], side="right")
+    if np.any(register >= clock_rises.size):
+        raise ValueError("a decision has no clock rise after it")
+    return float(np.min(clock_rises[register] - changes))
