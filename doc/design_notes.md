@@ -10,19 +10,32 @@ The first converter deck used gear integration with a relative tolerance of 1e-4
 have taken 3.6 hours. The device load took 80 % of that time, about 14 us for each PSP transistor and
 Newton iteration, with about 1,950 transistors in the converter. The deck now uses trapezoidal
 integration, a relative tolerance of 1e-3 and a largest step of 1 ns, and most timepoints fall at the
-six clock edges of each period.
+six clock edges of each period. In the clean-clone CI run of 2026-12-21 the 68-period record still took
+2,618 s at typ, 2,960 s at slow and 2,577 s at fast.
 
-Measured on one core at typ with the present circuit, a 5-period run (`benches/converter.py
---periods 5`) took 243 s of ngspice CPU. In the clean-clone CI run of 2026-12-21 the whole 68-period
-record took 2,618 s at typ, 2,960 s at slow and 2,577 s at fast, with eight runs sharing the
-machine's eight cores.
+Every converter and staircase log also said "Reducing trtol to 1 for xspice 'A' devices". The
+encoder's d_cosim devices make ngspice cut its truncation-error tolerance from 7 to 1 for the whole
+circuit. The control variable xtrtol restores it. Two 5-period runs of the converter deck
+(`converter.py --samples 1`, scratch copies of the composed deck run side by side on 2026-12-21) gave
+the following. The held samples are read 50 ps before each buffered LATCH edge, and the codes 10 ns
+after each CLK rise.
 
-The record stays over the plan's 15 minutes and the 20 minutes allowed for one core, and it cannot
-come down much on this circuit. Each period needed about 440 timepoints in the first trapezoidal runs,
-set by the clock edges and the 31 latch decisions, and each timepoint evaluates all 1,950 transistors a few times at about 14 us
-each. A tolerance looser than 1e-3 was not tried, since the held samples that it would move are the
-ones the agreement row compares. The three corners run in parallel in CI, so the converter sets the CI wall time
-at about one record. The bench's `minutes` is twice the slowest corner's measured time.
+| Corner | trtol | Transient iterations | Timepoints | CPU | Largest held-sample change | Codes |
+|---|---|---|---|---|---|---|
+| typ | 1 | 8,181 | 2,302 | 285 s | | 3 25 9 17 18 |
+| typ | 7 | 4,338 | 1,099 | 150 s | 0.113 mV | 3 25 9 17 18 |
+| slow | 1 | 9,248 | 2,580 | 323 s | | 2 26 9 18 18 |
+| slow | 7 | 4,992 | 1,123 | 173 s | 0.075 mV | 2 26 9 18 18 |
+
+Both changes stay under the 0.2 mV that the agreement with the model can afford, and no code moved, so
+the converter and staircase decks set xtrtol to 7. A relative tolerance of 2e-3 on top of it was tried
+in the same way and gave no gain (166 s at typ and 176 s at slow), so it was not kept.
+
+The record is now run as two pieces of 32 samples side by side, each with its own three settling
+periods and its own input phase, so that together they form the same 64-sample coherent record at
+29/64 of fs. This costs four more periods of CPU and halves the record's wall time. A 4-sample run in
+two pieces at typ (2026-12-21) gave held samples whose fit to the input sine has a sampling delay of
+137 ps, as the whole record had before, so the second piece continues the first one's phase.
 
 ## Trim bench applied no trim code
 
