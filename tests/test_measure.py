@@ -9,9 +9,12 @@ from virta.measure import (
     hold_drift,
     ideal_codes,
     ideal_sndr_db,
+    settle_time,
+    slowest,
     sndr_db,
     thd_dbc,
     therm_margin,
+    window_mean,
 )
 
 LENGTH = 64
@@ -307,3 +310,58 @@ def test_garbled_crossings_fail():
         crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
     with pytest.raises(ValueError):
         crossings([0.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+# averages and settling
+
+def test_window_mean_of_a_ramp_between_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert window_mean(time, 2 * time, 0.5, 2.5) == pytest.approx(3.0)
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 20e-9, 20001)
+    current = 20e-6 * (1 - np.exp(-time / 1e-9))
+    assert settle_time(time, current, 20e-6, 0.0, 19e-9) == pytest.approx(1e-9 * np.log(20), rel=1e-4)
+
+
+def test_settle_time_of_a_negative_current_and_a_late_start():
+    time = np.linspace(0, 20e-9, 20001)
+    current = np.where(time < 5e-9, -2e-6, -20e-6 * (1 - 0.9 * np.exp(-(time - 5e-9) / 2e-9)))
+    assert settle_time(time, current, -20e-6, 5e-9, 19e-9) == pytest.approx(2e-9 * np.log(18), rel=1e-4)
+
+
+def test_a_current_that_never_settles_gives_the_window():
+    time = np.linspace(0, 20e-9, 201)
+    assert settle_time(time, np.full(time.size, 15e-6), 20e-6, 2e-9, 11.5e-9) == pytest.approx(9.5e-9)
+
+
+def test_a_current_already_settled_gives_zero():
+    time = np.linspace(0, 20e-9, 201)
+    assert settle_time(time, np.full(time.size, 19.5e-6), 20e-6, 2e-9, 11.5e-9) == 0.0
+
+
+@pytest.mark.parametrize("times, expected", [([1e-9, 3e-9, 2e-9], (1, 3e-9)), ([3e-9, 1e-9, 2e-9], (0, 3e-9))])
+def test_slowest_in_either_order(times, expected):
+    assert slowest(times) == (expected[0], pytest.approx(expected[1]))
+
+
+@pytest.mark.parametrize("time, values, target, start, stop", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0], 1.0, 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0, 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.0, 1.5, 0.5),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.0, 0.5, 2.5),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 1.0, 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], 1.0, 0.5, 1.5),
+])
+def test_garbled_settling_fails(time, values, target, start, stop):
+    with pytest.raises(ValueError):
+        settle_time(time, values, target, start, stop)
+    if target != 0:
+        with pytest.raises(ValueError):
+            window_mean(time, values, start, stop)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        slowest([])

@@ -212,3 +212,51 @@ def therm_margin(changes, latch_rises, clock_rises):
     if np.any(register >= clock_rises.size):
         raise ValueError("a decision has no clock rise after it")
     return float(np.min(clock_rises[register] - changes))
+
+
+def window_mean(time, values, start, stop):
+    """Mean of values from start to stop, by the trapezoidal rule with both ends interpolated."""
+    time = _samples(time, "time")
+    values = _samples(values, "values")
+    if time.size != values.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time and values must be equal in length, at least two long, with times in order")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} lies outside the waveform")
+    inner = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inner], [stop]])
+    level = np.interp(points, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def settle_time(time, values, target, start, stop, band=0.05):
+    """Time from start at which values enter band (a share of target) about target and stay there until stop.
+
+    Values still outside the band at stop give the whole window, stop minus start.
+    """
+    time = _samples(time, "time")
+    values = _samples(values, "values")
+    if time.size != values.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time and values must be equal in length, at least two long, with times in order")
+    if not np.isfinite(target) or target == 0:
+        raise ValueError("target must be a finite, non-zero value")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} lies outside the waveform")
+
+    inner = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inner], [stop]])
+    error = np.abs(np.interp(points, time, values) / target - 1) - band
+    if error[-1] > 0:
+        return float(stop - start)
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share = error[last] / (error[last] - error[last + 1])
+    return float(points[last] + share * (points[last + 1] - points[last]) - start)
+
+
+def slowest(times):
+    """Index and value of the largest of several settling times."""
+    times = _samples(times, "times")
+    index = int(np.argmax(times))
+    return index, float(times[index])

@@ -1,0 +1,146 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+from virta import measure  # noqa: E402
+
+SLICES = 31
+TAIL_DRAINS = ("tail_a", "tail_b")
+ACTIVE_FROM, ACTIVE_TO = 46e-9, 56e-9
+FIRST_WAKE_AFTER = 1e-6
+LAST_WAKE_AFTER = 1380e-9
+EARLIER_WAKE_AFTER = 1280e-9
+SETTLE_WINDOW = 9.5e-9
+VBP_BEFORE, VBP_AFTER = 0.2e-9, 4e-9
+
+
+def subcircuit(netlist, name):
+    """The device lines of one subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends", text)
+    if not found:
+        raise ValueError(f"{netlist} has no subcircuit {name}")
+    return [line.split() for line in found[1].split("\n") if line.strip() and not line.startswith("*")]
+
+
+def tail_devices(netlist):
+    """Names of the comparator's tail devices for each tail drain: PMOS with the gate on VBP.
+
+    The names are read from the netlist that is simulated, since an extracted slice numbers
+    its devices anew.
+    """
+    tails = {drain: [] for drain in TAIL_DRAINS}
+    for fields in subcircuit(netlist, "comparator"):
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
+            drain, gate = fields[1].lower(), fields[2].lower()
+            if gate == "vbp" and drain in tails:
+                tails[drain].append(fields[0].lower())
+    for drain, names in tails.items():
+        if not names:
+            raise ValueError(f"{netlist} has no PMOS from VBP to {drain} in the comparator")
+    return tails
+
+
+def probes(tails):
+    """For each tail of each slice, the device currents that add up to it."""
+    return {
+        (k, drain): [f"@n.xarray.xslice{k}.{name}.nsg13_lv_pmos[ids]" for name in names]
+        for k in range(1, SLICES + 1)
+        for drain, names in tails.items()
+    }
+
+
+def control(vectors):
+    saves = "".join(f".save {vector}\n" for vector in ["v(vdd)", "v(vbp)", "v(wake)", *vectors])
+    # reset keeps the .save lines, unlike a save inside the control block
+    return saves + """.control
+set filetype=binary
+alterparam hold=1
+alterparam standby=0
+reset
+tran 0.2n 60n 0 2n
+write active.raw
+alterparam hold=0
+alterparam standby=1u
+reset
+tran 0.2n 1400n 0 2n
+write wake.raw
+quit
+.endc
+"""
+
+
+def currents(waves, tails):
+    # the raw file names a device current as i(probe)
+    return {key: sum(waves[f"i({name})"] for name in names) for key, names in tails.items()}
+
+
+def rising_after(time, wave, level, after):
+    edges = measure.crossings(time, wave, level, rising=True)
+    edges = edges[edges >= after]
+    if edges.size == 0:
+        raise ValueError(f"no rising edge after {after:g} s")
+    return edges[0]
+
+
+def simulate(folder, tails):
+    target = deck.compose(deck.ROOT / "benches/wake.sp", folder)
+    vectors = [probe for names in tails.values() for probe in names]
+    target.write_text(re.sub(r"(?im)^\.end\s*$", lambda _: control(vectors) + ".end", target.read_text()))
+    deck.run(target, folder)
+
+
+def report(folder, tails):
+    # active current of each tail with WAKE held high from a settled VBP
+    waves = deck.raw(folder / "active.raw")
+    active = {key: measure.window_mean(waves["time"], wave, ACTIVE_FROM, ACTIVE_TO) for key, wave in currents(waves, tails).items()}
+
+    waves = deck.raw(folder / "wake.raw")
+    time, vbp = waves["time"], waves["v(vbp)"]
+    half = waves["v(vdd)"][0] / 2
+    tail_currents = currents(waves, tails)
+    keys = list(tail_currents)
+    earlier = rising_after(time, waves["v(wake)"], half, EARLIER_WAKE_AFTER)
+    results = {}
+    for case, after in (("first", FIRST_WAKE_AFTER), ("last", LAST_WAKE_AFTER)):
+        edge = rising_after(time, waves["v(wake)"], half, after)
+        settle = [measure.settle_time(time, tail_currents[key], active[key], edge, edge + SETTLE_WINDOW) for key in keys]
+        index, worst = measure.slowest(settle)
+        before = np.interp(edge - VBP_BEFORE, time, vbp)
+        window = (time >= edge) & (time <= edge + VBP_AFTER)
+        results[case] = {
+            "settle": worst,
+            "slowest": f"{keys[index][0]}{keys[index][1][-1]}",
+            "step": np.interp(edge + VBP_AFTER, time, vbp) - before,
+            "peak": np.max(np.abs(vbp[window] - before)),
+            "before": before,
+        }
+    first, last = results["first"], results["last"]
+
+    # tails are named by slice and pair, such as 16a
+    print(f"settle_ns = {max(first['settle'], last['settle']) * 1e9:.4f}")
+    print(f"settle_first_ns = {first['settle'] * 1e9:.4f}")
+    print(f"settle_last_ns = {last['settle'] * 1e9:.4f}")
+    print(f"slowest tails: {first['slowest']} at the first wake, {last['slowest']} in the steady state")
+    print(f"vbp_step_mv = {max(abs(first['step']), abs(last['step'])) * 1e3:.4f}")
+    print(f"vbp_step_first_mv = {first['step'] * 1e3:.4f}")
+    print(f"vbp_step_last_mv = {last['step'] * 1e3:.4f}")
+    print(f"vbp_peak_mv = {max(first['peak'], last['peak']) * 1e3:.4f}")
+    print(f"vbp_drift_mv = {(last['before'] - np.interp(earlier - VBP_BEFORE, time, vbp)) * 1e3:.4f}")
+    print(f"tail_active_ua = {abs(active[(16, 'tail_a')]) * 1e6:.4f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    tails = probes(tail_devices(os.environ["SIGNOFF_NETLIST"]))
+    simulate(folder, tails)
+    report(folder, tails)
+
+
+if __name__ == "__main__":
+    main()
