@@ -54,14 +54,13 @@ def read_piece(folder, count, vdd):
     held = np.interp(latch - HELD_BEFORE_LATCH, time, held_wave)
     drift = measure.hold_drift(time, held_wave, sampling + DRIFT_FROM, latch)
 
-    # only the decisions of the record's own periods count
-    window_end = latch_rises[latch_rises > latch[-1]]
-    if window_end.size == 0:
-        raise ValueError(f"{folder} ends before the LATCH rise after the record")
+    # only the decisions of the record's own periods count, up to the run's end
+    later = latch_rises[latch_rises > latch[-1]]
+    window_end = later[0] if later.size else time[-1]
     changes = []
     for k in range(1, THERMOMETER + 1):
         found = measure.crossings(time, waves[f"v(xadc.therm{k})"], vdd / 2)
-        changes.append(found[(found >= latch[0]) & (found < window_end[0])])
+        changes.append(found[(found >= latch[0]) & (found <= window_end)])
     margin = measure.therm_margin(np.concatenate(changes), latch, clock_rises)
     return held, codes, drift, margin
 
