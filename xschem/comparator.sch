@@ -889,32 +889,3 @@ spiceprefix=X
 C {lab_pin.sym} 0 3870 0 0 {name=l269 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 0 3930 0 0 {name=l270 sig_type=std_logic lab=VDD}
 T {local VBP decoupling, 1 pF} 60 3880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CWIRE_N
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 3870 0 0 {name=l271 sig_type=std_logic lab=preamp_n}
-C {lab_pin.sym} 400 3930 0 0 {name=l272 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 3900 0 0 {name=CWIRE_P
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 3870 0 0 {name=l273 sig_type=std_logic lab=preamp_p}
-C {lab_pin.sym} 600 3930 0 0 {name=l274 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 3900 0 0 {name=CWIRE_DP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 3870 0 0 {name=l275 sig_type=std_logic lab=decide_p}
-C {lab_pin.sym} 800 3930 0 0 {name=l276 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 3900 0 0 {name=CWIRE_DN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 3870 0 0 {name=l277 sig_type=std_logic lab=decide_n}
-C {lab_pin.sym} 1000 3930 0 0 {name=l278 sig_type=std_logic lab=VSS}
-T {estimated wire loads of 5 fF and 2 fF, dropped once the slice is drawn} 340 3960 0 0 0.3 0.3 {}
