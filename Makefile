@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := build/venv/bin/python
 CELLS := track_hold ladder bias comparator clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim test layout model datasheet clean
+.PHONY: all netlists venv sim mc trim test layout layout-gds layout-png model datasheet clean
 
 all: netlists build/encoder.vvp
 
@@ -46,8 +47,26 @@ trim: mc
 test: all venv
 	$(PYTHON) -m pytest -q tests
 
+# comparator slice layout
+# Magic writes the generators' cells beside its output and exits 0 after a script error,
+# so it runs in build/layout, and the log and the GDS are checked afterwards.
+layout-gds: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl </dev/null >magic.log 2>&1
+	@if grep -q "^Error" $(@D)/magic.log; then grep "^Error" $(@D)/magic.log >&2; exit 1; fi
+	@test -s $@
+
+layout: netlists layout-gds
+	signoff run signoff/comparator.toml
+
+layout-png: layout-gds
+	klayout -zz -r layout/comparator_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
+
 # not built yet
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
