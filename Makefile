@@ -9,7 +9,7 @@ SEEDS ?= 10
 
 .PHONY: all netlists venv sim mc trim test layout layout-gds layout-png model datasheet clean
 
-all: netlists build/encoder.vvp
+all: netlists build/encoder.vvp build/layout/comparator.gds
 
 # leaf netlists
 # xschem exits 0 even when it writes nothing, so the file is checked afterwards.

@@ -5,8 +5,9 @@ current-sense signal of a motor-control microcontroller, differential over ±0.3
 registered 5-bit code each period. Its 31 comparators carry 4-bit trim DACs whose codes are found in
 production and stored by the host, so that residual offsets stay within a few millivolts.
 
-The converter is built on transistors at schematic level. Layout, the real-number model, the
-encoder's own bench and flow, and the datasheet are not built yet, and `signoff/pending` lists them.
+The converter is built on transistors at schematic level, except the comparator slice, which is
+drawn in Magic and simulated from its extracted netlist. The real-number model, the encoder's own
+bench and flow, and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -56,8 +57,8 @@ edge.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. None is from an extracted layout or
-from the model.
+All figures are from the schematic with estimated wire loads, from runs made before the comparator
+slice was drawn. None is from an extracted layout or from the model.
 
 The figures come from two runs on 2026-12-21. Run A is `.ci/run` on a clean clone, whose
 `signoff run signoff/virta.toml` ended SIGNOFF OPEN, and run B is
@@ -85,7 +86,8 @@ step at slow was 0.36 mV. The encoder's bench, reset test and flow rows are not 
 
 ## Setup
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 and the IHP SG13G2 kit under PDK_ROOT.
+The project needs ngspice, xschem, Magic, Icarus Verilog, Python 3 and the IHP SG13G2 kit under
+PDK_ROOT, and KLayout for the layout picture.
 It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 `signoff/pending`.
@@ -105,12 +107,15 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 | Target | Action |
 |---|---|
-| all | netlists from the schematics and the encoder for d_cosim, into build/ |
+| all | netlists from the schematics, the encoder for d_cosim and the comparator's layout, into build/ |
 | sim CORNER=… | the converter bench at one corner |
 | mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner |
 | trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv |
 | test | the Python tests of the measurements, the trim search and the encoder |
-| layout, model, datasheet | not built yet; each prints so and fails |
+| layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl |
+| layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) |
+| layout-png | doc/comparator_layout.png, the drawn slice, from the layout with KLayout |
+| model, datasheet | not built yet; each prints so and fails |
 
 ## Documents
 
