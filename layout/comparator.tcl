@@ -88,7 +88,6 @@ set ring_clearance 0.45
 set ring_pitch 2.0
 set track_pitch 0.42
 set channel_edge 0.4
-set trunk_pitch 0.6
 set cap_gap 1.7
 
 foreach {name kind width length fingers drain gate source} $devices {
@@ -218,9 +217,9 @@ set groups [list \
 # floorplan: bands from top to bottom, each with its gate contacts up or down and a list
 # of group rows from left to right
 # A band's middle group, or the band itself where it has none, is centred on the slice's
-# axis, unless the band holds a group placed above. The latch
-# tail and the trim row face the rows they connect to, so that the tail's nets reach
-# their neighbours on the axis and the units' wiring stays short.
+# axis, unless the band holds a group placed above. The latch tail and the trim row face
+# the rows they connect to, so that the tail's nets meet their neighbours on the axis
+# and the units' wiring stays short.
 set bands {
     up   {{tails_a 0} {quad 0} {tails_b 0}}
     up   {{clock_pmos 0} {quad 1} {clock_nmos 0}}
@@ -233,7 +232,6 @@ set bands {
     up   {{steer_pmos 0}}
     down {{trim 0}}
 }
-
 
 # mirrored nets, each left of the axis with its partner right of it
 # Each net is split at the axis into halves with trunks of their own, joined on Metal5.
@@ -373,8 +371,8 @@ proc stub {x y track} {
 }
 
 # finger cells
-# Each finger is a one-finger kit device with its gate contact on top and no vias,
-# made once for each size; its terminals are read from the generator's labels.
+# Each finger is a one-finger kit device with one gate contact, towards its gate channel,
+# and no vias, made once for each size; its terminals are read from the generator's labels.
 proc finger_cell {kind width length down} {
     global finger_cells
     set key [list $kind $width $length $down]
@@ -542,7 +540,6 @@ foreach {facing band} $bands {
     foreach item $band {
         dict set row_down {*}$item [expr {$facing eq "down"}]
     }
-    dict set band_down $band_index [expr {$facing eq "down"}]
     dict set band_rows $band_index $band
     incr band_index
 }
