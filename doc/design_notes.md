@@ -153,3 +153,75 @@ staircase bench uses the same clock.
 The slice step bench of review findings R1 and R2 is a row at typ alone. It was run once at slow with
 `signoff sim signoff/virta.toml slice_step --corner slow` on 2026-12-21, and slices 1, 16 and 31 each
 decided right, with at least 11.8 mV on the preamplifier outputs at LATCH.
+
+## Comparator slice layout
+
+The slice is drawn by layout/comparator.tcl from the kit's Magic generators, one finger to a device
+cell, and measures 56.0 um by 108.0 um (6,050 um2). The matched groups sit on one vertical axis, from
+the top down: the input quad in two rows between the two tails, the loads with the equaliser, the
+StrongARM with the NOR latch, the StrongARM's tail in a row of its own, the StrongARM's NMOS half with
+the wake and latch inverters beside it, the trim switches, and the trim row across the full width. The
+clock inverters flank the quad's second row. Each group has its own guard ring, so the preamplifier's
+n-wells and the StrongARM's are apart. The neutralising, kick and decoupling capacitors lie over the
+upper half on Metal5 and TopMetal1. doc/comparator_layout.png shows the drawn slice (`make
+layout-png`).
+
+| Group | Arrangement |
+|---|---|
+| input quad | rows of MA_INP, MB_REFN, MB_INN, MA_REFP, the second row reversed, a dummy at each end |
+| loads | MLOAD_N and MLOAD_P on one diagonal of a two by two, the cross pair on the other, one equaliser finger in each row |
+| trim units | one row of the 15 unit fingers, MUNIT0 in the middle, then MUNIT1, MUNIT2 and MUNIT3 in mirrored pairs outwards |
+| StrongARM pair | MLATCH_N and MLATCH_P side by side between dummies, the halves of the latch mirrored about the axis |
+
+Each device's width, length and fingers are one line of the table at the top of the script, and the
+rows, the rings and the wiring follow from the generated cells' sizes. A change of size is a change of
+that line. Every finger's gate and source and drain reach a Metal3 track in the channel above or below
+its row through a Metal2 stub, and tracks of one net in different channels meet on a Metal4 trunk. The
+trunks' places are written against the axis, a group or a device, so they move with the layout.
+
+`make layout` draws the slice and runs `signoff run signoff/comparator.toml`. Its run of 2026-12-21
+took 64 s, with DRC and LVS clean and the planted swapped gate caught by LVS. The slice_step row
+is open only because the bias cell has no layout.
+
+## Extracted slice decided wrongly
+
+The first drawn slice passed DRC and LVS, but the extracted slice made 6 to 8 wrong decisions of 12
+in slice_step at every corner. Its wiring loaded the differential nodes unevenly. The trim units'
+tracks ran the full trim row and up to switches at the far side of the slice, about 35 to 48 fF each,
+so at code 8 the preamplifier's n side carried three such nodes and its p side one. The decision
+nodes differed by 3 fF. The slice is now mirrored about a vertical axis. Each differential net is
+split at the axis into halves with trunks of their own, joined on Metal5, and a half shares its track
+with its partner's other half, so that both see the same wiring. The net that switches at the sampling
+edge (clk_buf) and those that switch at the decision (latch_bar, latch_tail) run on the axis.
+
+## StrongARM offset from its load capacitance
+
+With the decision nodes near 22 fF each, an extra 0.45 fF on one of them moved the StrongARM's
+threshold by more than the 7 mV that slice_step leaves it at fast (a capacitor added to the extracted
+netlist in a scratch run). A band centred as a whole had put the StrongARM's NMOS row 0.31 um off the
+axis, because the wake inverters beside it differ in width, and its decision nodes differed by 0.8 fF.
+The middle group of a band is now centred on the axis. The extracted decision nodes are 21.8 and
+21.9 fF, and the stack nodes 9.5 and 9.4 fF.
+
+## Trim unit nodes at slow
+
+At slow the extracted slice still decided wrongly, with 13 to 16 fF on each trim unit's node. At code
+8 units 0 to 2 are steered by PMOS switches whose gates sit at 0 V and whose sources sit near 0.5 V, so
+at ss and -40 C the switches are barely on. The charge that the units' nodes carry from standby then
+drains into the preamplifier's n side through the integration, about C times n·UT over the time since
+the wake edge. Scaling only these nodes' capacitance in the extracted netlist showed that 0.7 times
+them passed and 0.5 times them left 7.5 mV. The trim row now deals its pairs out from the middle,
+smallest unit first, it faces its switches, and the units' tracks come first in each channel with an
+empty track beside those that gather several fingers. The nodes are now 6.4, 7.3, 9.6 and 12.1 fF for
+units 0 to 3.
+
+| slice_step, 2026-12-21 | typ | slow | fast |
+|---|---|---|---|
+| wrong decisions, extracted slice (`make layout`) | 0 | 0 | 0 |
+| smallest preamplifier output at LATCH, extracted slice | 7.7 mV | 2.3 mV | 6.9 mV |
+| smallest preamplifier output at LATCH, schematic (`signoff sim`, `--schematic` at fast) | 13.0 mV | 13.0 mV | 11.8 mV |
+
+The wiring adds 62 fF to each preamplifier output, so the integrated gain at LATCH falls by about a
+third, and the margin at slow is small. The offset closure should count the drawn wiring. The
+extracted trim bench at typ (`signoff sim signoff/virta.toml trim --corner typ --samples 2`) gave
+residuals of 0.83 and 0.85 mV and took 2.5 minutes a sample.
