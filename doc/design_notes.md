@@ -185,9 +185,9 @@ is open only because the bias cell has no layout.
 
 ## Extracted slice decided wrongly
 
-The first drawn slice passed DRC and LVS, but the extracted slice made 6 to 8 wrong decisions of 12
+The first drawn slice passed DRC and LVS, but the extracted slice made 6 to 8 wrong decisions of 27
 in slice_step at every corner. Its wiring loaded the differential nodes unevenly. The trim units'
-tracks ran the full trim row and up to switches at the far side of the slice, about 35 to 48 fF each,
+tracks ran the full trim row and up to switches at the far side of the slice, 34 to 48 fF each,
 so at code 8 the preamplifier's n side carried three such nodes and its p side one. The decision
 nodes differed by 3 fF. The slice is now mirrored about a vertical axis. Each differential net is
 split at the axis into halves with trunks of their own, joined on Metal5, and a half shares its track
@@ -196,21 +196,23 @@ edge (clk_buf) and those that switch at the decision (latch_bar, latch_tail) run
 
 ## StrongARM offset from its load capacitance
 
-With the decision nodes near 22 fF each, an extra 0.45 fF on one of them moved the StrongARM's
-threshold by more than the 7 mV that slice_step leaves it at fast (a capacitor added to the extracted
-netlist in a scratch run). A band centred as a whole had put the StrongARM's NMOS row 0.31 um off the
-axis, because the wake inverters beside it differ in width, and its decision nodes differed by 0.8 fF.
-The middle group of a band is now centred on the axis. The extracted decision nodes are 21.8 and
-21.9 fF, and the stack nodes 9.5 and 9.4 fF.
+With the decision nodes near 24 fF, 0.4 fF more on decide_n than on decide_p made the StrongARM
+decide wrongly at fast on 6 mV of preamplifier output, and 0.2 fF added to decide_p in the extracted
+netlist removed the wrong decisions (scratch runs). Two causes were found. A band centred as a whole
+had put the StrongARM's NMOS row 0.31 um off the axis, since the inverters beside it differ in width.
+The Metal5 bridges of partner nets first lay below their trunks, so that one net's trunks ran longer
+than its partner's. The middle group of a band is now centred on the axis, and each bridge lies within
+the stretch that its two trunks already cover. The extracted decision nodes are 21.8 and 21.9 fF, and
+the stack nodes 9.5 and 9.4 fF.
 
 ## Trim unit nodes at slow
 
-At slow the extracted slice still decided wrongly, with 13 to 16 fF on each trim unit's node. At code
+At slow the extracted slice still decided wrongly, with 7 to 14 fF on the trim units' nodes. At code
 8 units 0 to 2 are steered by PMOS switches whose gates sit at 0 V and whose sources sit near 0.5 V, so
 at ss and -40 C the switches are barely on. The charge that the units' nodes carry from standby then
-drains into the preamplifier's n side through the integration, about C times n·UT over the time since
-the wake edge. Scaling only these nodes' capacitance in the extracted netlist showed that 0.7 times
-them passed and 0.5 times them left 7.5 mV. The trim row now deals its pairs out from the middle,
+drains into the preamplifier's n side through the integration, as a current of roughly C n UT / t at a
+time t after the wake edge. Scaling only these nodes' capacitance in the extracted netlist at slow
+showed that 0.7 times them passed with 4.7 mV at LATCH and 0.5 times them with 7.5 mV. The trim row now deals its pairs out from the middle,
 smallest unit first, it faces its switches, and the units' tracks come first in each channel with an
 empty track beside those that gather several fingers. The nodes are now 6.4, 7.3, 9.6 and 12.1 fF for
 units 0 to 3.
@@ -221,7 +223,6 @@ units 0 to 3.
 | smallest preamplifier output at LATCH, extracted slice | 7.7 mV | 2.3 mV | 6.9 mV |
 | smallest preamplifier output at LATCH, schematic (`signoff sim`, `--schematic` at fast) | 13.0 mV | 13.0 mV | 11.8 mV |
 
-The wiring adds 62 fF to each preamplifier output, so the integrated gain at LATCH falls by about a
-third, and the margin at slow is small. The offset closure should count the drawn wiring. The
+The wiring adds 62 fF to each preamplifier output, and the margin at slow is small. The offset closure should count the drawn wiring. The
 extracted trim bench at typ (`signoff sim signoff/virta.toml trim --corner typ --samples 2`) gave
 residuals of 0.83 and 0.85 mV and took 2.5 minutes a sample.
