@@ -10,19 +10,32 @@ The first converter deck used gear integration with a relative tolerance of 1e-4
 have taken 3.6 hours. The device load took 80 % of that time, about 14 us for each PSP transistor and
 Newton iteration, with about 1,950 transistors in the converter. The deck now uses trapezoidal
 integration, a relative tolerance of 1e-3 and a largest step of 1 ns, and most timepoints fall at the
-six clock edges of each period.
+six clock edges of each period. In the clean-clone CI run of 2026-12-21 the 68-period record still took
+2,618 s at typ, 2,960 s at slow and 2,577 s at fast.
 
-Measured on one core at typ with the present circuit, a 5-period run (`benches/converter.py
---periods 5`) took 243 s of ngspice CPU. In the clean-clone CI run of 2026-12-21 the whole 68-period
-record took 2,618 s at typ, 2,960 s at slow and 2,577 s at fast, with eight runs sharing the
-machine's eight cores.
+Every converter and staircase log also said "Reducing trtol to 1 for xspice 'A' devices". The
+encoder's d_cosim devices make ngspice cut its truncation-error tolerance from 7 to 1 for the whole
+circuit. The control variable xtrtol restores it. Two 5-period runs of the converter deck
+(`converter.py --samples 1`, scratch copies of the composed deck run side by side on 2026-12-21) gave
+the following. The held samples are read 50 ps before each buffered LATCH edge, and the codes 10 ns
+after each CLK rise.
 
-The record stays over the plan's 15 minutes and the 20 minutes allowed for one core, and it cannot
-come down much on this circuit. Each period needed about 440 timepoints in the first trapezoidal runs,
-set by the clock edges and the 31 latch decisions, and each timepoint evaluates all 1,950 transistors a few times at about 14 us
-each. A tolerance looser than 1e-3 was not tried, since the held samples that it would move are the
-ones the agreement row compares. The three corners run in parallel in CI, so the converter sets the CI wall time
-at about one record. The bench's `minutes` is twice the slowest corner's measured time.
+| Corner | trtol | Transient iterations | Timepoints | CPU | Largest held-sample change | Codes |
+|---|---|---|---|---|---|---|
+| typ | 1 | 8,181 | 2,302 | 285 s | | 3 25 9 17 18 |
+| typ | 7 | 4,338 | 1,099 | 150 s | 0.113 mV | 3 25 9 17 18 |
+| slow | 1 | 9,248 | 2,580 | 323 s | | 2 26 9 18 18 |
+| slow | 7 | 4,992 | 1,123 | 173 s | 0.075 mV | 2 26 9 18 18 |
+
+Both changes stay under the 0.2 mV that the agreement with the model can afford, and no code moved, so
+the converter and staircase decks set xtrtol to 7. A relative tolerance of 2e-3 on top of it was tried
+in the same way and gave no gain (166 s at typ and 176 s at slow), so it was not kept.
+
+The record is now run as two pieces of 32 samples side by side, each with its own three settling
+periods and its own input phase, so that together they form the same 64-sample coherent record at
+29/64 of fs. This costs four more periods of CPU and halves the record's wall time. A 4-sample run in
+two pieces at typ (2026-12-21) gave held samples whose fit to the input sine has a sampling delay of
+137 ps, as the whole record had before, so the second piece continues the first one's phase.
 
 ## Trim bench applied no trim code
 
@@ -153,6 +166,79 @@ staircase bench uses the same clock.
 The slice step bench of review findings R1 and R2 is a row at typ alone. It was run once at slow with
 `signoff sim signoff/virta.toml slice_step --corner slow` on 2026-12-21, and slices 1, 16 and 31 each
 decided right, with at least 11.8 mV on the preamplifier outputs at LATCH.
+
+## Comparator slice layout
+
+The slice is drawn by layout/comparator.tcl from the kit's Magic generators, one finger to a device
+cell, and measures 56.0 um by 108.0 um (6,050 um2). The matched groups sit on one vertical axis, from
+the top down: the input quad in two rows between the two tails, the loads with the equaliser, the
+StrongARM with the NOR latch, the StrongARM's tail in a row of its own, the StrongARM's NMOS half with
+the wake and latch inverters beside it, the trim switches, and the trim row across the full width. The
+clock inverters flank the quad's second row. Each group has its own guard ring, so the preamplifier's
+n-wells and the StrongARM's are apart. The neutralising, kick and decoupling capacitors lie over the
+upper half on Metal5 and TopMetal1. doc/comparator_layout.png shows the drawn slice (`make
+layout-png`).
+
+| Group | Arrangement |
+|---|---|
+| input quad | rows of MA_INP, MB_REFN, MB_INN, MA_REFP, the second row reversed, a dummy at each end |
+| loads | MLOAD_N and MLOAD_P on one diagonal of a two by two, the cross pair on the other, one equaliser finger in each row |
+| trim units | one row of the 15 unit fingers, MUNIT0 in the middle, then MUNIT1, MUNIT2 and MUNIT3 in mirrored pairs outwards |
+| StrongARM pair | MLATCH_N and MLATCH_P side by side between dummies, the halves of the latch mirrored about the axis |
+
+Each device's width, length and fingers are one line of the table at the top of the script, and the
+rows, the rings and the wiring follow from the generated cells' sizes. A change of size is a change of
+that line. Every finger's gate and source and drain reach a Metal3 track in the channel above or below
+its row through a Metal2 stub, and tracks of one net in different channels meet on a Metal4 trunk. The
+trunks' places are written against the axis, a group or a device, so they move with the layout.
+
+`make layout` draws the slice and runs `signoff run signoff/comparator.toml`. Its run of 2026-12-21
+took 64 s, with DRC and LVS clean and the planted swapped gate caught by LVS. The slice_step row
+is open only because the bias cell has no layout.
+
+## Extracted slice decided wrongly
+
+The first drawn slice passed DRC and LVS, but the extracted slice made 6 to 8 wrong decisions of 27
+in slice_step at every corner. Its wiring loaded the differential nodes unevenly. The trim units'
+tracks ran the full trim row and up to switches at the far side of the slice, 34 to 48 fF each,
+so at code 8 the preamplifier's n side carried three such nodes and its p side one. The decision
+nodes differed by 3 fF. The slice is now mirrored about a vertical axis. Each differential net is
+split at the axis into halves with trunks of their own, joined on Metal5, and a half shares its track
+with its partner's other half, so that both see the same wiring. The net that switches at the sampling
+edge (clk_buf) and those that switch at the decision (latch_bar, latch_tail) run on the axis.
+
+## StrongARM offset from its load capacitance
+
+With the decision nodes near 24 fF, 0.4 fF more on decide_n than on decide_p made the StrongARM
+decide wrongly at fast on 6 mV of preamplifier output, and 0.2 fF added to decide_p in the extracted
+netlist removed the wrong decisions (scratch runs). Two causes were found. A band centred as a whole
+had put the StrongARM's NMOS row 0.31 um off the axis, since the inverters beside it differ in width.
+The Metal5 bridges of partner nets first lay below their trunks, so that one net's trunks ran longer
+than its partner's. The middle group of a band is now centred on the axis, and each bridge lies within
+the stretch that its two trunks already cover. The extracted decision nodes are 21.8 and 21.9 fF, and
+the stack nodes 9.5 and 9.4 fF.
+
+## Trim unit nodes at slow
+
+At slow the extracted slice still decided wrongly, with 7 to 14 fF on the trim units' nodes. At code
+8 units 0 to 2 are steered by PMOS switches whose gates sit at 0 V and whose sources sit near 0.5 V, so
+at ss and -40 C the switches are barely on. The charge that the units' nodes carry from standby then
+drains into the preamplifier's n side through the integration, as a current of roughly C n UT / t at a
+time t after the wake edge. Scaling only these nodes' capacitance in the extracted netlist at slow
+showed that 0.7 times them passed with 4.7 mV at LATCH and 0.5 times them with 7.5 mV. The trim row now deals its pairs out from the middle,
+smallest unit first, it faces its switches, and the units' tracks come first in each channel with an
+empty track beside those that gather several fingers. The nodes are now 6.4, 7.3, 9.6 and 12.1 fF for
+units 0 to 3.
+
+| slice_step, 2026-12-21 | typ | slow | fast |
+|---|---|---|---|
+| wrong decisions, extracted slice (`make layout`) | 0 | 0 | 0 |
+| smallest preamplifier output at LATCH, extracted slice | 7.7 mV | 2.3 mV | 6.9 mV |
+| smallest preamplifier output at LATCH, schematic (`signoff sim`, `--schematic` at fast) | 13.0 mV | 13.0 mV | 11.8 mV |
+
+The wiring adds 62 fF to each preamplifier output, and the margin at slow is small. The offset closure should count the drawn wiring. The
+extracted trim bench at typ (`signoff sim signoff/virta.toml trim --corner typ --samples 2`) gave
+residuals of 0.83 and 0.85 mV and took 2.5 minutes a sample.
 
 ## Offset closure table
 
