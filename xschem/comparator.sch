@@ -210,11 +210,11 @@ spiceprefix=X
 C {lab_pin.sym} 1200 520 0 0 {name=lneut2a sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1200 580 0 0 {name=lneut2b sig_type=std_logic lab=INN}
 T {2.9u square, 13 fF, about the drain-gate capacitance of a 28 um input device, none on the taps, which the 25 ohm ladder holds} 800 620 0 0 0.3 0.3 {}
-T {tails of 25 uA awake at 2.5 times the master, standby devices of one twentieth for 1.4 uA, wide drain switches} -60 820 0 0 0.3 0.3 {}
-T {dummies with a tail's gate area at 0.5 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
+T {tails of 23 uA awake at 2.3 times the master, standby devices of 0.3u for 0.8 uA, wide drain switches, sized to hold typical power near 1.8 mW} -60 820 0 0 0.3 0.3 {}
+T {dummies with about a tail's gate area at 0.6 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
 l=0.5u
-w=10u
+w=9u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -238,7 +238,7 @@ C {lab_pin.sym} 180 950 0 0 {name=l63 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 220 950 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MSTANDBY_A
 l=0.5u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -295,7 +295,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l81 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 780 1160 0 0 {name=l82 sig_type=std_logic lab=dummy_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=MTAIL_B
 l=0.5u
-w=10u
+w=9u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1080 950 0 0 {name=l89 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 1120 950 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 950 0 0 {name=MSTANDBY_B
 l=0.5u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -535,7 +535,7 @@ C {lab_pin.sym} 2620 2280 0 0 {name=l190 sig_type=std_logic lab=steer_p}
 C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2620 2250 0 0 {name=l192 sig_type=std_logic lab=VDD}
 T {trim gated with the tails, the raises stopping the unit current at once, gates of 5 um draining the steering nodes from VDD within the 2 ns between WAKE and the sampling edge at slow} 2340 2340 0 0 0.3 0.3 {}
-T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 8u/0.5u pair in four fingers and the longer cross pairs bring its offset at fast to 1.6 mV at the input, and larger cross pairs would cost 0.1 mW more in the decision nodes} -60 2570 0 0 0.3 0.3 {}
+T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 4u/0.5u pair in two fingers and the longer cross pairs bring its offset at fast to about 1.6 mV at the input, and larger devices would cost 0.05 to 0.1 mW more in the nodes that swing each decision} -60 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
 w=2u
@@ -550,8 +550,8 @@ C {lab_pin.sym} -20 2700 0 0 {name=l195 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 20 2700 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MLATCH_N
 l=0.5u
-w=8u
-ng=4
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -562,8 +562,8 @@ C {lab_pin.sym} 180 2700 0 0 {name=l199 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 220 2700 0 0 {name=l200 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=MLATCH_P
 l=0.5u
-w=8u
-ng=4
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1100,3 +1100,16 @@ C {lab_pin.sym} 3420 2280 0 0 {name=l384 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3380 2250 0 0 {name=l385 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 3420 2250 0 0 {name=l386 sig_type=std_logic lab=VSS}
 T {trim bit inverters, so that both steering switches are PMOS, which pass the unit current at slow where an NMOS switch to 0.5 V barely conducts} 2740 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 2050 0 0 {name=MKICK_TRIM
+l=2u
+w=4.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 2020 0 0 {name=l387 sig_type=std_logic lab=wake_buffered}
+C {lab_pin.sym} 3820 2080 0 0 {name=l388 sig_type=std_logic lab=wake_buffered}
+C {lab_pin.sym} 3780 2050 0 0 {name=l389 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3820 2050 0 0 {name=l390 sig_type=std_logic lab=VDD}
+T {4.8u/2u PMOS from VBP to wake_buffered returns the charge, about 17 fC at slow, that the trim units draw from VBP as their drains leave VDD at the wake edge} 3740 2130 0 0 0.3 0.3 {}

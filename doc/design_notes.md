@@ -281,3 +281,252 @@ gain of only about 3, and at fast its small regeneration devices (1/0.13 PMOS an
 the largest single group, so the whole latch is enlarged, which costs little output capacitance. The
 trim units add little offset at code 8, but their carry step is set by the unit fingers' width and
 threshold mismatch, 3.3 % and 2 % for a 0.2 um finger, which is why the carry step spread.
+
+## Offset closure
+
+The closure took the table's three conclusions in turn. The input quad was widened so that its higher
+gm/ID refers less of the loads' mismatch to the input, the loads were made larger at a W/L that keeps
+the pair at 9 mV saturated, the StrongARM was enlarged where it costs no power, and LATCH was moved to
+15 ns to pay for the added output capacitance. Every figure in this section is from the schematic,
+without the drawn slice's wiring, and names its run. All runs are of 2026-12-21.
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| MA_INP, MA_REFP, MB_INN, MB_REFN | 14/0.36, 4 fingers | 28/0.36, 8 fingers of 3.5 um | gm/ID from 16 to 19 at typ, quad sigma from 2.1 to 1.5 mV |
+| MLOAD_N, MLOAD_P, MCROSS_N, MCROSS_P | 4.5/1, 1 finger | 5/1, 4 fingers of 1.25 um | larger area at W/L 5, VGS 0.30 V at fast |
+| MTAIL_A, MTAIL_B | 8/0.5, 20 uA | 9/0.5, 2 fingers, 23 uA | gain at LATCH within 1.8 mW |
+| MSWITCH_A, MSWITCH_B | 4/0.13 | 5/0.13 | the larger tail current |
+| MSTANDBY_A, MSTANDBY_B | 1/0.5, 2.8 uA | 0.3/0.5, 0.8 uA | power |
+| CNEUT_A, CNEUT_B | MIM 2.2 um square | MIM 2.9 um square, 13 fF | drain-gate capacitance of the wider input devices |
+| CNEUT_AREF, CNEUT_BREF | MIM 2.2 um square | removed | the 25 ohm ladder holds the taps, and each output sheds 7.6 fF |
+| MUNIT0 to MUNIT3 | 0.2/2.1 fingers in 4 devices | 15 devices MUNIT0_1 to MUNIT3_8 of 0.6/4.2 | carry step sigma under 10 %, a unit of about 1 mV at typ |
+| MSTEER_P0 to MSTEER_P3 | NMOS 2/0.13 | PMOS 0.5/0.13 with the bit's complement | the NMOS switch did not pass the unit current at slow |
+| MTRIM0P/N to MTRIM3P/N | none | inverters 1/0.13 and 0.5/0.13 | complements of the trim bits |
+| MGATE_N, MGATE_P | 2/0.13 | 5/0.13 | steering nodes settle within the 2 ns from WAKE to sampling |
+| MKICK_TRIM | none | PMOS 4.8/2 from VBP to wake_buffered | returns the trim units' charge on VBP at the wake edge |
+| MLATCH_N, MLATCH_P | 2/0.25 | 4/0.5, 2 fingers | StrongARM offset |
+| MREGEN_PP, MREGEN_PN | 1/0.13 | 1/0.26 | StrongARM offset |
+| MREGEN_NP, MREGEN_NN | 0.5/0.13 | 1/0.5 | StrongARM offset |
+| Chold_p, Chold_n (track-and-hold) | MIM 18.2 um square, 0.5 pF | MIM 25.7 um square, 1 pF | hold drift and the gates' nonlinear capacitance |
+
+The clock nets of the slice are now named clock_bar, clock_buffered, wake_buffered, wake_bar and
+latch_bar, as in the track-and-hold.
+
+## Clock timing
+
+The later LATCH was paid for by a later WAKE, so that the wake lead and the tails' awake time stay at
+7 ns and 10 ns. Every deck that drives a slice has these edges (converter_fixture.sp, trim.sp,
+slice_step.sp, wake.sp), and slice_step reads each decision in the nanosecond before the next LATCH.
+
+| Signal | High | Before |
+|---|---|---|
+| CLK | 0 to 10 ns | 0 to 10 ns |
+| WAKE | 8 to 18 ns | 6 to 16 ns |
+| LATCH | 15 to 19 ns | 13 to 18 ns |
+
+The latest THERM change came at 17.1 ns at slow and 16.3 ns at typ in a scratch run of the
+track-and-hold, ladder and array (2.9 ns and 3.7 ns before CLK rises), and the converter's
+therm_margin_ns was 3.97 ns at typ, 3.63 ns at slow and 4.22 ns at fast in the short runs below.
+
+Typical power was estimated from a single slice's supply current over one period with its input 0.2 V
+from threshold, as most slices in a record are. The first circuit drew 44.3 uA there and 1.577 mW in a
+6-sample converter run with the new timing, and the final slice draws 48.2 uA, which predicts 1.72 mW
+from the slices' extra 3.9 uA and 0.075 mW of extra clock and hold power that the first estimate
+missed. The converter's 6-sample run at typ gave 1.798 mW (`signoff sim` of the converter bench with
+`--samples 6 --pieces 1` and `--schematic`, 277 s of ngspice CPU). The encoder's 0.05 mW is not in
+that figure. An earlier cut with 25 uA tails and an 8 um StrongARM pair gave 1.991 mW, over the 1.8 mW
+target, and was cut back.
+
+## Measured offset, trim range and residual
+
+`signoff sim signoff/virta.toml trim --corner C --samples 10 --schematic`, then
+`benches/mismatch_summary.py` as in `make mc`:
+
+| Corner | Sigma before trim | Mean unit at use | Mean unit at 1.2 V, 27 C | Range | Carry step sigma/mean | Worst residual | CPU |
+|---|---|---|---|---|---|---|---|
+| typ | 2.80 mV | 1.133 mV | 1.133 mV | 6.06 sigma | 0.069 | 1.27 mV | 1,485 s |
+| slow | 2.95 mV | 0.978 mV | 0.960 mV | 4.97 sigma | 0.081 | 0.95 mV | 1,557 s |
+| fast | 2.57 mV | 1.313 mV | 1.327 mV | 7.66 sigma | 0.065 | 1.55 mV | 1,071 s |
+
+The predicted sigma from the kit's coefficients and the sensitivities of the final slice (the method
+of the closure table) is 2.94, 2.87 and 3.32 mV at typ, slow and fast, with the loads 2.4, 2.4 and 2.3 mV, the quad 1.5 mV and the StrongARM 0.9, 0.5 and 1.9 mV (scratch run, 2026-12-21). The trim units' share at code 8 is about 0.1 mV. The trim bench now runs one period for each
+decision with the SR latch reset by an initial condition. A scratch run with the latch left to settle
+from its operating point moved a seed's offset by 0.25 mV, because the latch's state changes the load
+on the StrongARM's outputs, so every run now starts from the same state.
+
+## Integrated gain at LATCH
+
+slice_step's smallest preamplifier output at LATCH for 4.69 mV from the ideal threshold, with slices at
+code 8, from `signoff sim signoff/virta.toml slice_step --schematic`:
+
+| Run | typ | slow | fast | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C |
+|---|---|---|---|---|---|
+| preamp_min_mv, first circuit, LATCH at 13 ns (typ after the finger split, the rest before it) | 12.59 | 11.8 | not run | 9.6 | 9.4 |
+| preamp_min_mv, first circuit, LATCH at 15 ns and WAKE from 6 ns | 18.0 | 19.1 | 15.6 | 15.1 | 14.1 |
+| preamp_min_mv, final slice | 18.61 | 19.39 | 15.29 | 13.42 | 13.57 |
+| preamp_gain_mv, final slice | 24.85 | 26.38 | 21.46 | 18.59 | 19.25 |
+
+The row preamp_at_latch holds preamp_min_mv to 14.8 mV at the three corners. At the two hot crossings
+at 1.08 V the final slice misses 14.8 mV by about 1.3 mV. Code 8 lowers a slice's threshold by one
+unit, so the sample 4.69 mV below the ideal threshold lies only 4.69 mV less one unit below the
+slice's own threshold, and the unit at 105 C is about 1.4 mV, because the input pair's gm/ID falls
+with temperature while the unit current does not. The bench now also prints preamp_gain_mv, half the
+sum of the margins of a pair of opposite samples, which is the output for 4.69 mV about the threshold
+at its code with the previous sample's memory kept. It is 18.6 mV at the worst crossing, so the
+integrated gain is about 4, above the 10 dB of review finding R1. Three cuts were tried against the
+crossings: LATCH at 15 ns alone (14.1 mV at ff and 1.08 V), the wide quad with 25 uA tails and the
+first circuit's trim units (15.3 mV at both, but with a unit too small for the range at slow and tails
+that took typical power near 2 mW),
+and the final slice (13.4 mV). A larger unit is what the range at slow needs, so the crossings stay
+open unless the unit is made to follow the input pair's gm.
+
+## Residual budget
+
+The budget is worked from the units and sigma measured above, at 2.5 sigma of correction.
+
+| Term | slow | fast |
+|---|---|---|
+| correction at 2.5 sigma | 7.38 mV | 6.43 mV |
+| its drift from search to use, from the unit ratio (+1.9 %, -1.1 %) | 0.14 mV | 0.07 mV |
+| half step at use, with the search's test input 1 mV above the tap | 1.02 mV | 1.64 mV |
+| carry's mismatch, 2.5 sigma of the carry step's spread over a half step | 0.20 mV | 0.21 mV |
+| latch drift, the StrongARM's share (above) times the change of gain between search and use | 0.1 mV | 0.5 mV |
+| common-mode shift, slice 1's pair gm differing by 1.5 % and the held common mode moving 25 mV (slow) and 13 mV (fast) | 0.7 mV | 0.4 mV |
+| sum | 2.2 mV | 2.8 mV |
+
+Both sums are well inside 6 mV and the plan's 4.6 mV. The unit at fast now moves by about 1 % from
+1.2 V and 27 C to 1.32 V and 105 C, against the first circuit's rise from 1.2 to 1.7 mV, because
+the long 0.6/4.2 fingers keep their current ratio to the tail at every corner, and the worst
+residuals of the 10 seeds (above) agree. The half step at fast is set by the search's test input of
+1 mV against a unit of about 1.2 mV at the search condition, which leaves the residual between
+-1.4 mV and +1 mV.
+
+## Trim DAC matching and sweeps
+
+Each unit finger is a separate instance, so each draws its own width, length, threshold and current
+factor. At 0.6/4.2 a finger's current sigma is about 1.6 % at typ and 1.9 % at slow, and the carry
+step, the difference of eight fingers and seven, has about sqrt(15) times that. One row of 15 fingers
+in a symmetric order, as drawn already, keeps each binary weight centred.
+
+One scratch run at each corner swept all 16 codes on seeds 1 and 2 (the trim bench's circuit, 20 uV
+bisection). Every DAC was monotonic. Thresholds of seed 1 in mV, code 0 first:
+
+| Corner | Thresholds | Smallest step |
+|---|---|---|
+| typ | 20.15, 17.85, 15.53, 13.24, 10.95, 8.68, 6.35, 4.08, 1.95, -0.32, -2.66, -4.93, -7.22, -9.50, -11.83, -14.12 | 2.13 mV (7 to 8) |
+| slow | 17.47, 15.48, 13.45, 11.47, 9.49, 7.51, 5.50, 3.52, 1.72, -0.26, -2.28, -4.26, -6.24, -8.22, -10.23, -12.22 | 1.80 mV (7 to 8) |
+| fast | 23.25, 20.61, 17.92, 15.29, 12.64, 10.01, 7.34, 4.70, 2.22, -0.42, -3.09, -5.72, -8.37, -11.01, -13.69, -16.34 | 2.48 mV (7 to 8) |
+
+Seed 2's smallest steps were 2.19, 1.87 and 2.55 mV. The 7-to-8 step is 6 to 9 % below the others
+at every corner and on both seeds, a systematic shortfall of the eight-finger bit that the search
+absorbs. A sweep took about 190 threshold runs, 7 minutes a seed.
+
+## WAKE's fall during the decision (R11)
+
+The trim bench at slow on seeds 1 and 2 (`trim.py` and `trim.py --wake-fall 19` under a scratch
+configuration, one period, schematic) gave the same codes and the same residuals with WAKE falling
+at 18 ns, 3 ns after LATCH rises, and at 19 ns, with LATCH's fall: -0.1927 mV and +0.8198 mV in both.
+The StrongARM has decided well before 18 ns.
+
+## Hold-phase drift (open)
+
+The held differential still moves by more than 1.9 mV between 0.6 ns after the sampling edge and
+LATCH. A scratch deck of the track-and-hold, ladder, bias and array with stepped inputs measured the
+drift at six levels, and the converter bench's hold_drift_mv judged the final slice.
+
+| Attempt | typ | slow | fast |
+|---|---|---|---|
+| first circuit, LATCH at 13 ns (scratch deck) | 6.2 | 15.0 | 9.3 |
+| no neutralising capacitors, first circuit | 42.5 | 46.5 | 41.3 |
+| neutralising capacitors 1.5 times larger, first circuit | 23.8 | 39.1 | 10.3 |
+| wide quad, 2.9 um neutralisers on the hold lines only | 14.4 | 8.6 | not converged |
+| same with MOS neutralisers (PMOS 14/0.13, source and drain on the opposite output) | 18.8 | 15.4 | 25.8 |
+| same with 1 pF hold capacitors | 11.3 | 7.2 | 22.3 |
+| 20 um quad, 1 pF hold capacitors | 9.0 | 6.6 | 19.6 |
+| final slice, converter hold_drift_mv, 6 samples | 7.52 | 6.01 | 17.39 |
+
+The best figures are those of the final slice. Two causes remain. The output swing of the 31
+preamplifiers is rail to rail within 2 ns of the sampling edge, since a slice far from its threshold
+steers its whole tail current to one output and its cross-coupled load pulls the other to ground.
+The neutralising capacitor then cancels only the overlap part of the input device's drain-gate
+capacitance, and the cancellation moves with the corner because the MIM capacitor and the MOS overlap
+do not track (without neutralisers the drift is 41 to 47 mV at every corner, with them it swings from
++15 mV at slow to -9 mV at fast). At full scale, the conducting input device of every slice that
+fires sees its drain rise within 0.1 V of its source and enters triode, and its much larger
+drain-gate capacitance adds a kick that no fixed capacitor follows (-22 mV at fast with the wide quad).
+A clamp of the output swing by a MOS device was weighed and set aside, since its exponential law
+needs about 0.17 V of swing between off and full current and would cut the integrated gain. The
+kickback needs either a cascode, which the 0.23 V of headroom at slow does not allow, or a
+preamplifier whose outputs stay near their common mode, which is a change of architecture.
+
+## Trim units' kick on VBP
+
+The first wake run of the final slice at slow gave settle_ns of 9.5 ns and a VBP step of 10.6 mV
+(`signoff sim signoff/virta.toml wake --corner slow --schematic`, 1,310 s). The larger trim fingers
+leave triode with VDS near 0 for saturation at the wake edge, and each slice's units drew 17 to 22 fC
+from VBP, against under 1 fC for the first circuit (scratch deck measuring the charge through a
+slice's VBP pin from 8 to 12 ns). A MIM capacitor from VBP to wake_buffered cancelled it at typ but
+left -0.5 to +5.7 fC over the corners, since the MIM and the MOS charge do not track. MKICK_TRIM, a
+4.8/2 PMOS whose gate is on VBP and whose source and drain follow wake_buffered, left 1.3, 0.0 and
+2.7 fC at typ, slow and fast. The wake run of the final slice then gave settle_ns of 0.58 ns and a VBP step of 0.27 mV (peak 7.6 mV within the first nanosecond), against 4 ns and 1 mV (`signoff sim signoff/virta.toml wake --corner slow --schematic`, 1,370 s).
+
+## Steering switches at slow
+
+With NMOS steering to the preamplifier's p side, the switch's gate sat at 1.08 V and its source near
+0.5 V at slow, so it barely conducted, and bit 3's node took until 15 ns to leave VDD. slice_step at
+slow gave -3.5 mV at LATCH. Both switches of each bit are now PMOS, with a local inverter for the
+complement, and the gates to the preamplifier are 5 um, so the steering nodes settle by 9.5 ns at
+slow. The drawn slice's notes found that the charge left on the units' nodes from standby drains slowly
+through the PMOS switches at slow. With the wiring that they measured added to the schematic
+(below), slice_step at slow still made no wrong decision.
+
+## Headroom at fast
+
+The pair at 9 mV (pair A of slice 1, pair B of slice 31) is the binding case at fast, not only at
+slow. With 25 uA tails and loads of W/L 3 or 2 it fell into triode at every corner. The final loads
+keep VDS 21 mV above VDsat at typ and 29 mV at slow, and at fast it sits at VDsat (scratch operating
+points at 34.9 ns with the input at threshold).
+
+## Wiring of the drawn slice
+
+The drawn slice's notes measured 62 fF of wiring on each preamplifier output. The closure above is
+on the schematic without it. With 62 fF on each output, 8 fF on each decision node and 6 to 11 fF on
+the trim units' nodes added to the schematic, slice_step gave preamp_min_mv of 15.5, 11.5 and 13.0 mV
+at typ, slow and fast, and 10.6 and 11.4 mV at the hot crossings (preamp_gain_mv 20.2, 16.1, 17.7,
+14.3 and 15.8 mV), on a slice with 25 uA tails. The relayout of this slice should keep each output's
+wiring well under that, or the gain rows will miss at slow and fast.
+
+## Track-and-hold with the wider quad
+
+The wider input devices doubled the hold lines' gate capacitance, and its voltage dependence took
+track_hold_thd from -75.0, -70.1 and -79.1 dBc to -58.5, -56.3 and -61.6 dBc with 0.5 pF hold
+capacitors. With 1 pF it is -58.6, -59.0 and -62.5 dBc at typ, slow and fast, against -50 dBc
+(`signoff sim` of the track_hold bench under a scratch configuration with the final netlists, the
+bench's array load following the 28 um devices and the 2.9 um neutralisers). The larger capacitor
+also lowers the hold drift by about a fifth.
+
+## Short converter runs
+
+Six samples of the record at each corner (`signoff sim` of the converter bench with `--samples 6
+--pieces 1`, schematic):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| code_errors | 0 | 0 | 0 |
+| power_mw | 1.798 | 1.414 | 2.433 |
+| hold_drift_mv | 7.52 | 6.01 | 17.39 |
+| therm_margin_ns | 3.97 | 3.53 | 4.25 |
+| ngspice CPU | 274.5 s | 237.9 s | 235.3 s |
+
+## Run times of the closure
+
+| Run | CPU |
+|---|---|
+| trim bench, 10 seeds, two at a time | 1,485 s typ, 1,557 s slow, 1,071 s fast, up to 156 s a seed |
+| slice_step, one corner | about 33 s |
+| wake at slow | 1,370 s |
+| converter, 6 samples | 235 to 275 s of ngspice a corner |
+| sensitivity scratch run, one corner | about 330 s |
+
+The trim bench now finds seven thresholds a seed instead of three, in one period each, and its worst
+seed took 156 s against the bench's 5 minutes.
