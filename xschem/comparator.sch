@@ -437,7 +437,7 @@ C {lab_pin.sym} 920 1630 0 0 {name=l126 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 880 1600 0 0 {name=l127 sig_type=std_logic lab=clock_buffered}
 C {lab_pin.sym} 920 1600 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {wide, so a full-scale input leaves a few mV at the sampling edge} 960 1660 0 0 0.3 0.3 {}
-T {trim units of 1, 2, 4 and 8 equal fingers of 0.6u/4.2u, one instance a finger for a common-centroid row, about 0.29 uA each for 1 mV a unit at typ, a set bit steering to preamp_p} -60 1920 0 0 0.3 0.3 {}
+T {trim units of 1, 2, 4 and 8 equal fingers of 0.6u/4.2u, one instance a finger for a common-centroid row, about 0.28 uA each for a unit of 1.1 mV at typ, 1.0 mV at slow and 1.3 mV at fast, a set bit steering to preamp_p} -60 1920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2050 0 0 {name=MSTEER_N0
 l=0.13u
 w=0.5u
