@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim test layout layout-gds layout-png model datasheet clean
+.PHONY: all netlists venv sim mc trim test layout layout-gds layout-png extract model datasheet clean
 
-all: netlists build/encoder.vvp build/layout/comparator.gds
+all: netlists build/encoder.vvp build/extracted/comparator.merged.spice
 
 # leaf netlists
 # xschem exits 0 even when it writes nothing, so the file is checked afterwards.
@@ -58,6 +58,15 @@ build/layout/comparator.gds: layout/comparator.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl </dev/null >magic.log 2>&1
 	@if grep -q "^Error" $(@D)/magic.log; then grep "^Error" $(@D)/magic.log >&2; exit 1; fi
 	@test -s $@
+
+# extracted slice for the benches
+# Magic lists every finger as a device of its own, which nearly doubled the converter's CPU time,
+# so the parallel fingers are joined into devices of m copies, each copy with its own junctions.
+extract: build/extracted/comparator.merged.spice
+
+build/extracted/comparator.merged.spice: build/layout/comparator.gds build/netlist/comparator.spice build/netlist/bias.spice
+	signoff extract signoff/comparator.toml comparator
+	python3 layout/merge_fingers.py build/extracted/comparator.spice $@
 
 layout: netlists layout-gds
 	signoff run signoff/comparator.toml

@@ -10,7 +10,7 @@ import deck  # noqa: E402
 from virta import measure  # noqa: E402
 
 SLICES = 31
-TAIL_DRAINS = ("tail_a", "tail_b")
+TAIL_NETS = ("tail_a", "tail_b")
 ACTIVE_FROM, ACTIVE_TO = 46e-9, 56e-9
 FIRST_WAKE_AFTER = 1e-6
 LAST_WAKE_AFTER = 1380e-9
@@ -29,29 +29,34 @@ def subcircuit(netlist, name):
 
 
 def tail_devices(netlist):
-    """Names of the comparator's tail devices for each tail drain: PMOS with the gate on VBP.
+    """The comparator's tail devices for each tail net, as (sign, name): PMOS from VDD with the gate on VBP.
 
     The names are read from the netlist that is simulated, since an extracted slice numbers
-    its devices anew.
+    its devices anew and may list a finger with its drain and source the other way round.
+    The sign turns each device's drain current into the current flowing into the tail net.
     """
-    tails = {drain: [] for drain in TAIL_DRAINS}
+    tails = {net: [] for net in TAIL_NETS}
     for fields in subcircuit(netlist, "comparator"):
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
-            drain, gate = fields[1].lower(), fields[2].lower()
-            if gate == "vbp" and drain in tails:
-                tails[drain].append(fields[0].lower())
-    for drain, names in tails.items():
-        if not names:
-            raise ValueError(f"{netlist} has no PMOS from VBP to {drain} in the comparator")
+            drain, gate, source = (field.lower() for field in fields[1:4])
+            if gate != "vbp" or "vdd" not in (drain, source):
+                continue
+            if drain in tails:
+                tails[drain].append((1, fields[0].lower()))
+            elif source in tails:
+                tails[source].append((-1, fields[0].lower()))
+    for net, devices in tails.items():
+        if not devices:
+            raise ValueError(f"{netlist} has no PMOS from VDD to {net} with its gate on VBP in the comparator")
     return tails
 
 
 def probes(tails):
-    """For each tail of each slice, the device currents that add up to it."""
+    """For each tail of each slice, the signed device currents that add up to it."""
     return {
-        (k, drain): [f"@n.xarray.xslice{k}.{name}.nsg13_lv_pmos[ids]" for name in names]
+        (k, net): [(sign, f"@n.xarray.xslice{k}.{name}.nsg13_lv_pmos[ids]") for sign, name in devices]
         for k in range(1, SLICES + 1)
-        for drain, names in tails.items()
+        for net, devices in tails.items()
     }
 
 
@@ -77,7 +82,7 @@ quit
 
 def currents(waves, tails):
     # the raw file names a device current as i(probe)
-    return {key: sum(waves[f"i({name})"] for name in names) for key, names in tails.items()}
+    return {key: sum(sign * waves[f"i({probe})"] for sign, probe in devices) for key, devices in tails.items()}
 
 
 def rising_after(time, wave, level, after):
@@ -90,7 +95,7 @@ def rising_after(time, wave, level, after):
 
 def simulate(folder, tails):
     target = deck.compose(deck.ROOT / "benches/wake.sp", folder)
-    vectors = [probe for names in tails.values() for probe in names]
+    vectors = [probe for devices in tails.values() for _, probe in devices]
     target.write_text(re.sub(r"(?im)^\.end\s*$", lambda _: control(vectors) + ".end", target.read_text()))
     deck.run(target, folder)
 
