@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the plan and
 the kit. They worked concrete cases through it by hand and reported the faults they could show. A
-second reading of the plan added cases S1 and S2. Each row gives the failing case, its severity, the
+second reading of the plan added cases S1 and S2, and the first converter on transistors and the
+revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below). Each row gives the failing case, its severity, the
 fix taken into the plan, and the test or run that covers it now. Where the covering part is not built
 yet, the row says so, and the part is listed in ``signoff/pending``.
 
@@ -22,8 +23,8 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - serious
      - The preamplifier outputs are shorted while CLK is high. The budget is the integrated gain at
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
-     - Bench ``slice_step``, row ``slice_step`` at typ. Run once at slow with ``signoff sim``, no
-       wrong decision. The converter's ``sndr`` and ``function`` rows at every corner.
+     - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
+       on the extracted slice. The converter's ``sndr`` and ``function`` rows at every corner.
    * - R2
      - Successive samples 0.56 V apart bias the next decision while the preamplifier is in standby.
      - serious
@@ -42,7 +43,8 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - serious
      - The wake bench holds the bias block and all 31 slices, every tail and trim unit switching, and
        measures the first wake after 1 us of standby and one in the steady state.
-     - Row ``wake_time`` at slow, on the schematic until the slice is drawn.
+     - Row ``wake_time`` at slow, on the extracted slice. The bench finds each tail's devices in the
+       simulated netlist.
    * - R5
      - The CI run exceeds signoff's 30-minute run limit.
      - serious
@@ -81,14 +83,14 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - WAKE fell while the latch was still deciding at slow.
      - moderate
      - WAKE falls 3 ns after LATCH rises.
-     - The clocks of every bench. The comparison of residuals with WAKE falling at LATCH fall is not
-       run yet.
+     - The clocks of every bench. The trim bench at slow with WAKE falling 3 ns after LATCH and at
+       LATCH's fall gave the same code and residual (design notes, R11 section).
    * - R12
      - The residual budget assumed the worst of 10 seeds at 1.7 sigma.
      - moderate
      - Sigma before trim is targeted at 3.5 mV and the residual budgeted at 2.5 sigma.
-     - Rows ``residual_offset`` and ``offset_sigma_untrimmed`` (bench ``trim``). The measured sigma
-       is over the 3.5 mV target at every corner, which stays open in the design notes.
+     - Rows ``residual_offset`` and ``offset_sigma_untrimmed`` (bench ``trim``), with the residual
+       budget of each corner in the design notes.
    * - S1
      - The agreement row fed the model with hold gain and delay fitted to the same transistor run,
        so a hold loss that the block runs miss would pass unseen.
@@ -104,3 +106,99 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - Active current is each tail's DC current at the same corner with WAKE held high and VBP
        settled. The slowest of the 62 tails is reported.
      - Bench ``wake``.
+
+The first converter on transistors was read at its schematics, benches, logs and sign-off figures,
+and the revised plan by one more reviewer. Their findings follow in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The encoder's XSPICE devices cut trtol to 1 for the whole circuit, and the 68-period record
+       took 2,433 to 2,960 s of CPU at each corner.
+     - serious
+     - Decks that hold the encoder set xtrtol to 7 after a comparison of held samples and codes, and
+       the record runs as two pieces side by side.
+     - The 5-period comparison at typ and slow and the CPU table of the whole CI run, in the design
+       notes.
+   * - D2
+     - Sigma before trim of 4.42, 3.95 and 6.19 mV left a trim range of 3.5 to 4.1 sigma, and the
+       preamplifier's integrated gain at LATCH was about 8 dB.
+     - serious
+     - LATCH at 15 ns, a wider quad, larger loads and StrongARM pair, chosen from the closure table.
+     - Stretch row ``offset_sigma_untrimmed`` with ``make mc``'s range in sigma, row
+       ``preamp_at_latch`` at every corner, and the crossings table in the design notes.
+   * - D3
+     - The carry step's sigma was about 25 % of a step, so the DAC could be non-monotonic at 4 sigma.
+     - serious
+     - Fifteen equal unit devices of 0.6 um by 4.2 um in one symmetric row.
+     - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps in the design notes.
+   * - D4
+     - The model's hold gain and delay would come from a track-and-hold run without the
+       comparators' kickback.
+     - serious
+     - The model takes them from the track-and-hold driving the real comparator array.
+     - Not built yet: the model and its agreement row, listed in ``signoff/pending``.
+   * - D5
+     - The wake bench probed tail currents by schematic device names, which an extracted slice
+       renumbers.
+     - moderate
+     - The wake bench reads the simulated netlist and finds each tail's devices by their nets, in
+       either orientation.
+     - Row ``wake_time`` at slow on the extracted slice.
+   * - D6
+     - Input devices were single 14 um fingers, which the drawn quad would split.
+     - moderate
+     - Every MOS finger is at most 5 um wide in the schematics.
+     - LVS of ``signoff/comparator.toml``, which compares finger counts.
+   * - D7
+     - Clock nodes overshoot VDD by up to 37 mV at fast for a few tens of picoseconds.
+     - noted
+     - Within the kit's limits. Recorded, not mended.
+     - The design notes, section on clock edges above the supply.
+   * - D8
+     - The trim rows run slice 1 alone.
+     - noted
+     - Slice 1's pairs sit at the two ends of the input range, the headroom's worst case.
+     - Rows ``residual_offset`` and ``trim_carry_spread``.
+   * - D9
+     - The held differential moved by up to 2.9, 9.2 and 12.7 mV between sampling and LATCH, from
+       the 31 preamplifiers' output swing.
+     - serious
+     - Neutralisation, MOS neutralisers and 1 pF hold capacitors were tried, seven attempts in all.
+       The drift is still over 0.1 LSB, since the outputs swing rail to rail and the conducting
+       input devices enter triode.
+     - Row ``hold_drift`` at every corner, unmet and listed in ``signoff/pending``.
+   * - E1
+     - The unit's drift from search to use at fast could take the residual to about 6.9 mV.
+     - serious
+     - The residual budget is worked at slow and fast from the units measured at search and use.
+     - Stretch rows ``trim_unit_search`` and ``trim_unit_use``, row ``residual_offset`` at fast, and
+       the budget in the design notes.
+   * - E2
+     - A later LATCH spends the power margin that the offset closure needs.
+     - serious
+     - The closure was chosen from one table of sigma share, output capacitance and power.
+     - The closure table in the design notes and the converter's ``power_mw`` at typ.
+   * - E3
+     - Restoring trtol alone cannot bring the record under 15 minutes.
+     - serious
+     - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
+       with the record in pieces side by side.
+     - The CPU table of the whole CI run in the design notes.
+   * - E4
+     - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
+     - moderate
+     - The range is stated in sigma at every corner.
+     - ``make mc`` prints the range in sigma at its corner.
+   * - E5
+     - Nothing checked the time left to the encoder when LATCH moves later.
+     - moderate
+     - The converter prints the latest thermometer change before the CLK rise that registers it.
+     - Row ``therm_margin`` at every corner. The encoder flow's input delay is not built yet.
