@@ -1,79 +1,98 @@
 # devices: name, kind, total width, length, fingers, drain, gate, source (um)
 set devices {
-    MCLK1P      pmos 1    0.13 1 clk_bar    CLK       VDD
-    MCLK1N      nmos 0.5  0.13 1 clk_bar    CLK       VSS
-    MCLK2P      pmos 2    0.13 1 clk_buf    clk_bar   VDD
-    MCLK2N      nmos 1    0.13 1 clk_buf    clk_bar   VSS
-    MWAKE1P     pmos 2    0.13 1 wake_bar   WAKE      VDD
-    MWAKE1N     nmos 1    0.13 1 wake_bar   WAKE      VSS
-    MWAKE2P     pmos 2    0.13 1 wake_buf   wake_bar  VDD
-    MWAKE2N     nmos 1    0.13 1 wake_buf   wake_bar  VSS
-    MLATCH1P    pmos 2    0.13 1 latch_bar  LATCH     VDD
-    MLATCH1N    nmos 1    0.13 1 latch_bar  LATCH     VSS
-    MA_INP      pmos 14   0.36 4 preamp_n   INP       source_a
-    MA_REFP     pmos 14   0.36 4 preamp_p   REFP      source_a
-    MB_INN      pmos 14   0.36 4 preamp_p   INN       source_b
-    MB_REFN     pmos 14   0.36 4 preamp_n   REFN      source_b
-    MTAIL_A     pmos 8    0.5  2 tail_a     VBP       VDD
-    MSWITCH_A   pmos 4    0.13 1 source_a   wake_bar  tail_a
-    MSTANDBY_A  pmos 1    0.5  1 source_a   VBP       VDD
-    MDUMMY_A    pmos 0.7  7    1 dummy_a    VBP       VDD
-    MLIFT_A     pmos 0.5  0.13 1 dummy_a    wake_bar  VDD
-    MDROP_A     pmos 0.5  0.13 1 source_a   wake_buf  dummy_a
-    MTAIL_B     pmos 8    0.5  2 tail_b     VBP       VDD
-    MSWITCH_B   pmos 4    0.13 1 source_b   wake_bar  tail_b
-    MSTANDBY_B  pmos 1    0.5  1 source_b   VBP       VDD
-    MDUMMY_B    pmos 0.7  7    1 dummy_b    VBP       VDD
-    MLIFT_B     pmos 0.5  0.13 1 dummy_b    wake_bar  VDD
-    MDROP_B     pmos 0.5  0.13 1 source_b   wake_buf  dummy_b
-    MLOAD_N     nmos 4.5  1    1 preamp_n   preamp_n  VSS
-    MLOAD_P     nmos 4.5  1    1 preamp_p   preamp_p  VSS
-    MCROSS_N    nmos 4.5  1    1 preamp_n   preamp_p  VSS
-    MCROSS_P    nmos 4.5  1    1 preamp_p   preamp_n  VSS
-    MEQUAL      nmos 10   0.13 2 preamp_n   clk_buf   preamp_p
-    MUNIT0      pmos 0.2  2.1  1 unit0      VBP       VDD
-    MSTEER_N0   pmos 0.5  0.13 1 steer_n    TRIM0     unit0
-    MSTEER_P0   nmos 2    0.13 1 unit0      TRIM0     steer_p
-    MUNIT1      pmos 0.4  2.1  2 unit1      VBP       VDD
-    MSTEER_N1   pmos 0.5  0.13 1 steer_n    TRIM1     unit1
-    MSTEER_P1   nmos 2    0.13 1 unit1      TRIM1     steer_p
-    MUNIT2      pmos 0.8  2.1  4 unit2      VBP       VDD
-    MSTEER_N2   pmos 0.5  0.13 1 steer_n    TRIM2     unit2
-    MSTEER_P2   nmos 2    0.13 1 unit2      TRIM2     steer_p
-    MUNIT3      pmos 1.6  2.1  8 unit3      VBP       VDD
-    MSTEER_N3   pmos 0.5  0.13 1 steer_n    TRIM3     unit3
-    MSTEER_P3   nmos 2    0.13 1 unit3      TRIM3     steer_p
-    MGATE_N     nmos 2    0.13 1 steer_n    wake_buf  preamp_n
-    MGATE_P     nmos 2    0.13 1 steer_p    wake_buf  preamp_p
-    MRAISE_N    pmos 0.5  0.13 1 steer_n    wake_buf  VDD
-    MRAISE_P    pmos 0.5  0.13 1 steer_p    wake_buf  VDD
-    MLATCH_TAIL pmos 2    0.13 1 latch_tail latch_bar VDD
-    MLATCH_N    pmos 2    0.25 1 stack_p    preamp_n  latch_tail
-    MLATCH_P    pmos 2    0.25 1 stack_n    preamp_p  latch_tail
-    MREGEN_PP   pmos 1    0.13 1 decide_p   decide_n  stack_p
-    MREGEN_PN   pmos 1    0.13 1 decide_n   decide_p  stack_n
-    MREGEN_NP   nmos 0.5  0.13 1 decide_p   decide_n  VSS
-    MREGEN_NN   nmos 0.5  0.13 1 decide_n   decide_p  VSS
-    MRESET0     nmos 0.5  0.13 1 decide_p   latch_bar VSS
-    MRESET1     nmos 0.5  0.13 1 decide_n   latch_bar VSS
-    MRESET2     nmos 0.5  0.13 1 stack_p    latch_bar VSS
-    MRESET3     nmos 0.5  0.13 1 stack_n    latch_bar VSS
-    MNOR0_PA    pmos 1    0.13 1 nor_out    decide_n  VDD
-    MNOR0_PB    pmos 1    0.13 1 OUT        OUTB      nor_out
-    MNOR0_NA    nmos 0.5  0.13 1 OUT        decide_n  VSS
-    MNOR0_NB    nmos 0.5  0.13 1 OUT        OUTB      VSS
-    MNOR1_PA    pmos 1    0.13 1 nor_outb   decide_p  VDD
-    MNOR1_PB    pmos 1    0.13 1 OUTB       OUT       nor_outb
-    MNOR1_NA    nmos 0.5  0.13 1 OUTB       decide_p  VSS
-    MNOR1_NB    nmos 0.5  0.13 1 OUTB       OUT       VSS
+    MCLK1P      pmos 1    0.13 1 clock_bar      CLK            VDD
+    MCLK1N      nmos 0.5  0.13 1 clock_bar      CLK            VSS
+    MCLK2P      pmos 2    0.13 1 clock_buffered clock_bar      VDD
+    MCLK2N      nmos 1    0.13 1 clock_buffered clock_bar      VSS
+    MWAKE1P     pmos 2    0.13 1 wake_bar       WAKE           VDD
+    MWAKE1N     nmos 1    0.13 1 wake_bar       WAKE           VSS
+    MWAKE2P     pmos 2    0.13 1 wake_buffered  wake_bar       VDD
+    MWAKE2N     nmos 1    0.13 1 wake_buffered  wake_bar       VSS
+    MLATCH1P    pmos 2    0.13 1 latch_bar      LATCH          VDD
+    MLATCH1N    nmos 1    0.13 1 latch_bar      LATCH          VSS
+    MA_INP      pmos 28   0.36 8 preamp_n       INP            source_a
+    MA_REFP     pmos 28   0.36 8 preamp_p       REFP           source_a
+    MB_INN      pmos 28   0.36 8 preamp_p       INN            source_b
+    MB_REFN     pmos 28   0.36 8 preamp_n       REFN           source_b
+    MTAIL_A     pmos 9    0.5  2 tail_a         VBP            VDD
+    MSWITCH_A   pmos 5    0.13 1 source_a       wake_bar       tail_a
+    MSTANDBY_A  pmos 0.3  0.5  1 source_a       VBP            VDD
+    MDUMMY_A    pmos 0.7  7    1 dummy_a        VBP            VDD
+    MLIFT_A     pmos 0.5  0.13 1 dummy_a        wake_bar       VDD
+    MDROP_A     pmos 0.5  0.13 1 source_a       wake_buffered  dummy_a
+    MTAIL_B     pmos 9    0.5  2 tail_b         VBP            VDD
+    MSWITCH_B   pmos 5    0.13 1 source_b       wake_bar       tail_b
+    MSTANDBY_B  pmos 0.3  0.5  1 source_b       VBP            VDD
+    MDUMMY_B    pmos 0.7  7    1 dummy_b        VBP            VDD
+    MLIFT_B     pmos 0.5  0.13 1 dummy_b        wake_bar       VDD
+    MDROP_B     pmos 0.5  0.13 1 source_b       wake_buffered  dummy_b
+    MLOAD_N     nmos 5    1    4 preamp_n       preamp_n       VSS
+    MLOAD_P     nmos 5    1    4 preamp_p       preamp_p       VSS
+    MCROSS_N    nmos 5    1    4 preamp_n       preamp_p       VSS
+    MCROSS_P    nmos 5    1    4 preamp_p       preamp_n       VSS
+    MEQUAL      nmos 10   0.13 2 preamp_n       clock_buffered preamp_p
+    MLATCH_TAIL pmos 2    0.13 1 latch_tail     latch_bar      VDD
+    MLATCH_N    pmos 4    0.5  2 stack_p        preamp_n       latch_tail
+    MLATCH_P    pmos 4    0.5  2 stack_n        preamp_p       latch_tail
+    MREGEN_PP   pmos 1    0.26 1 decide_p       decide_n       stack_p
+    MREGEN_PN   pmos 1    0.26 1 decide_n       decide_p       stack_n
+    MREGEN_NP   nmos 1    0.5  1 decide_p       decide_n       VSS
+    MREGEN_NN   nmos 1    0.5  1 decide_n       decide_p       VSS
+    MRESET0     nmos 0.5  0.13 1 decide_p       latch_bar      VSS
+    MRESET1     nmos 0.5  0.13 1 decide_n       latch_bar      VSS
+    MRESET2     nmos 0.5  0.13 1 stack_p        latch_bar      VSS
+    MRESET3     nmos 0.5  0.13 1 stack_n        latch_bar      VSS
+    MNOR0_PA    pmos 1    0.13 1 nor_out        decide_n       VDD
+    MNOR0_PB    pmos 1    0.13 1 OUT            OUTB           nor_out
+    MNOR0_NA    nmos 0.5  0.13 1 OUT            decide_n       VSS
+    MNOR0_NB    nmos 0.5  0.13 1 OUT            OUTB           VSS
+    MNOR1_PA    pmos 1    0.13 1 nor_outb       decide_p       VDD
+    MNOR1_PB    pmos 1    0.13 1 OUTB           OUT            nor_outb
+    MNOR1_NA    nmos 0.5  0.13 1 OUTB           decide_p       VSS
+    MNOR1_NB    nmos 0.5  0.13 1 OUTB           OUT            VSS
+    MGATE_N     nmos 5    0.13 1 steer_n        wake_buffered  preamp_n
+    MGATE_P     nmos 5    0.13 1 steer_p        wake_buffered  preamp_p
+    MRAISE_N    pmos 0.5  0.13 1 steer_n        wake_buffered  VDD
+    MRAISE_P    pmos 0.5  0.13 1 steer_p        wake_buffered  VDD
+    MSTEER_N0   pmos 0.5  0.13 1 steer_n        TRIM0          unit0
+    MSTEER_N1   pmos 0.5  0.13 1 steer_n        TRIM1          unit1
+    MSTEER_N2   pmos 0.5  0.13 1 steer_n        TRIM2          unit2
+    MSTEER_N3   pmos 0.5  0.13 1 steer_n        TRIM3          unit3
+    MSTEER_P0   pmos 0.5  0.13 1 steer_p        trim0_bar      unit0
+    MSTEER_P1   pmos 0.5  0.13 1 steer_p        trim1_bar      unit1
+    MSTEER_P2   pmos 0.5  0.13 1 steer_p        trim2_bar      unit2
+    MSTEER_P3   pmos 0.5  0.13 1 steer_p        trim3_bar      unit3
+    MSTEER_EQUAL pmos 2   0.13 1 steer_n        clock_bar      steer_p
+    MTRIM0P     pmos 1    0.13 1 trim0_bar      TRIM0          VDD
+    MTRIM0N     nmos 0.5  0.13 1 trim0_bar      TRIM0          VSS
+    MTRIM1P     pmos 1    0.13 1 trim1_bar      TRIM1          VDD
+    MTRIM1N     nmos 0.5  0.13 1 trim1_bar      TRIM1          VSS
+    MTRIM2P     pmos 1    0.13 1 trim2_bar      TRIM2          VDD
+    MTRIM2N     nmos 0.5  0.13 1 trim2_bar      TRIM2          VSS
+    MTRIM3P     pmos 1    0.13 1 trim3_bar      TRIM3          VDD
+    MTRIM3N     nmos 0.5  0.13 1 trim3_bar      TRIM3          VSS
+    MKICK_TRIM  pmos 4.8  2    1 wake_buffered  VBP            wake_buffered
+    MUNIT0_1    pmos 0.6  4.2  1 unit0          VBP            VDD
+    MUNIT1_1    pmos 0.6  4.2  1 unit1          VBP            VDD
+    MUNIT1_2    pmos 0.6  4.2  1 unit1          VBP            VDD
+    MUNIT2_1    pmos 0.6  4.2  1 unit2          VBP            VDD
+    MUNIT2_2    pmos 0.6  4.2  1 unit2          VBP            VDD
+    MUNIT2_3    pmos 0.6  4.2  1 unit2          VBP            VDD
+    MUNIT2_4    pmos 0.6  4.2  1 unit2          VBP            VDD
+    MUNIT3_1    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_2    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_3    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_4    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_5    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_6    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_7    pmos 0.6  4.2  1 unit3          VBP            VDD
+    MUNIT3_8    pmos 0.6  4.2  1 unit3          VBP            VDD
 }
 
 # MIM capacitors: name, width, length, top plate, bottom plate (um)
 set capacitors {
-    CNEUT_A     2.2  2.2  preamp_p INP
-    CNEUT_AREF  2.2  2.2  preamp_n REFP
-    CNEUT_B     2.2  2.2  preamp_n INN
-    CNEUT_BREF  2.2  2.2  preamp_p REFN
+    CNEUT_A     2.9  2.9  preamp_p INP
+    CNEUT_B     2.9  2.9  preamp_n INN
     CKICK_A     1.7  1.7  VBP      dummy_a
     CKICK_B     1.7  1.7  VBP      dummy_b
     CDECOUPLE   25.8 25.8 VBP      VDD
@@ -167,20 +186,15 @@ proc load_rows {load_n cross_n cross_p load_p equaliser} {
     return $rows
 }
 
-# Fingers are dealt out in mirrored pairs from the middle outwards, smallest unit first,
-# so that every unit is centred on the row and the smaller units' nodes stay short.
-proc symmetric_row {args} {
-    set centre {}
-    set half {}
-    foreach name [lsort -command {apply {{a b} {expr {[fingers_of $a] - [fingers_of $b]}}}} $args] {
-        set count [fingers_of $name]
-        if {$count % 2} {
-            if {$centre ne ""} {error "trim row: $centre and $name both have an odd finger count"}
-            set centre $name
-        }
-        lappend half {*}[repeat_list [expr {$count / 2}] [list $name]]
+# one-finger devices in mirrored pairs outwards from a middle one
+proc mirrored_row {middle pairs} {
+    set left {}
+    set right {}
+    foreach {a b} $pairs {
+        set left [linsert $left 0 $a]
+        lappend right $b
     }
-    return [with_dummies [concat [lreverse $half] $centre $half]]
+    return [with_dummies [concat $left $middle $right]]
 }
 
 proc interdigitated_row {a b} {
@@ -195,6 +209,8 @@ proc interdigitated_row {a b} {
 # groups: name, well, mirrored fingers, rows
 # Each group sits in its own guard ring. Where the group is mirrored, fingers right of
 # its middle are flipped, so that its two halves and their wiring are mirror images.
+# The trim row puts the largest weight on every other place, so that each weight is
+# centred and sees about the same spread of a curved gradient.
 set groups [list \
     tails_a     pmos none  [list [plain_row MTAIL_A MSTANDBY_A MSWITCH_A MDROP_A MLIFT_A MDUMMY_A]] \
     quad        pmos none  [quad_rows MA_INP MA_REFP MB_INN MB_REFN] \
@@ -202,6 +218,8 @@ set groups [list \
     clock_pmos  pmos none  [list [plain_row MCLK1P MCLK2P]] \
     clock_nmos  nmos all   [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
+    gate_n      nmos none  [list [plain_row MGATE_N]] \
+    gate_p      nmos all   [list [plain_row MGATE_P]] \
     latch_pmos  pmos right [list [concat [plain_row MNOR1_PA MNOR1_PB MREGEN_PP] \
         [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PB MNOR0_PA]] \
         [plain_row MLATCH_TAIL]] \
@@ -209,9 +227,20 @@ set groups [list \
     latch_nmos  nmos right [list [plain_row MNOR1_NA MNOR1_NB MRESET2 MRESET0 MREGEN_NP \
                                             MREGEN_NN MRESET1 MRESET3 MNOR0_NB MNOR0_NA]] \
     wake_nmos   nmos all   [list [plain_row MLATCH1N MWAKE2N MWAKE1N]] \
-    steer_nmos  nmos right [list [plain_row MGATE_N MSTEER_P0 MSTEER_P1 MSTEER_P2 MSTEER_P3 MGATE_P]] \
-    steer_pmos  pmos right [list [plain_row MRAISE_N MSTEER_N0 MSTEER_N1 MSTEER_N2 MSTEER_N3 MRAISE_P]] \
-    trim        pmos none  [list [symmetric_row MUNIT0 MUNIT1 MUNIT2 MUNIT3]] \
+    inverters   nmos none  [list [plain_row MTRIM0N MTRIM1N MTRIM2N MTRIM3N]] \
+    steer       pmos right [list [plain_row MTRIM0P MTRIM1P MRAISE_N MSTEER_N0 MSTEER_N1 MSTEER_N2 \
+                                            MSTEER_N3 MSTEER_EQUAL MSTEER_P3 MSTEER_P2 MSTEER_P1 MSTEER_P0 \
+                                            MRAISE_P MTRIM3P MTRIM2P]] \
+    kick        pmos none  [list [plain_row MKICK_TRIM]] \
+    trim        pmos none  [list [mirrored_row MUNIT0_1 {
+        MUNIT3_1 MUNIT3_2
+        MUNIT1_1 MUNIT1_2
+        MUNIT3_3 MUNIT3_4
+        MUNIT2_1 MUNIT2_2
+        MUNIT3_5 MUNIT3_6
+        MUNIT2_3 MUNIT2_4
+        MUNIT3_7 MUNIT3_8
+    }]] \
 ]
 
 # floorplan: bands from top to bottom, each with its gate contacts up or down and a list
@@ -228,8 +257,7 @@ set bands {
     up   {{latch_pmos 0}}
     down {{latch_pmos 1}}
     up   {{wake_pmos 0} {latch_nmos 0} {wake_nmos 0}}
-    up   {{steer_nmos 0}}
-    up   {{steer_pmos 0}}
+    up   {{inverters 0} {gate_n 0} {steer 0} {gate_p 0} {kick 0}}
     down {{trim 0}}
 }
 
@@ -251,9 +279,9 @@ set mirrored {
 # rails come first, then the mirrored halves in the order above, a rail as a shield, and
 # the rest in the order below.
 set track_order {
-    CLK WAKE LATCH clk_bar clk_buf wake_bar wake_buf latch_bar latch_tail VBP
-    tail_a tail_b dummy_a dummy_b TRIM0 TRIM1 TRIM2 TRIM3 source_a source_b
-    INP REFP INN REFN
+    CLK WAKE LATCH clock_bar clock_buffered wake_bar wake_buffered latch_bar latch_tail VBP
+    tail_a tail_b dummy_a dummy_b TRIM0 TRIM1 TRIM2 TRIM3 trim0_bar trim1_bar trim2_bar
+    trim3_bar source_a source_b INP REFP INN REFN
 }
 
 # The trim units' nodes load the preamplifier through their switches, unevenly with the
@@ -267,7 +295,7 @@ set isolation 1
 # Nets that switch while the slice decides run on the axis, mirrored halves at mirrored
 # offsets, and the rest well clear of both.
 set trunks {
-    clk_buf     axis        0
+    clock_buffered axis     0
     latch_tail  axis        0
     latch_bar   axis        0
     source_a    axis       -0.6
@@ -284,32 +312,30 @@ set trunks {
     OUTB:R      axis        3.0
     INP         axis       -1.2
     REFP        axis        1.2
-    INN         axis       -2.4
-    REFN        axis        2.4
-    preamp_n:L  axis       -3.7
-    preamp_p:R  axis        3.7
-    preamp_p:L  axis       -4.3
-    preamp_n:R  axis        4.3
-    steer_n:L   axis       -2.6
-    steer_p:R   axis        2.6
-    steer_p:L   axis       -3.1
-    steer_n:R   axis        3.1
-    wake_buf    axis       -7.8
+    INN         axis       -1.8
+    REFN        axis        1.8
+    preamp_n:L  axis       -4.025
+    preamp_p:R  axis        4.025
+    preamp_p:L  axis       -5.6
+    preamp_n:R  axis        5.6
+    stack_n:L   axis       -7.0
+    stack_p:R   axis        7.0
+    wake_buffered axis     -7.8
     wake_bar    axis        7.8
     VDD         axis       -9.0
     VSS         axis        9.0
     VBP         tails_a    -3.0
     dummy_a     tails_a     3.0
     dummy_b     tails_b    -3.0
-    clk_bar     clock_pmos  0
-    TRIM0       MSTEER_P0  -0.3
-    unit0       MSTEER_P0   0.3
-    TRIM1       MSTEER_P1  -0.3
-    unit1       MSTEER_P1   0.3
-    TRIM2       MSTEER_P2  -0.3
-    unit2       MSTEER_P2   0.3
-    TRIM3       MSTEER_P3  -0.3
-    unit3       MSTEER_P3   0.3
+    clock_bar   clock_pmos  0
+    trim0_bar   MSTEER_P0   0
+    trim1_bar   MSTEER_P1   0
+    trim2_bar   MSTEER_P2   0
+    trim3_bar   MSTEER_P3   0
+    unit0       MSTEER_N0   0
+    unit1       MSTEER_N1   0
+    unit2       MSTEER_N2   0
+    unit3       MSTEER_N3   0
 }
 
 # capacitor rows over the devices, stacked from the top or from the bottom
@@ -317,9 +343,7 @@ set trunks {
 # it is centred on an anchor.
 set cap_rows {
     top    {CKICK_A CNEUT_A}
-    top    {CNEUT_AREF}
     top    {CNEUT_B}
-    top    {CNEUT_BREF}
     top    {CKICK_B}
     top    {{CDECOUPLE axis 0}}
 }
@@ -513,10 +537,13 @@ proc channel_slots {keys} {
     }
     set split {}
     foreach {left right} $mirrored {
+        set pair {}
         foreach slot [list [list $left:L $right:R] [list $left:R $right:L]] {
             set present [lmap key $slot {expr {$key in $keys ? $key : [continue]}}]
-            if {$present ne ""} {lappend split $present}
+            if {$present ne ""} {lappend pair $present}
         }
+        if {[llength $pair] == 2} {set pair [linsert $pair 1 {}]}
+        lappend split {*}$pair
     }
     if {$split ne ""} {
         set shield [expr {"VDD" in $nets ? "VDD" : "VSS"}]

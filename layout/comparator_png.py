@@ -19,4 +19,4 @@ for layer in view.each_layer():
     if layer.source_layer in (36, 67, 126, 129, 133, 125):
         layer.fill_color = layer.frame_color
         layer.dither_pattern = 1
-view.save_image(png, 560, 1100)
+view.save_image(png, 720, 920)

@@ -534,6 +534,19 @@ C {lab_pin.sym} 2620 2220 0 0 {name=l189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 2280 0 0 {name=l190 sig_type=std_logic lab=steer_p}
 C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buffered}
 C {lab_pin.sym} 2620 2250 0 0 {name=l192 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2450 0 0 {name=MSTEER_EQUAL
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 2420 0 0 {name=l391 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2420 2480 0 0 {name=l392 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 2380 2450 0 0 {name=l393 sig_type=std_logic lab=clock_bar}
+C {lab_pin.sym} 2420 2450 0 0 {name=l394 sig_type=std_logic lab=VDD}
+T {steering nodes joined while CLK is high, so that their unequal unit capacitance discharges evenly into the equalised outputs at the wake edge, PMOS since both start at VDD} 2340 2520 0 0 0.3 0.3 {}
 T {trim gated with the tails, the raises stopping the unit current at once, gates of 5 um draining the steering nodes from VDD within the 2 ns between WAKE and the sampling edge at slow} 2340 2340 0 0 0.3 0.3 {}
 T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 4u/0.5u pair in two fingers and the longer cross pairs bring its offset at fast to about 1.6 mV at the input, and larger devices would cost 0.05 to 0.1 mW more in the nodes that swing each decision} -60 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
