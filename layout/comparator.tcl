@@ -548,7 +548,7 @@ proc channel_slots {keys} {
     if {$split ne ""} {
         set shield [expr {"VDD" in $nets ? "VDD" : "VSS"}]
         if {$shield ni $nets} {lappend slots [list $shield]}
-        lappend slots {*}$split [list "$shield:shield"]
+        lappend slots {} {*}$split {} [list "$shield:shield"]
     }
     foreach net $track_order {
         if {$net in $nets} {lappend slots [list $net]}
