@@ -50,19 +50,14 @@ set devices {
     MNOR1_PB    pmos 1    0.13 1 OUTB           OUT            nor_outb
     MNOR1_NA    nmos 0.5  0.13 1 OUTB           decide_p       VSS
     MNOR1_NB    nmos 0.5  0.13 1 OUTB           OUT            VSS
-    MGATE_N     nmos 5    0.13 1 steer_n        wake_buffered  preamp_n
-    MGATE_P     nmos 5    0.13 1 steer_p        wake_buffered  preamp_p
-    MRAISE_N    pmos 0.5  0.13 1 steer_n        wake_buffered  VDD
-    MRAISE_P    pmos 0.5  0.13 1 steer_p        wake_buffered  VDD
-    MSTEER_N0   pmos 0.5  0.13 1 steer_n        TRIM0          unit0
-    MSTEER_N1   pmos 0.5  0.13 1 steer_n        TRIM1          unit1
-    MSTEER_N2   pmos 0.5  0.13 1 steer_n        TRIM2          unit2
-    MSTEER_N3   pmos 0.5  0.13 1 steer_n        TRIM3          unit3
-    MSTEER_P0   pmos 0.5  0.13 1 steer_p        trim0_bar      unit0
-    MSTEER_P1   pmos 0.5  0.13 1 steer_p        trim1_bar      unit1
-    MSTEER_P2   pmos 0.5  0.13 1 steer_p        trim2_bar      unit2
-    MSTEER_P3   pmos 0.5  0.13 1 steer_p        trim3_bar      unit3
-    MSTEER_EQUAL pmos 2   0.13 1 steer_n        clock_bar      steer_p
+    MSTEER_N0   pmos 0.5  0.13 1 preamp_n       TRIM0          unit0
+    MSTEER_N1   pmos 0.5  0.13 1 preamp_n       TRIM1          unit1
+    MSTEER_N2   pmos 0.5  0.13 1 preamp_n       TRIM2          unit2
+    MSTEER_N3   pmos 0.5  0.13 1 preamp_n       TRIM3          unit3
+    MSTEER_P0   pmos 0.5  0.13 1 preamp_p       trim0_bar      unit0
+    MSTEER_P1   pmos 0.5  0.13 1 preamp_p       trim1_bar      unit1
+    MSTEER_P2   pmos 0.5  0.13 1 preamp_p       trim2_bar      unit2
+    MSTEER_P3   pmos 0.5  0.13 1 preamp_p       trim3_bar      unit3
     MTRIM0P     pmos 1    0.13 1 trim0_bar      TRIM0          VDD
     MTRIM0N     nmos 0.5  0.13 1 trim0_bar      TRIM0          VSS
     MTRIM1P     pmos 1    0.13 1 trim1_bar      TRIM1          VDD
@@ -71,7 +66,6 @@ set devices {
     MTRIM2N     nmos 0.5  0.13 1 trim2_bar      TRIM2          VSS
     MTRIM3P     pmos 1    0.13 1 trim3_bar      TRIM3          VDD
     MTRIM3N     nmos 0.5  0.13 1 trim3_bar      TRIM3          VSS
-    MKICK_TRIM  pmos 4.8  2    1 wake_buffered  VBP            wake_buffered
     MUNIT0_1    pmos 0.6  4.2  1 unit0          VBP            VDD
     MUNIT1_1    pmos 0.6  4.2  1 unit1          VBP            VDD
     MUNIT1_2    pmos 0.6  4.2  1 unit1          VBP            VDD
@@ -218,8 +212,6 @@ set groups [list \
     clock_pmos  pmos none  [list [plain_row MCLK1P MCLK2P]] \
     clock_nmos  nmos all   [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
-    gate_n      nmos none  [list [plain_row MGATE_N]] \
-    gate_p      nmos all   [list [plain_row MGATE_P]] \
     latch_pmos  pmos right [list [concat [plain_row MNOR1_PA MNOR1_PB MREGEN_PP] \
         [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PB MNOR0_PA]] \
         [plain_row MLATCH_TAIL]] \
@@ -227,11 +219,10 @@ set groups [list \
     latch_nmos  nmos right [list [plain_row MNOR1_NA MNOR1_NB MRESET2 MRESET0 MREGEN_NP \
                                             MREGEN_NN MRESET1 MRESET3 MNOR0_NB MNOR0_NA]] \
     wake_nmos   nmos all   [list [plain_row MLATCH1N MWAKE2N MWAKE1N]] \
-    inverters   nmos none  [list [plain_row MTRIM0N MTRIM1N MTRIM2N MTRIM3N]] \
-    steer       pmos right [list [plain_row MTRIM0P MTRIM1P MRAISE_N MSTEER_N0 MSTEER_N1 MSTEER_N2 \
-                                            MSTEER_N3 MSTEER_EQUAL MSTEER_P3 MSTEER_P2 MSTEER_P1 MSTEER_P0 \
-                                            MRAISE_P MTRIM3P MTRIM2P]] \
-    kick        pmos none  [list [plain_row MKICK_TRIM]] \
+    inverters_n nmos none  [list [plain_row MTRIM0N MTRIM1N]] \
+    steer       pmos right [list [plain_row MTRIM0P MTRIM1P MSTEER_N0 MSTEER_N1 MSTEER_N2 MSTEER_N3 \
+                                            MSTEER_P3 MSTEER_P2 MSTEER_P1 MSTEER_P0 MTRIM3P MTRIM2P]] \
+    inverters_p nmos all   [list [plain_row MTRIM3N MTRIM2N]] \
     trim        pmos none  [list [mirrored_row MUNIT0_1 {
         MUNIT3_1 MUNIT3_2
         MUNIT1_1 MUNIT1_2
@@ -257,7 +248,7 @@ set bands {
     up   {{latch_pmos 0}}
     down {{latch_pmos 1}}
     up   {{wake_pmos 0} {latch_nmos 0} {wake_nmos 0}}
-    up   {{inverters 0} {gate_n 0} {steer 0} {gate_p 0} {kick 0}}
+    up   {{inverters_n 0} {steer 0} {inverters_p 0}}
     down {{trim 0}}
 }
 
@@ -269,19 +260,20 @@ set mirrored {
     preamp_n preamp_p
     decide_p decide_n
     stack_p  stack_n
-    steer_n  steer_p
     OUTB     OUT
     nor_outb nor_out
 }
 
 # Metal3 track order outwards from the devices
+# A dash keeps an empty track between nets that switch in opposite directions, where both
+# are present.
 # Stubs side by side couple over the shorter one's length, so the isolated nets and the
 # rails come first, then the mirrored halves in the order above, a rail as a shield, and
 # the rest in the order below.
 set track_order {
-    CLK WAKE LATCH clock_bar clock_buffered wake_bar wake_buffered latch_bar latch_tail VBP
-    tail_a tail_b dummy_a dummy_b TRIM0 TRIM1 TRIM2 TRIM3 trim0_bar trim1_bar trim2_bar
-    trim3_bar source_a source_b INP REFP INN REFN
+    VBP INP INN REFP REFN source_a source_b tail_a tail_b dummy_a dummy_b TRIM0 TRIM1 TRIM2
+    TRIM3 trim0_bar trim1_bar trim2_bar trim3_bar CLK clock_buffered - clock_bar WAKE
+    wake_buffered - LATCH latch_tail - latch_bar - wake_bar
 }
 
 # The trim units' nodes load the preamplifier through their switches, unevenly with the
@@ -314,8 +306,8 @@ set trunks {
     REFP        axis        1.2
     INN         axis       -1.8
     REFN        axis        1.8
-    preamp_n:L  axis       -4.025
-    preamp_p:R  axis        4.025
+    preamp_n:L  axis       -3.45
+    preamp_p:R  axis        3.45
     preamp_p:L  axis       -5.6
     preamp_n:R  axis        5.6
     stack_n:L   axis       -7.0
@@ -550,8 +542,15 @@ proc channel_slots {keys} {
         if {$shield ni $nets} {lappend slots [list $shield]}
         lappend slots {} {*}$split {} [list "$shield:shield"]
     }
+    set gap 0
     foreach net $track_order {
-        if {$net in $nets} {lappend slots [list $net]}
+        if {$net eq "-"} {
+            set gap 1
+        } elseif {$net in $nets} {
+            if {$gap && [llength $slots] > 0 && [lindex $slots end] ne {}} {lappend slots {}}
+            lappend slots [list $net]
+            set gap 0
+        }
     }
     return $slots
 }

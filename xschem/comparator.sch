@@ -447,7 +447,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 2020 0 0 {name=l133 sig_type=std_logic lab=unit0}
-C {lab_pin.sym} 220 2080 0 0 {name=l134 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 220 2080 0 0 {name=l134 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 180 2050 0 0 {name=l135 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 220 2050 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2050 0 0 {name=MSTEER_N1
@@ -459,7 +459,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 2020 0 0 {name=l145 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 820 2080 0 0 {name=l146 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 820 2080 0 0 {name=l146 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 780 2050 0 0 {name=l147 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 820 2050 0 0 {name=l148 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2050 0 0 {name=MSTEER_N2
@@ -471,7 +471,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 2020 0 0 {name=l157 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 1420 2080 0 0 {name=l158 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 1420 2080 0 0 {name=l158 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1380 2050 0 0 {name=l159 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1420 2050 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2050 0 0 {name=MSTEER_N3
@@ -483,71 +483,9 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 2020 0 0 {name=l169 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 2020 2080 0 0 {name=l170 sig_type=std_logic lab=steer_n}
+C {lab_pin.sym} 2020 2080 0 0 {name=l170 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1980 2050 0 0 {name=l171 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2050 0 0 {name=MGATE_N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 2020 0 0 {name=l177 sig_type=std_logic lab=steer_n}
-C {lab_pin.sym} 2420 2080 0 0 {name=l178 sig_type=std_logic lab=preamp_n}
-C {lab_pin.sym} 2380 2050 0 0 {name=l179 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 2420 2050 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2050 0 0 {name=MGATE_P
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 2020 0 0 {name=l181 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 2620 2080 0 0 {name=l182 sig_type=std_logic lab=preamp_p}
-C {lab_pin.sym} 2580 2050 0 0 {name=l183 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 2620 2050 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2250 0 0 {name=MRAISE_N
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 2220 0 0 {name=l185 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 2280 0 0 {name=l186 sig_type=std_logic lab=steer_n}
-C {lab_pin.sym} 2380 2250 0 0 {name=l187 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 2420 2250 0 0 {name=l188 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2250 0 0 {name=MRAISE_P
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 2220 0 0 {name=l189 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 2280 0 0 {name=l190 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 2580 2250 0 0 {name=l191 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 2620 2250 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2450 0 0 {name=MSTEER_EQUAL
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 2420 0 0 {name=l391 sig_type=std_logic lab=steer_p}
-C {lab_pin.sym} 2420 2480 0 0 {name=l392 sig_type=std_logic lab=steer_n}
-C {lab_pin.sym} 2380 2450 0 0 {name=l393 sig_type=std_logic lab=clock_bar}
-C {lab_pin.sym} 2420 2450 0 0 {name=l394 sig_type=std_logic lab=VDD}
-T {steering nodes joined while CLK is high, so that their unequal unit capacitance discharges evenly into the equalised outputs at the wake edge, PMOS since both start at VDD} 2340 2520 0 0 0.3 0.3 {}
-T {trim gated with the tails, the raises stopping the unit current at once, gates of 5 um draining the steering nodes from VDD within the 2 ns between WAKE and the sampling edge at slow} 2340 2340 0 0 0.3 0.3 {}
 T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 4u/0.5u pair in two fingers and the longer cross pairs bring its offset at fast to about 1.6 mV at the input, and larger devices would cost 0.05 to 0.1 mW more in the nodes that swing each decision} -60 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
@@ -977,7 +915,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 2020 0 0 {name=l339 sig_type=std_logic lab=unit0}
-C {lab_pin.sym} 420 2080 0 0 {name=l340 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 420 2080 0 0 {name=l340 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 380 2050 0 0 {name=l341 sig_type=std_logic lab=trim0_bar}
 C {lab_pin.sym} 420 2050 0 0 {name=l342 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2050 0 0 {name=MTRIM0P
@@ -1013,7 +951,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 2020 0 0 {name=l351 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 1020 2080 0 0 {name=l352 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 1020 2080 0 0 {name=l352 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 980 2050 0 0 {name=l353 sig_type=std_logic lab=trim1_bar}
 C {lab_pin.sym} 1020 2050 0 0 {name=l354 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2050 0 0 {name=MTRIM1P
@@ -1049,7 +987,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 2020 0 0 {name=l363 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 1620 2080 0 0 {name=l364 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 1620 2080 0 0 {name=l364 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 1580 2050 0 0 {name=l365 sig_type=std_logic lab=trim2_bar}
 C {lab_pin.sym} 1620 2050 0 0 {name=l366 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2050 0 0 {name=MTRIM2P
@@ -1085,7 +1023,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 2020 0 0 {name=l375 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 2220 2080 0 0 {name=l376 sig_type=std_logic lab=steer_p}
+C {lab_pin.sym} 2220 2080 0 0 {name=l376 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 2180 2050 0 0 {name=l377 sig_type=std_logic lab=trim3_bar}
 C {lab_pin.sym} 2220 2050 0 0 {name=l378 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 2050 0 0 {name=MTRIM3P
@@ -1112,17 +1050,5 @@ C {lab_pin.sym} 3420 2220 0 0 {name=l383 sig_type=std_logic lab=trim3_bar}
 C {lab_pin.sym} 3420 2280 0 0 {name=l384 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3380 2250 0 0 {name=l385 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 3420 2250 0 0 {name=l386 sig_type=std_logic lab=VSS}
+T {units feed the outputs at all times, so that their drains stay saturated and neither kick VBP nor dump charge into the outputs at the wake edge, for 1.4 uA more in standby} 2340 2160 0 0 0.3 0.3 {}
 T {trim bit inverters, so that both steering switches are PMOS, which pass the unit current at slow where an NMOS switch to 0.5 V barely conducts} 2740 1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 2050 0 0 {name=MKICK_TRIM
-l=2u
-w=4.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3820 2020 0 0 {name=l387 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 3820 2080 0 0 {name=l388 sig_type=std_logic lab=wake_buffered}
-C {lab_pin.sym} 3780 2050 0 0 {name=l389 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3820 2050 0 0 {name=l390 sig_type=std_logic lab=VDD}
-T {4.8u/2u PMOS from VBP to wake_buffered returns the charge, about 17 fC at slow, that the trim units draw from VBP as their drains leave VDD at the wake edge} 3740 2130 0 0 0.3 0.3 {}
