@@ -210,15 +210,17 @@ set groups [list \
     quad        pmos none  [quad_rows MA_INP MA_REFP MB_INN MB_REFN] \
     tails_b     pmos all   [list [plain_row MDUMMY_B MLIFT_B MDROP_B MSWITCH_B MSTANDBY_B MTAIL_B]] \
     clock_pmos  pmos none  [list [plain_row MCLK1P MCLK2P]] \
-    clock_nmos  nmos all   [list [plain_row MCLK2N MCLK1N]] \
+    clock_nmos  nmos none  [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
     latch_pmos  pmos right [list [concat [plain_row MNOR1_PA MNOR1_PB MREGEN_PP] \
         [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PB MNOR0_PA]] \
         [plain_row MLATCH_TAIL]] \
-    wake_pmos   pmos none  [list [plain_row MWAKE1P MWAKE2P MLATCH1P]] \
+    wake_pmos   pmos none  [list [plain_row MWAKE1P MWAKE2P]] \
+    wake_nmos   nmos none  [list [plain_row MWAKE2N MWAKE1N]] \
+    latch_inverter_p pmos none [list [plain_row MLATCH1P]] \
     latch_nmos  nmos right [list [plain_row MNOR1_NA MNOR1_NB MRESET2 MRESET0 MREGEN_NP \
                                             MREGEN_NN MRESET1 MRESET3 MNOR0_NB MNOR0_NA]] \
-    wake_nmos   nmos all   [list [plain_row MLATCH1N MWAKE2N MWAKE1N]] \
+    latch_inverter_n nmos all [list [plain_row MLATCH1N]] \
     inverters_n nmos none  [list [plain_row MTRIM0N MTRIM1N]] \
     steer       pmos right [list [plain_row MTRIM0P MTRIM1P MSTEER_N0 MSTEER_N1 MSTEER_N2 MSTEER_N3 \
                                             MSTEER_P3 MSTEER_P2 MSTEER_P1 MSTEER_P0 MTRIM3P MTRIM2P]] \
@@ -242,12 +244,12 @@ set groups [list \
 # and the units' wiring stays short.
 set bands {
     up   {{tails_a 0} {quad 0} {tails_b 0}}
-    up   {{clock_pmos 0} {quad 1} {clock_nmos 0}}
+    up   {{clock_pmos 0} {clock_nmos 0} {quad 1} {wake_pmos 0} {wake_nmos 0}}
     up   {{loads 0}}
     up   {{loads 1}}
     up   {{latch_pmos 0}}
     down {{latch_pmos 1}}
-    up   {{wake_pmos 0} {latch_nmos 0} {wake_nmos 0}}
+    up   {{latch_inverter_p 0} {latch_nmos 0} {latch_inverter_n 0}}
     up   {{inverters_n 0} {steer 0} {inverters_p 0}}
     down {{trim 0}}
 }
