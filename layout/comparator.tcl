@@ -14,15 +14,15 @@ set devices {
     MA_REFP     pmos 28   0.36 8 preamp_p       REFP           source_a
     MB_INN      pmos 28   0.36 8 preamp_p       INN            source_b
     MB_REFN     pmos 28   0.36 8 preamp_n       REFN           source_b
-    MTAIL_A     pmos 9    0.5  2 tail_a         VBP            VDD
+    MTAIL_A     pmos 8.6  0.5  2 tail_a         VBP            VDD
     MSWITCH_A   pmos 5    0.13 1 source_a       wake_bar       tail_a
-    MSTANDBY_A  pmos 0.3  0.5  1 source_a       VBP            VDD
+    MSTANDBY_A  pmos 0.2  0.5  1 source_a       VBP            VDD
     MDUMMY_A    pmos 0.7  7    1 dummy_a        VBP            VDD
     MLIFT_A     pmos 0.5  0.13 1 dummy_a        wake_bar       VDD
     MDROP_A     pmos 0.5  0.13 1 source_a       wake_buffered  dummy_a
-    MTAIL_B     pmos 9    0.5  2 tail_b         VBP            VDD
+    MTAIL_B     pmos 8.6  0.5  2 tail_b         VBP            VDD
     MSWITCH_B   pmos 5    0.13 1 source_b       wake_bar       tail_b
-    MSTANDBY_B  pmos 0.3  0.5  1 source_b       VBP            VDD
+    MSTANDBY_B  pmos 0.2  0.5  1 source_b       VBP            VDD
     MDUMMY_B    pmos 0.7  7    1 dummy_b        VBP            VDD
     MLIFT_B     pmos 0.5  0.13 1 dummy_b        wake_bar       VDD
     MDROP_B     pmos 0.5  0.13 1 source_b       wake_buffered  dummy_b

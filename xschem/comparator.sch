@@ -210,11 +210,11 @@ spiceprefix=X
 C {lab_pin.sym} 1200 520 0 0 {name=lneut2a sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1200 580 0 0 {name=lneut2b sig_type=std_logic lab=INN}
 T {2.9u square, 13 fF, about the drain-gate capacitance of a 28 um input device, none on the taps, which the 25 ohm ladder holds} 800 620 0 0 0.3 0.3 {}
-T {tails of 23 uA awake at 2.3 times the master, standby devices of 0.3u for 0.8 uA, wide drain switches, sized to hold typical power near 1.8 mW} -60 820 0 0 0.3 0.3 {}
+T {tails of 22 uA awake at 2.2 times the master, standby devices of 0.2u for 0.5 uA, wide drain switches, sized to hold the drawn converter under 2 mW at typical} -60 820 0 0 0.3 0.3 {}
 T {dummies with about a tail's gate area at 0.6 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
 l=0.5u
-w=9u
+w=8.6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -238,7 +238,7 @@ C {lab_pin.sym} 180 950 0 0 {name=l63 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 220 950 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MSTANDBY_A
 l=0.5u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -295,7 +295,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l81 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 780 1160 0 0 {name=l82 sig_type=std_logic lab=dummy_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=MTAIL_B
 l=0.5u
-w=9u
+w=8.6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1080 950 0 0 {name=l89 sig_type=std_logic lab=wake_bar}
 C {lab_pin.sym} 1120 950 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 950 0 0 {name=MSTANDBY_B
 l=0.5u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
