@@ -6,8 +6,9 @@ registered 5-bit code each period. Its 31 comparators carry 4-bit trim DACs whos
 production and stored by the host, so that residual offsets stay within a few millivolts.
 
 The converter is built on transistors at schematic level, except the comparator slice, which is
-drawn in Magic and simulated from its extracted netlist. The real-number model, the encoder's own
-bench and flow, and the datasheet are not built yet, and `signoff/pending` lists them.
+drawn in Magic and simulated from its extracted netlist wherever a bench holds it. The real-number
+model, the encoder's own bench and flow, and the datasheet are not built yet, and `signoff/pending`
+lists them.
 
 ## Block diagram
 
@@ -25,16 +26,17 @@ bench and flow, and the datasheet are not built yet, and `signoff/pending` lists
 
 Comparator k compares HOLDP against TAP k and HOLDN against TAP 32−k, so that its threshold is the
 differential input (2k − 32)/32 × 0.3 V. The track-and-hold tracks while CLK is high and samples on
-its falling edge. The preamplifier tails run at full current while WAKE is high, the StrongARM
-latches decide on LATCH, and the encoder registers the bubble-corrected code on the next CLK rising
-edge.
+its falling edge. The preamplifier tails run at full current while WAKE is high, and the
+preamplifier's outputs are shorted while CLK is high. The StrongARM latches decide on LATCH, and the
+encoder registers the bubble-corrected code on the next CLK rising edge. Each slice's trim units
+feed its preamplifier's outputs at all times, steered to one side or the other by the trim bits.
 
 | Cell | Source | Contents |
 |---|---|---|
-| track_hold | xschem/track_hold.sch | bootstrapped NMOS switches, 0.5 pF MIM hold capacitors |
+| track_hold | xschem/track_hold.sch | bootstrapped NMOS switches, 1 pF MIM hold capacitors |
 | ladder | xschem/ladder.sch | 32 rppd segments of about 25 Ω from REFP to REFN |
 | bias | xschem/bias.sch | diode-connected PMOS master for 10 µA on IBIAS, giving VBP |
-| comparator | xschem/comparator.sch | dual-pair preamplifier with gated tails, trim DAC, StrongARM, SR latch |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | dual-pair preamplifier with 22 µA gated tails, 4-bit trim DAC of 15 unit devices, StrongARM, SR latch, neutralising capacitors, 1 pF VBP decoupling |
 | clock_buffer | xschem/clock_buffer.sch | inverter chain for one bench clock |
 | comparator_array | spice/comparator_array.sp | 31 slices on their taps, with wire loads |
 | flash_adc | spice/flash_adc.sp | the macro: all blocks, wire loads and the encoder |
@@ -49,8 +51,8 @@ edge.
 | REFP, REFN | input | references, 0.3 V and 0 V |
 | IBIAS | input | 10 µA bias current drawn from the macro |
 | CLK | input | 50 MHz sample clock, tracking while high |
-| WAKE | input | preamplifier wake, high from 6 ns to 16 ns of each period |
-| LATCH | input | comparator decision, high from 13 ns to 18 ns of each period |
+| WAKE | input | preamplifier wake, high from 8 ns to 18 ns of each period |
+| LATCH | input | comparator decision, high from 15 ns to 19 ns of each period |
 | RST_N | input | active-low reset of the output register |
 | TRIMk_0..TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
 | CODE0..CODE4 | output | output code, registered on CLK rising |
@@ -107,13 +109,15 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 | Target | Action |
 |---|---|
-| all | netlists from the schematics, the encoder for d_cosim and the comparator's layout, into build/ |
+| all | netlists from the schematics, the encoder for d_cosim and the comparator's extracted netlist, into build/ |
 | sim CORNER=… | the converter bench at one corner |
 | mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner |
 | trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv |
 | test | the Python tests of the measurements, the trim search and the encoder |
 | layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl |
 | layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) |
+| extract | build/extracted/comparator.merged.spice, the extracted slice with its parallel fingers joined, which the benches simulate |
+| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings |
 | layout-png | doc/comparator_layout.png, the drawn slice, from the layout with KLayout |
 | model, datasheet | not built yet; each prints so and fails |
 

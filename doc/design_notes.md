@@ -170,31 +170,35 @@ decided right, with at least 11.8 mV on the preamplifier outputs at LATCH.
 ## Comparator slice layout
 
 The slice is drawn by layout/comparator.tcl from the kit's Magic generators, one finger to a device
-cell, and measures 56.0 um by 108.0 um (6,050 um2). The matched groups sit on one vertical axis, from
-the top down: the input quad in two rows between the two tails, the loads with the equaliser, the
-StrongARM with the NOR latch, the StrongARM's tail in a row of its own, the StrongARM's NMOS half with
-the wake and latch inverters beside it, the trim switches, and the trim row across the full width. The
-clock inverters flank the quad's second row. Each group has its own guard ring, so the preamplifier's
-n-wells and the StrongARM's are apart. The neutralising, kick and decoupling capacitors lie over the
-upper half on Metal5 and TopMetal1. doc/comparator_layout.png shows the drawn slice (`make
-layout-png`).
+cell, and measures 90.7 um by 123.7 um (11,220 um2). The trim row of fifteen 4.2 um long fingers sets
+the width. The matched groups sit on one vertical axis, from the top down: the input quad in two rows
+between the two tails, with the clock inverters left of its second row and the wake inverters right of
+it, the loads with the equaliser, the StrongARM with the NOR latch, the StrongARM's tail in a row of its
+own, the StrongARM's NMOS half between the two halves of the LATCH inverter, the steering switches
+between the trim bit inverters, and the trim row across the full width. Each group has its own guard
+ring, so the preamplifier's n-wells and the StrongARM's are apart. The neutralising, kick and
+decoupling capacitors lie over the upper half on Metal5 and TopMetal1. doc/comparator_layout.png shows
+the drawn slice (`make layout-png`).
 
 | Group | Arrangement |
 |---|---|
-| input quad | rows of MA_INP, MB_REFN, MB_INN, MA_REFP, the second row reversed, a dummy at each end |
-| loads | MLOAD_N and MLOAD_P on one diagonal of a two by two, the cross pair on the other, one equaliser finger in each row |
-| trim units | one row of the 15 unit fingers, MUNIT0 in the middle, then MUNIT1, MUNIT2 and MUNIT3 in mirrored pairs outwards |
-| StrongARM pair | MLATCH_N and MLATCH_P side by side between dummies, the halves of the latch mirrored about the axis |
+| input quad | two rows of 16 fingers, MA_INP, MB_REFN, MB_INN, MA_REFP repeated, the second row reversed, a dummy at each end |
+| loads | two rows of MLOAD_N, MCROSS_N, MCROSS_P, MLOAD_P repeated, the second row reversed, one equaliser finger in the middle of each row |
+| trim units | one row of the 15 unit devices, MUNIT0_1 in the middle and the others in mirrored pairs outwards, bit 3 on every other place |
+| StrongARM pair | MLATCH_N, MLATCH_P, MLATCH_P, MLATCH_N between dummies, the halves of the latch mirrored about the axis |
+| steering switches | MSTEER_N3 to MSTEER_N0 left of the axis and MSTEER_P3 to MSTEER_P0 mirrored right of it |
 
 Each device's width, length and fingers are one line of the table at the top of the script, and the
 rows, the rings and the wiring follow from the generated cells' sizes. A change of size is a change of
 that line. Every finger's gate and source and drain reach a Metal3 track in the channel above or below
 its row through a Metal2 stub, and tracks of one net in different channels meet on a Metal4 trunk. The
-trunks' places are written against the axis, a group or a device, so they move with the layout.
+trunks' places are written against the axis, a group or a device, so they move with the layout. The
+track order keeps the held inputs and VBP next to the devices and away from the switching nets, and
+leaves an empty track between nets that switch in opposite directions.
 
 `make layout` draws the slice and runs `signoff run signoff/comparator.toml`. Its run of 2026-12-21
-took 64 s, with DRC and LVS clean and the planted swapped gate caught by LVS. The slice_step row
-is open only because the bias cell has no layout.
+took 35 s, with DRC and LVS clean and the planted swapped gate caught by LVS. slice_step made no
+wrong decision at any corner there. The row is open only because the bias cell has no layout.
 
 ## Extracted slice decided wrongly
 
@@ -489,12 +493,85 @@ points at 34.9 ns with the input at threshold).
 
 ## Wiring of the drawn slice
 
-The drawn slice's notes measured 62 fF of wiring on each preamplifier output. The closure above is
+The first drawing's notes measured 62 fF of wiring on each preamplifier output. The closure above is
 on the schematic without it. With 62 fF on each output, 8 fF on each decision node and 6 to 11 fF on
 the trim units' nodes added to the schematic, slice_step gave preamp_min_mv of 15.5, 11.5 and 13.0 mV
 at typ, slow and fast, and 10.6 and 11.4 mV at the hot crossings (preamp_gain_mv 20.2, 16.1, 17.7,
-14.3 and 15.8 mV), on a slice with 25 uA tails. The relayout of this slice should keep each output's
-wiring well under that, or the gain rows will miss at slow and fast.
+14.3 and 15.8 mV), on a slice with 25 uA tails.
+
+The slice redrawn for the closed schematic first carried 99 fF on each output, since the quad has
+twice the fingers. Each output's wiring is mostly its Metal3 tracks in seven channels beside rails
+and source tracks, its two Metal4 trunks, and the stubs of 16 drain fingers beside the source stubs.
+Four changes were tried against it, each measured by `signoff extract` of the comparator.
+
+| Attempt | preamp_n, fF | preamp_p, fF | Largest parts |
+|---|---|---|---|
+| first redraw | 98.9 | 98.8 | preamp_p 27.2, VSS 25.5, VDD 16.3, each source 11 |
+| an empty track between the two slots of each split net | 93.8 | 93.6 | preamp_p 21.5 |
+| the halves' trunks 1.3 um apart instead of 0.6 um | 87.8 | 87.6 | preamp_p 14.4 |
+| gating switches moved beside the steering switches | 96.7 | 98.6 | the trunks now reach the steering row |
+| an empty track either side of the split nets | 86.5 | 88.8 | VSS 20.4, VDD 13.7 |
+| final slice (ungated trim, inverters moved, 22 uA tails) | 89.0 | 90.4 | VSS 20.4, VDD 14.8, preamp_p 13.2, each source 12 |
+
+With about 90 fF of wiring on outputs that carry about 200 fF of devices, slice_step on the extracted
+slice gave preamp_min_mv of 12.0, 12.1 and 10.4 mV at typ, slow and fast (`make layout`, 2026-12-21),
+against 14.8 mV for the row preamp_at_latch. The row stays open with these figures. What is left is
+the finger-per-cell style itself, in which every drain has a stub and a pad of its own beside a source
+stub. Drains shared between neighbouring fingers would halve the stubs, which is a new generator for
+the quad and the loads rather than a change of the present script.
+
+## Drawn slice with gated trim
+
+The slice redrawn for the closed schematic passed DRC and LVS at once, but slice_step on the
+extracted slice made 4 wrong decisions at slow, with -2.8 mV at LATCH (`make layout`). At the wake edge
+the steering nodes, raised to VDD in standby, discharged into the outputs through the gating
+switches. Code 8 steers units 0 to 2 to one side and unit 3 to the other, and the drawn wiring made the
+two sides 52 fF and 35 fF, so slice 16 carried -24 mV across the closed equaliser when CLK fell.
+Removing the wiring of the steering nodes alone from the extracted netlist gave 11.6 mV at LATCH, that
+of the units' nodes alone 11.6 mV, and that of the outputs alone 4.2 mV (scratch runs at slow).
+Moving the gating switches into the steering row and a 2 um PMOS that joined the steering nodes while
+CLK was high brought slow to 8.1 mV with every decision right.
+
+The whole converter on that slice then missed two locked rows at typ: 2.49 mW of power and 26.4 dB of
+SNDR, with the held samples moving by 13.1 mV before LATCH (`signoff sim signoff/virta.toml converter
+--corner typ`). The wake bench at slow gave 9.5 ns with a 10.5 mV step on VBP. Three causes were found
+in the extracted netlist. The switching nets carried about 0.3 pF of wiring a slice, with wake_buffered
+at 72 fF and wake_bar at 52 fF running the full height of the slice. The VBP track lay beside
+wake_buffered's over the tails (10.9 fF), and clock_bar's track beside INP's (3.6 fF, onto one held
+input only). MKICK_TRIM's cancellation of the units' charge did not survive the wiring on the units'
+and steering nodes.
+
+## Ungated trim
+
+The trim units now feed the preamplifier outputs at all times. Their drains stay near the outputs'
+level, so they leave saturation neither in standby nor at the wake edge, and they neither kick VBP
+nor dump charge into the outputs. The gating switches, the raises, MKICK_TRIM and the steering nodes'
+switch are gone. The units draw 4.2 uA a slice in standby as well, about 0.08 mW for the converter,
+which is less than the gating cost in switched capacitance (MKICK_TRIM's gate alone is about 150 fF).
+The plan gated every unit with its tail; this departure is the reason.
+
+The track order now keeps the held inputs and VBP next to the devices, and leaves an empty track
+between nets that switch in opposite directions. The clock inverters sit left of the quad's second
+row and the wake inverters right of it, next to the tails that they drive, and only the LATCH
+inverter stays beside the StrongARM. The tails were cut from 23 to 22 uA and the standby devices from
+0.3 um to 0.2 um for margin under 2 mW.
+
+| Extracted figure | gated, first redraw | ungated, before moving the inverters | final slice |
+|---|---|---|---|
+| wake_buffered, wake_bar, fF | 71.8, 52.0 | 25.8, 30.3 | 19.2, 21.8 |
+| clock_bar, clock_buffered, CLK, fF | 40.5, 20.7, 14.3 | 14.3, 15.2, 8.7 | 6.9, 11.6, 2.1 |
+| VBP to wake_buffered, clock_bar to INP, fF | 10.9, 3.6 | 0.8, 0.0 | 0.8, 0.0 |
+| converter power at typ | 2.49 mW | 2.09 mW | see the results table |
+| converter SNDR at typ | 26.4 dB | 31.1 dB | see the results table |
+| wake settle_ns and VBP step at slow | 9.5 ns, 10.5 mV | 0.26 ns, 2.6 mV | see the results table |
+
+On the schematic the ungated slice gave preamp_min_mv of 19.8, 21.2 and 16.3 mV at typ, slow and fast,
+against 18.6, 19.4 and 15.3 mV gated (`signoff sim signoff/virta.toml slice_step --schematic`). Its
+offset sigma over 10 seeds (`trim --schematic`) was 3.31, 3.02 and 4.07 mV, against 2.80, 2.95 and
+2.57 mV for the gated closure, the largest change at fast. The mismatch draws fall on other devices
+once devices are removed from the netlist, so the seeds do not pair up, and a sigma from 10 seeds
+carries about 24 % of uncertainty. The rise at fast is larger than that, and its cause was not found.
+The residual after trim stayed at or under 1.33 mV on every seed.
 
 ## Track-and-hold with the wider quad
 
