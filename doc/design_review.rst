@@ -24,7 +24,10 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - The preamplifier outputs are shorted while CLK is high. The budget is the integrated gain at
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
      - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
-       on the extracted slice. The converter's ``sndr`` and ``function`` rows at every corner.
+       on the extracted slice. ``preamp_at_latch`` is met on the schematic and unmet on the extracted
+       slice (12.0, 12.1 and 10.4 mV against 14.8 mV), and stays in ``signoff/pending``. The
+       converter's ``sndr`` and ``function`` rows at every corner, and the crossings table in the
+       design notes.
    * - R2
      - Successive samples 0.56 V apart bias the next decision while the preamplifier is in standby.
      - serious
@@ -37,7 +40,8 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - serious
      - An antiphase dummy of equal gate area at each tail, with a small capacitor from the
        complementary wake phase. The net kick stays under 1 mV.
-     - Bench ``wake`` prints ``vbp_step_mv`` beside ``settle_ns``.
+     - Bench ``wake`` prints ``vbp_step_mv`` beside ``settle_ns``. On the extracted slice the step is
+       3.0 mV at slow, over the plan's 1 mV, while the tails settle in 0.22 ns (design notes).
    * - R4
      - A wake bench whose other slices stay still sees 1/31 of the kick.
      - serious
@@ -151,7 +155,7 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - moderate
      - The wake bench reads the simulated netlist and finds each tail's devices by their nets, in
        either orientation.
-     - Row ``wake_time`` at slow on the extracted slice.
+     - Row ``wake_time`` at slow on the extracted slice, met (0.22 ns).
    * - D6
      - Input devices were single 14 um fingers, which the drawn quad would split.
      - moderate
@@ -185,7 +189,9 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - A later LATCH spends the power margin that the offset closure needs.
      - serious
      - The closure was chosen from one table of sigma share, output capacitance and power.
-     - The closure table in the design notes and the converter's ``power_mw`` at typ.
+     - The closure table in the design notes and the converter's ``power_mw`` at typ on the extracted
+       slice. The drawn wiring first took it to 2.49 mW, and the ungated trim, the track order and
+       22 uA tails brought it under 2 mW (design notes).
    * - E3
      - Restoring trtol alone cannot bring the record under 15 minutes.
      - serious
@@ -201,4 +207,6 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - Nothing checked the time left to the encoder when LATCH moves later.
      - moderate
      - The converter prints the latest thermometer change before the CLK rise that registers it.
-     - Row ``therm_margin`` at every corner. The encoder flow's input delay is not built yet.
+     - Row ``therm_margin`` at every corner. At ss, 1.08 V and 105 C the margin is 0.86 ns, listed in
+       ``signoff/pending`` as ``crossing_therm_margin``. The encoder flow's input delay is not built
+       yet.

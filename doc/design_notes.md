@@ -474,6 +474,11 @@ left -0.5 to +5.7 fC over the corners, since the MIM and the MOS charge do not t
 4.8/2 PMOS whose gate is on VBP and whose source and drain follow wake_buffered, left 1.3, 0.0 and
 2.7 fC at typ, slow and fast. The wake run of the final slice then gave settle_ns of 0.58 ns and a VBP step of 0.27 mV (peak 7.6 mV within the first nanosecond), against 4 ns and 1 mV (`signoff sim signoff/virta.toml wake --corner slow --schematic`, 1,370 s).
 
+MKICK_TRIM was removed with the trim's gating (section on the ungated trim), since the units no
+longer leave saturation at the wake edge. The extracted final slice gave settle_ns of 0.22 ns and a VBP
+step of 3.0 mV at slow (`signoff sim signoff/virta.toml wake --corner slow`), over the plan's 1 mV
+budget for the step. The tails still settle within 5 % at once, so the step was recorded and not mended.
+
 ## Steering switches at slow
 
 With NMOS steering to the preamplifier's p side, the switch's gate sat at 1.08 V and its source near
@@ -483,6 +488,9 @@ complement, and the gates to the preamplifier are 5 um, so the steering nodes se
 slow. The drawn slice's notes found that the charge left on the units' nodes from standby drains slowly
 through the PMOS switches at slow. With the wiring that they measured added to the schematic
 (below), slice_step at slow still made no wrong decision.
+
+The gates to the preamplifier were later removed with the trim's gating, and the steering switches'
+drains now sit on the outputs.
 
 ## Headroom at fast
 
@@ -581,6 +589,35 @@ capacitors. With 1 pF it is -58.6, -59.0 and -62.5 dBc at typ, slow and fast, ag
 (`signoff sim` of the track_hold bench under a scratch configuration with the final netlists, the
 bench's array load following the 28 um devices and the 2.9 um neutralisers). The larger capacitor
 also lowers the hold drift by about a fifth.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once beyond the three corners, on the final slice
+with the comparator extracted: ss at 1.08 V and 105 C and ff at 1.08 V and 105 C (the hot crossings),
+ff at 1.32 V and -40 C, and typical transistors with the resistors, capacitors and HBTs at wcs and at
+bcs (benches/crossings/crossings.toml). The trim bench ran two seeds, and the converter five periods
+in one piece. The run of 2026-12-21 gave:
+
+| Figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ff 1.32 V -40 C | tt, passives wcs | tt, passives bcs |
+|---|---|---|---|---|---|
+| slice_step wrong decisions | 0 | 0 | 0 | 0 | 0 |
+| slice_step preamp_min_mv | 9.77 | 9.59 | 14.08 | 11.99 | 12.09 |
+| track_hold thd_dbc | -59.6 | -65.0 | -56.3 | -58.6 | -58.5 |
+| trim residual_mv, worst of 2 seeds | 1.47 | 1.24 | 1.00 | 0.70 | 0.68 |
+| trim unit at use and at search, mV | 1.31, 1.29 | 1.41, 1.39 | 1.13, 1.14 | 1.19, 1.19 | 1.19, 1.19 |
+| converter code_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
+| converter therm_margin_ns | 0.86 | 2.63 | 3.66 | 2.72 | 2.72 |
+| converter hold_drift_mv | 5.44 | 5.88 | 3.23 | 7.00 | 3.02 |
+| converter power_mw | 1.56 | 1.76 | 2.42 | 1.90 | 1.91 |
+| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.13 ns, 3.85 mV | not run | not run | not run |
+
+Every code was right and every slice decided right. Two figures miss their rows' limits at a crossing.
+preamp_min_mv misses 14.8 mV everywhere but at ff and -40 C, as it does at the corners (section on the
+wiring of the drawn slice). therm_margin_ns is 0.86 ns at ss, 1.08 V and 105 C against the 1.5 ns of
+the row therm_margin, which is judged at the three corners: the slowest decision of the five periods
+reached its THERM output 4.1 ns after LATCH. The StrongARM's regeneration from about 10 mV at LATCH is
+slowest hot and at low supply, so the lost preamplifier gain shows here too. The case is listed in
+signoff/pending as crossing_therm_margin.
 
 ## Short converter runs
 
