@@ -31,7 +31,7 @@ set devices {
     MCROSS_N    nmos 5    1    4 preamp_n       preamp_p       VSS
     MCROSS_P    nmos 5    1    4 preamp_p       preamp_n       VSS
     MEQUAL      nmos 10   0.13 2 preamp_n       clock_buffered preamp_p
-    MLATCH_TAIL pmos 2    0.13 1 latch_tail     latch_bar      VDD
+    MLATCH_TAIL pmos 4    0.13 1 latch_tail     latch_bar      VDD
     MLATCH_N    pmos 4    0.5  2 stack_p        preamp_n       latch_tail
     MLATCH_P    pmos 4    0.5  2 stack_n        preamp_p       latch_tail
     MREGEN_PP   pmos 1    0.26 1 decide_p       decide_n       stack_p
@@ -42,14 +42,14 @@ set devices {
     MRESET1     nmos 0.5  0.13 1 decide_n       latch_bar      VSS
     MRESET2     nmos 0.5  0.13 1 stack_p        latch_bar      VSS
     MRESET3     nmos 0.5  0.13 1 stack_n        latch_bar      VSS
-    MNOR0_PA    pmos 1    0.13 1 nor_out        decide_n       VDD
-    MNOR0_PB    pmos 1    0.13 1 OUT            OUTB           nor_out
-    MNOR0_NA    nmos 0.5  0.13 1 OUT            decide_n       VSS
-    MNOR0_NB    nmos 0.5  0.13 1 OUT            OUTB           VSS
-    MNOR1_PA    pmos 1    0.13 1 nor_outb       decide_p       VDD
-    MNOR1_PB    pmos 1    0.13 1 OUTB           OUT            nor_outb
-    MNOR1_NA    nmos 0.5  0.13 1 OUTB           decide_p       VSS
-    MNOR1_NB    nmos 0.5  0.13 1 OUTB           OUT            VSS
+    MNOR0_PA    pmos 2    0.13 1 nor_out        decide_n       VDD
+    MNOR0_PB    pmos 2    0.13 1 OUT            OUTB           nor_out
+    MNOR0_NA    nmos 1    0.13 1 OUT            decide_n       VSS
+    MNOR0_NB    nmos 1    0.13 1 OUT            OUTB           VSS
+    MNOR1_PA    pmos 2    0.13 1 nor_outb       decide_p       VDD
+    MNOR1_PB    pmos 2    0.13 1 OUTB           OUT            nor_outb
+    MNOR1_NA    nmos 1    0.13 1 OUTB           decide_p       VSS
+    MNOR1_NB    nmos 1    0.13 1 OUTB           OUT            VSS
     MSTEER_N0   pmos 0.5  0.13 1 preamp_n       TRIM0          unit0
     MSTEER_N1   pmos 0.5  0.13 1 preamp_n       TRIM1          unit1
     MSTEER_N2   pmos 0.5  0.13 1 preamp_n       TRIM2          unit2

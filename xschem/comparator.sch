@@ -489,7 +489,7 @@ C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
 T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 4u/0.5u pair in two fingers and the longer cross pairs bring its offset at fast to about 1.6 mV at the input, and larger devices would cost 0.05 to 0.1 mW more in the nodes that swing each decision} -60 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -619,10 +619,10 @@ C {lab_pin.sym} 1620 2870 0 0 {name=l233 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 1620 2930 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2900 0 0 {name=l235 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 1620 2900 0 0 {name=l236 sig_type=std_logic lab=VSS}
-T {NOR latch holds the decision through the StrongARM reset} -60 3170 0 0 0.3 0.3 {}
+T {NOR latch holds the decision through the StrongARM reset, twice the minimum so that THERM settles 1.5 ns before the registering CLK rise at slow} -60 3170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MNOR0_PA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -634,7 +634,7 @@ C {lab_pin.sym} -20 3300 0 0 {name=l239 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 20 3300 0 0 {name=l240 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3300 0 0 {name=MNOR0_PB
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -646,7 +646,7 @@ C {lab_pin.sym} 180 3300 0 0 {name=l243 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 3300 0 0 {name=l244 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MNOR0_NA
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -658,7 +658,7 @@ C {lab_pin.sym} -20 3500 0 0 {name=l247 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 20 3500 0 0 {name=l248 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3500 0 0 {name=MNOR0_NB
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -670,7 +670,7 @@ C {lab_pin.sym} 180 3500 0 0 {name=l251 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 3500 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MNOR1_PA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -682,7 +682,7 @@ C {lab_pin.sym} 780 3300 0 0 {name=l255 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 820 3300 0 0 {name=l256 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3300 0 0 {name=MNOR1_PB
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -694,7 +694,7 @@ C {lab_pin.sym} 980 3300 0 0 {name=l259 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 3300 0 0 {name=l260 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3500 0 0 {name=MNOR1_NA
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -706,7 +706,7 @@ C {lab_pin.sym} 780 3500 0 0 {name=l263 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 820 3500 0 0 {name=l264 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3500 0 0 {name=MNOR1_NB
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
