@@ -103,6 +103,7 @@ foreach k 1 16 31
   end
 end
 print wrong_decisions preamp_min_mv preamp_gain_mv
+rusage
 .endc
 
 .end

@@ -92,6 +92,7 @@ rinn inn_source inn 50
 set xtrtol=7
 run
 wrdata staircase.dat v(code0) v(code1) v(code2) v(code3) v(code4)
+rusage
 * batch mode runs the .tran card again after the control block unless it quits here
 quit
 .endc

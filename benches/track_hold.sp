@@ -48,6 +48,7 @@ xwire_holdn holdn 0 cparasitic c=175f
 .control
 run
 wrdata track_hold.dat v(holdp) v(holdn)
+rusage
 * batch mode runs the .tran card again after the control block unless it quits here
 quit
 .endc

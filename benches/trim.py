@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -104,6 +105,9 @@ def main():
     print(f"residual_signed_mv = {residual * 1e3:.4f}")
     print(f"residual_mv = {abs(residual) * 1e3:.4f}")
     session.close()
+
+    # ngspice runs in this process, so its time is this process's own
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -138,6 +139,7 @@ def report(folder, tails):
     print(f"vbp_peak_mv = {max(first['peak'], last['peak']) * 1e3:.4f}")
     print(f"vbp_drift_mv = {(last['before'] - np.interp(earlier - VBP_BEFORE, time, vbp)) * 1e3:.4f}")
     print(f"tail_active_ua = {abs(active[(16, 'tail_a')]) * 1e6:.4f}")
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 def main():

@@ -318,15 +318,19 @@ latch_bar, as in the track-and-hold.
 
 ## Clock timing
 
-The later LATCH was paid for by a later WAKE, so that the wake lead and the tails' awake time stay at
-7 ns and 10 ns. Every deck that drives a slice has these edges (converter_fixture.sp, trim.sp,
+The closure first moved LATCH from 13 ns to 15 ns and paid for it with a later WAKE, so that the
+wake lead and the tails' awake time stayed at 7 ns and 10 ns. The drawn slice then left too little
+time for THERM at slow (section on THERM margin at slow), and LATCH now rises at 14 ns, with WAKE
+falling 3 ns later. Every deck that drives a slice has these edges (converter_fixture.sp, trim.sp,
 slice_step.sp, wake.sp), and slice_step reads each decision in the nanosecond before the next LATCH.
 
-| Signal | High | Before |
-|---|---|---|
-| CLK | 0 to 10 ns | 0 to 10 ns |
-| WAKE | 8 to 18 ns | 6 to 16 ns |
-| LATCH | 15 to 19 ns | 13 to 18 ns |
+| Signal | High | Closure | First circuit |
+|---|---|---|---|
+| CLK | 0 to 10 ns | 0 to 10 ns | 0 to 10 ns |
+| WAKE | 8 to 17 ns | 8 to 18 ns | 6 to 16 ns |
+| LATCH | 14 to 18 ns | 15 to 19 ns | 13 to 18 ns |
+
+The figures below in this section are of the closure's timing.
 
 The latest THERM change came at 17.1 ns at slow and 16.3 ns at typ in a scratch run of the
 track-and-hold, ladder and array (2.9 ns and 3.7 ns before CLK rises), and the converter's
@@ -522,8 +526,10 @@ Four changes were tried against it, each measured by `signoff extract` of the co
 | final slice (ungated trim, inverters moved, 22 uA tails) | 89.0 | 90.4 | VSS 20.4, VDD 14.8, preamp_p 13.2, each source 12 |
 
 With about 90 fF of wiring on outputs that carry about 200 fF of devices, slice_step on the extracted
-slice gave preamp_min_mv of 12.0, 12.1 and 10.4 mV at typ, slow and fast (`make layout`, 2026-12-21),
-against 14.8 mV for the row preamp_at_latch. The row stays open with these figures. What is left is
+slice gave preamp_min_mv of 12.0, 12.1 and 10.4 mV at typ, slow and fast with LATCH at 15 ns, and
+9.78, 9.25 and 8.51 mV with LATCH at 14 ns (`make layout`, 2026-12-21), against 14.8 mV for the row
+preamp_at_latch. The schematic with LATCH at 14 ns gives 16.3, 17.3 and 13.5 mV (`signoff sim
+signoff/virta.toml slice_step --schematic`). The row stays open with these figures. What is left is
 the finger-per-cell style itself, in which every drain has a stub and a pad of its own beside a source
 stub. Drains shared between neighbouring fingers would halve the stubs, which is a new generator for
 the quad and the loads rather than a change of the present script.
@@ -589,6 +595,30 @@ capacitors. With 1 pF it is -58.6, -59.0 and -62.5 dBc at typ, slow and fast, ag
 (`signoff sim` of the track_hold bench under a scratch configuration with the final netlists, the
 bench's array load following the 28 um devices and the 2.9 um neutralisers). The larger capacitor
 also lowers the hold drift by about a fifth.
+
+## THERM margin at slow
+
+The first sign-off run of the drawn slice (CI on a clean clone, 2026-12-21) met every converter row at
+every corner but therm_margin, which was 0.13 ns at slow against 1.5 ns. The slowest decision of the
+record reached THERM 4.9 ns after LATCH at 15 ns. A scratch deck of one extracted slice at slow, its
+input stepped through 0.1 mV steps across its threshold with a full-scale sample before, timed each
+decision node's rise through VDD/2 and the SR latch's output after it.
+
+| Variant | Latest decision node | Latest output change | Full-scale output, falling and rising |
+|---|---|---|---|
+| as drawn, LATCH 15 ns | 18.83 ns | 19.65 ns | 18.28 ns, 18.94 ns |
+| StrongARM tail and NOR latch doubled, LATCH 15 ns | 19.14 ns | 19.53 ns | 17.91 ns, 18.25 ns |
+| the same, LATCH 14 ns | 18.03 ns | 18.64 ns | 16.98 ns, 17.32 ns |
+| the same, LATCH 13.5 ns | 17.62 ns | 18.32 ns | 16.53 ns, 16.86 ns |
+| as drawn, LATCH 14 ns | 18.10 ns | 18.29 ns | 17.35 ns, 18.00 ns |
+
+Times are from the period's start. The SR latch took 1.1 ns to 1.9 ns after the decision node at
+slow, since its 1 um PMOS pairs in series charge about 40 fF of output wiring and load. The
+regeneration's NMOS at a shorter length (0.26 um) saved under 0.1 ns and was not kept. The StrongARM
+tail (MLATCH_TAIL) is now 4 um, the NOR latch's PMOS 2 um and its NMOS 1 um, and LATCH rises at 14 ns.
+The earlier LATCH costs preamplifier output: slice_step on the extracted slice gave preamp_min_mv of
+9.78, 9.25 and 8.51 mV at typ, slow and fast (`make layout`), against 12.0, 12.1 and 10.4 mV at
+15 ns, with every decision right.
 
 ## Crossings
 
