@@ -13,9 +13,9 @@ vtap31 tap31 0 290.625m
 
 * clocks through 50 ohm with 100 ps edges
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-* WAKE rises 6 ns before LATCH at 14 ns and falls 3 ns after it
-vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p 8.9n 20n)
-vlatch latch_source 0 pulse(0 {vdd} 14n 100p 100p 3.9n 20n)
+* WAKE rises 5.5 ns before LATCH at 13.5 ns and falls 3 ns after it
+vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p 8.4n 20n)
+vlatch latch_source 0 pulse(0 {vdd} 13.5n 100p 100p 3.9n 20n)
 rclk clk_source clk 50
 rwake wake_source wake 50
 rlatch latch_source latch 50
@@ -66,16 +66,16 @@ let wrong_decisions = 0
 let preamp_min_mv = 1e3
 let preamp_gain_mv = 1e3
 
-* decision n is read over the last nanosecond before decision n+1, whose LATCH rises at 34 ns + 20 ns*n
+* decision n is read over the last nanosecond before decision n+1, whose LATCH rises at 33.5 ns + 20 ns*n
 foreach k 1 16 31
   let output = v(out{$k})
   let preamp = v(xs{$k}.preamp_p) - v(xs{$k}.preamp_n)
   foreach n 1 2 5 6
-    let window = (time ge 32.9n + 20n*$n)*(time le 33.9n + 20n*$n)
+    let window = (time ge 32.4n + 20n*$n)*(time le 33.4n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) lt half)
   end
   foreach n 0 3 4 7 8
-    let window = (time ge 32.9n + 20n*$n)*(time le 33.9n + 20n*$n)
+    let window = (time ge 32.4n + 20n*$n)*(time le 33.4n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) gt half)
   end
 
@@ -84,7 +84,7 @@ foreach k 1 16 31
 * samples is also kept, which is the output for 4.69 mV about the threshold at its code
   let pair = 0
   foreach n 1 3 5 7
-    let at = 14.05n + 20n*$n
+    let at = 13.55n + 20n*$n
     let early = vecmax(time*(time le at))
     let late = vecmin(time + (time le at))
     let before = mean(preamp*(time eq early))/mean(time eq early)

@@ -1,6 +1,6 @@
 virta trim, one slice at its own taps
 
-.param period=20n latch_at=14n wake_fall={latch_at+3n}
+.param period=20n latch_at=13.5n wake_fall={latch_at+3n}
 .param delta=0 trim0=0 trim1=0 trim2=0 trim3=1
 .param tap_low=9.375m tap_high=290.625m
 

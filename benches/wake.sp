@@ -47,8 +47,8 @@ rinn inn_source inn 50
 
 * clocks through 50 ohm with 100 ps edges, once the standby is over
 vclk clk_source 0 pulse(0 {vdd} {standby} 100p 100p 9.9n 20n)
-vwake wake_source 0 pulse({wake_low} {vdd} {standby+8n} 100p 100p 8.9n 20n)
-vlatch latch_source 0 pulse(0 {vdd} {standby+14n} 100p 100p 3.9n 20n)
+vwake wake_source 0 pulse({wake_low} {vdd} {standby+8n} 100p 100p 8.4n 20n)
+vlatch latch_source 0 pulse(0 {vdd} {standby+13.5n} 100p 100p 3.9n 20n)
 rclk clk_source clk 50
 rwake wake_source wake 50
 rlatch latch_source latch 50
