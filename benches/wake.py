@@ -16,7 +16,8 @@ ACTIVE_FROM, ACTIVE_TO = 46e-9, 56e-9
 FIRST_WAKE_AFTER = 1e-6
 LAST_WAKE_AFTER = 1380e-9
 EARLIER_WAKE_AFTER = 1280e-9
-SETTLE_WINDOW = 9.5e-9
+# the settling window must end before WAKE falls 8.5 ns after its rise
+SETTLE_WINDOW = 8e-9
 VBP_BEFORE, VBP_AFTER = 0.2e-9, 4e-9
 
 
