@@ -25,7 +25,7 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
      - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
        on the extracted slice. ``preamp_at_latch`` is met on the schematic and unmet on the extracted
-       slice (9.78, 9.25 and 8.51 mV against 14.8 mV), and stays in ``signoff/pending``. The
+       slice (8.54, 7.72 and 7.48 mV against 14.8 mV, LATCH at 13.5 ns), and stays in ``signoff/pending``. The
        converter's ``sndr`` and ``function`` rows at every corner, and the crossings table in the
        design notes.
    * - R2

@@ -51,8 +51,8 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 | REFP, REFN | input | references, 0.3 V and 0 V |
 | IBIAS | input | 10 µA bias current drawn from the macro |
 | CLK | input | 50 MHz sample clock, tracking while high |
-| WAKE | input | preamplifier wake, high from 8 ns to 17 ns of each period |
-| LATCH | input | comparator decision, high from 14 ns to 18 ns of each period |
+| WAKE | input | preamplifier wake, high from 8 ns to 16.5 ns of each period |
+| LATCH | input | comparator decision, high from 13.5 ns to 17.5 ns of each period |
 | RST_N | input | active-low reset of the output register |
 | TRIMk_0..TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
 | CODE0..CODE4 | output | output code, registered on CLK rising |

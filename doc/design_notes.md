@@ -320,15 +320,15 @@ latch_bar, as in the track-and-hold.
 
 The closure first moved LATCH from 13 ns to 15 ns and paid for it with a later WAKE, so that the
 wake lead and the tails' awake time stayed at 7 ns and 10 ns. The drawn slice then left too little
-time for THERM at slow (section on THERM margin at slow), and LATCH now rises at 14 ns, with WAKE
+time for THERM at slow (section on THERM margin at slow), and LATCH now rises at 13.5 ns, with WAKE
 falling 3 ns later. Every deck that drives a slice has these edges (converter_fixture.sp, trim.sp,
 slice_step.sp, wake.sp), and slice_step reads each decision in the nanosecond before the next LATCH.
 
 | Signal | High | Closure | First circuit |
 |---|---|---|---|
 | CLK | 0 to 10 ns | 0 to 10 ns | 0 to 10 ns |
-| WAKE | 8 to 17 ns | 8 to 18 ns | 6 to 16 ns |
-| LATCH | 14 to 18 ns | 15 to 19 ns | 13 to 18 ns |
+| WAKE | 8 to 16.5 ns | 8 to 18 ns | 6 to 16 ns |
+| LATCH | 13.5 to 17.5 ns | 15 to 19 ns | 13 to 18 ns |
 
 The figures below in this section are of the closure's timing.
 
@@ -527,9 +527,10 @@ Four changes were tried against it, each measured by `signoff extract` of the co
 
 With about 90 fF of wiring on outputs that carry about 200 fF of devices, slice_step on the extracted
 slice gave preamp_min_mv of 12.0, 12.1 and 10.4 mV at typ, slow and fast with LATCH at 15 ns, and
-9.78, 9.25 and 8.51 mV with LATCH at 14 ns (`make layout`, 2026-12-21), against 14.8 mV for the row
-preamp_at_latch. The schematic with LATCH at 14 ns gives 16.3, 17.3 and 13.5 mV (`signoff sim
-signoff/virta.toml slice_step --schematic`). The row stays open with these figures. What is left is
+9.78, 9.25 and 8.51 mV with LATCH at 14 ns, and 8.54, 7.72 and 7.48 mV with LATCH at 13.5 ns (`make
+layout`, 2026-12-21), against 14.8 mV for the row preamp_at_latch. The schematic gives 16.3, 17.3 and
+13.5 mV with LATCH at 14 ns and 14.7, 15.3 and 12.2 mV at 13.5 ns (`signoff sim signoff/virta.toml
+slice_step --schematic`). The row stays open with these figures. What is left is
 the finger-per-cell style itself, in which every drain has a stub and a pad of its own beside a source
 stub. Drains shared between neighbouring fingers would halve the stubs, which is a new generator for
 the quad and the loads rather than a change of the present script.
@@ -615,10 +616,12 @@ decision node's rise through VDD/2 and the SR latch's output after it.
 Times are from the period's start. The SR latch took 1.1 ns to 1.9 ns after the decision node at
 slow, since its 1 um PMOS pairs in series charge about 40 fF of output wiring and load. The
 regeneration's NMOS at a shorter length (0.26 um) saved under 0.1 ns and was not kept. The StrongARM
-tail (MLATCH_TAIL) is now 4 um, the NOR latch's PMOS 2 um and its NMOS 1 um, and LATCH rises at 14 ns.
-The earlier LATCH costs preamplifier output: slice_step on the extracted slice gave preamp_min_mv of
-9.78, 9.25 and 8.51 mV at typ, slow and fast (`make layout`), against 12.0, 12.1 and 10.4 mV at
-15 ns, with every decision right.
+tail (MLATCH_TAIL) is now 4 um, the NOR latch's PMOS 2 um and its NMOS 1 um. With LATCH at 14 ns the
+second clean-clone CI run gave a margin of 1.40 ns at slow, 3.58 ns at typ and 4.14 ns at fast, so
+LATCH now rises at 13.5 ns. The earlier LATCH costs preamplifier output: slice_step on the extracted
+slice gave preamp_min_mv of 8.54, 7.72 and 7.48 mV at typ, slow and fast (`make layout`), against
+12.0, 12.1 and 10.4 mV at 15 ns, with every decision right. The wake bench's settling window now ends
+8 ns after the wake edge, inside the shorter WAKE pulse.
 
 ## Crossings
 
