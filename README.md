@@ -59,32 +59,43 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from runs made before the comparator
-slice was drawn. None is from an extracted layout or from the model.
+The figures come from the clean-clone CI run of 2026-12-21 (run A, `.ci/run`, whose `signoff run
+signoff/virta.toml` ended SIGNOFF OPEN), except where the Run column names another. Benches that hold
+the comparator simulate its extracted slice, with the bias cell and the rest of the converter from
+their schematics, and the Source column says which. Trim figures are the worst of 10 mismatch seeds
+at each corner. Run B is `make layout`, run C is `make crossings`, both of the same date and the same
+circuit.
 
-The figures come from two runs on 2026-12-21. Run A is `.ci/run` on a clean clone, whose
-`signoff run signoff/virta.toml` ended SIGNOFF OPEN, and run B is
-`signoff sim signoff/virta.toml slice_step --corner slow`. Trim figures are the worst of 10 mismatch
-seeds at each corner.
+| Row | Limit | typ | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| sndr | ≥ 28 dB | 31.20 dB | 31.35 dB | 31.07 dB | extracted slice | A |
+| function, code errors in the record | 0 | 0 | 0 | 0 | extracted slice | A |
+| power | ≤ 2 mW at typ | 1.84 mW | 1.45 mW, not judged | 2.53 mW, not judged | extracted slice | A |
+| function_typ, staircase code errors | 0 at typ | 0 | not run | not run | extracted slice | A |
+| track_hold_thd | ≤ −50 dBc | −58.6 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| residual_offset, after trim | ≤ 6 mV | 1.31 mV | 1.27 mV | 2.13 mV | extracted slice | A |
+| wake_time | ≤ 4 ns at slow | not run | 0.22 ns | not run | extracted slice | A |
+| slice_step, wrong decisions | 0 at typ | 0 | 0 | 0 | extracted slice | A at typ, B |
+| therm_margin | ≥ 1.5 ns | 3.90 ns | 2.07 ns | 4.42 ns | extracted slice | A |
+| preamp_at_latch | ≥ 14.8 mV | 8.54 mV | 7.75 mV | 7.47 mV | extracted slice | A, unmet |
+| hold_drift | ≤ 1.9 mV | 5.60 mV | 9.76 mV | 6.32 mV | extracted slice | A, unmet |
+| trim_carry_spread | ≤ 0.1 | 0.124 | 0.089 | 0.069 | extracted slice | A, unmet at typ |
+| offset_sigma_untrimmed, stretch | none | 3.52 mV | 2.86 mV | 5.73 mV | extracted slice | A |
+| trim_unit_use, stretch | none | 1.198 mV | 1.030 mV | 1.393 mV | extracted slice | A |
+| trim_unit_search, stretch | none | 1.198 mV | 1.012 mV | 1.405 mV | extracted slice | A |
+| comparator DRC and LVS | clean | clean | | | drawn slice | A, B |
+| model_agreement | ≤ 1.5 dB | not built | not built | not built | | |
+| trimmed_inl | ≤ 0.5 LSB | not built | not built | not built | | |
 
-| Row | Limit | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 30.19 dB | 30.77 dB | 30.81 dB | A |
-| function, code errors in the record | 0 | 0 | 0 | 0 | A |
-| power | ≤ 2 mW at typ | 1.57 mW | 1.30 mW | 1.87 mW | A |
-| function_typ, staircase code errors | 0 at typ | 0 | not run | not run | A |
-| track_hold_thd | ≤ −50 dBc | −75.0 dBc | −70.1 dBc | −79.1 dBc | A |
-| residual_offset, after trim | ≤ 6 mV | 0.87 mV | 1.20 mV | 2.04 mV | A |
-| wake_time | ≤ 4 ns at slow | not run | 0.12 ns | not run | A |
-| slice_step, wrong decisions | 0 at typ | 0 | 0 | not run | A, B at slow |
-| offset_sigma_untrimmed, stretch | none | 4.42 mV | 3.95 mV | 6.19 mV | A |
-| model_agreement | ≤ 1.5 dB | not built | not built | not built | |
-| trimmed_inl | ≤ 0.5 LSB | not built | not built | not built | |
+The converter bench also prints diagnostics. The ideal SNDR of the held samples was 31.10 dB at typ,
+31.18 dB at slow and 31.61 dB at fast. The hold gain fitted to the held samples was 1.023, 1.043 and
+0.998, and the sampling delay after the nominal edge −24 ps, 58 ps and −81 ps. The wake bench's VBP
+step at slow was 2.99 mV. Every code was right at the crossings of run C (design notes). The
+encoder's bench, reset test and flow rows are not built yet.
 
-The converter bench also prints diagnostics. The ideal SNDR of the held samples was 30.76 dB at typ,
-32.23 dB at slow and 31.00 dB at fast. The hold gain fitted to the held samples was 1.002, 1.032 and
-0.967, and the sampling delay after the nominal edge 137 ps, 251 ps and 71 ps. The wake bench's VBP
-step at slow was 0.36 mV. The encoder's bench, reset test and flow rows are not built yet.
+The drawn slice measures 90.7 µm by 123.7 µm.
+
+![The drawn comparator slice](doc/comparator_layout.png)
 
 ## Setup
 

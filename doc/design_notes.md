@@ -196,9 +196,10 @@ trunks' places are written against the axis, a group or a device, so they move w
 track order keeps the held inputs and VBP next to the devices and away from the switching nets, and
 leaves an empty track between nets that switch in opposite directions.
 
-`make layout` draws the slice and runs `signoff run signoff/comparator.toml`. Its run of 2026-12-21
-took 35 s, with DRC and LVS clean and the planted swapped gate caught by LVS. slice_step made no
-wrong decision at any corner there. The row is open only because the bias cell has no layout.
+`make layout` draws the slice and runs `signoff run signoff/comparator.toml`. In the clean-clone CI
+run of 2026-12-21 its checks took 51 s (DRC 10 s, extraction and LVS 3 s, slice_step 35 s and the
+planted swapped gate 4 s), with DRC and LVS clean and the swapped gate caught by LVS. slice_step made
+no wrong decision at any corner there. The row is open only because the bias cell has no layout.
 
 ## Extracted slice decided wrongly
 
@@ -362,6 +363,22 @@ decision with the SR latch reset by an initial condition. A scratch run with the
 from its operating point moved a seed's offset by 0.25 mV, because the latch's state changes the load
 on the StrongARM's outputs, so every run now starts from the same state.
 
+On the extracted final slice the clean-clone CI run of 2026-12-21 gave the figures below (10 seeds a
+corner, LATCH at 13.5 ns, range as 15 mean units at use over sigma).
+
+| Corner | Sigma before trim | Mean offset | Mean unit at use | Mean unit at 1.2 V, 27 C | Range | Carry step, mean and sigma/mean | Worst residual |
+|---|---|---|---|---|---|---|---|
+| typ | 3.52 mV | 1.68 mV | 1.198 mV | 1.198 mV | 5.11 sigma | 1.72 mV, 0.124 | 1.31 mV |
+| slow | 2.86 mV | 0.50 mV | 1.030 mV | 1.012 mV | 5.40 sigma | 1.67 mV, 0.089 | 1.27 mV |
+| fast | 5.73 mV | 3.75 mV | 1.393 mV | 1.405 mV | 3.65 sigma | 1.90 mV, 0.069 | 2.13 mV |
+
+Sigma at fast is over the plan's 3.5 mV and its range under 4.5 sigma. The drawn wiring lowered the
+preamplifier's gain at LATCH, so the StrongARM's offset, largest at fast, counts for more at the
+input, and the mean offset at fast carries 3.75 mV of the layout's asymmetry. Every seed still
+trimmed to 2.13 mV or better. The carry step is short of two units by 28 % at typ, 19 % at slow and
+32 % at fast, which is more than the schematic's 6 to 9 %, and its spread at typ misses the row
+trim_carry_spread (listed in signoff/pending). Its cause was not found.
+
 ## Integrated gain at LATCH
 
 slice_step's smallest preamplifier output at LATCH for 4.69 mV from the ideal threshold, with slices at
@@ -452,8 +469,9 @@ drift at six levels, and the converter bench's hold_drift_mv judged the final sl
 | same with 1 pF hold capacitors | 11.3 | 7.2 | 22.3 |
 | 20 um quad, 1 pF hold capacitors | 9.0 | 6.6 | 19.6 |
 | final slice, converter hold_drift_mv, 6 samples | 7.52 | 6.01 | 17.39 |
+| drawn final slice, whole record of the clean-clone CI run | 5.60 | 9.76 | 6.32 |
 
-The best figures are those of the final slice. Two causes remain. The output swing of the 31
+The best figures are those of the final slice and its drawing. Two causes remain. The output swing of the 31
 preamplifiers is rail to rail within 2 ns of the sampling edge, since a slice far from its threshold
 steers its whole tail current to one output and its cross-coupled load pulls the other to ground.
 The neutralising capacitor then cancels only the overlap part of the input device's drain-gate
@@ -629,28 +647,28 @@ slice gave preamp_min_mv of 8.54, 7.72 and 7.48 mV at typ, slow and fast (`make 
 with the comparator extracted: ss at 1.08 V and 105 C and ff at 1.08 V and 105 C (the hot crossings),
 ff at 1.32 V and -40 C, and typical transistors with the resistors, capacitors and HBTs at wcs and at
 bcs (benches/crossings/crossings.toml). The trim bench ran two seeds, and the converter five periods
-in one piece. The run of 2026-12-21 gave:
+in one piece. The run of 2026-12-21 with LATCH at 13.5 ns gave the figures below. It shared the
+machine with a CI run, and two runs that timed out under that load were repeated alone with `signoff
+sim benches/crossings/crossings.toml`: track_hold at tt with the passives at bcs and wake at ss, 1.08 V
+and 105 C.
 
 | Figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ff 1.32 V -40 C | tt, passives wcs | tt, passives bcs |
 |---|---|---|---|---|---|
 | slice_step wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| slice_step preamp_min_mv | 9.77 | 9.59 | 14.08 | 11.99 | 12.09 |
+| slice_step preamp_min_mv | 7.24 | 7.05 | 9.93 | 8.50 | 8.57 |
 | track_hold thd_dbc | -59.6 | -65.0 | -56.3 | -58.6 | -58.5 |
-| trim residual_mv, worst of 2 seeds | 1.47 | 1.24 | 1.00 | 0.70 | 0.68 |
-| trim unit at use and at search, mV | 1.31, 1.29 | 1.41, 1.39 | 1.13, 1.14 | 1.19, 1.19 | 1.19, 1.19 |
+| trim residual_mv, worst of 2 seeds | 2.15 | 1.62 | 0.92 | 0.65 | 0.63 |
+| trim unit at use and at search, mV | 1.33, 1.31 | 1.42, 1.41 | 1.14, 1.15 | 1.20, 1.20 | 1.20, 1.20 |
 | converter code_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
-| converter therm_margin_ns | 0.86 | 2.63 | 3.66 | 2.72 | 2.72 |
-| converter hold_drift_mv | 5.44 | 5.88 | 3.23 | 7.00 | 3.02 |
-| converter power_mw | 1.56 | 1.76 | 2.42 | 1.90 | 1.91 |
-| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.13 ns, 3.85 mV | not run | not run | not run |
+| converter therm_margin_ns | 3.56 | 4.22 | 5.30 | 4.18 | 4.38 |
+| converter hold_drift_mv | 5.13 | 3.96 | 3.30 | 6.98 | 2.83 |
+| converter power_mw | 1.48 | 1.69 | 2.32 | 1.82 | 1.82 |
+| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.14 ns, 3.85 mV | not run | not run | not run |
 
-Every code was right and every slice decided right. Two figures miss their rows' limits at a crossing.
-preamp_min_mv misses 14.8 mV everywhere but at ff and -40 C, as it does at the corners (section on the
-wiring of the drawn slice). therm_margin_ns is 0.86 ns at ss, 1.08 V and 105 C against the 1.5 ns of
-the row therm_margin, which is judged at the three corners: the slowest decision of the five periods
-reached its THERM output 4.1 ns after LATCH. The StrongARM's regeneration from about 10 mV at LATCH is
-slowest hot and at low supply, so the lost preamplifier gain shows here too. The case is listed in
-signoff/pending as crossing_therm_margin.
+Every code was right and every slice decided right. preamp_min_mv misses 14.8 mV at every crossing,
+as it does at the corners (section on the wiring of the drawn slice). The same run with LATCH at
+15 ns had given a THERM margin of only 0.86 ns at ss, 1.08 V and 105 C, which the later LATCH and
+the faster latch mended (section on THERM margin at slow).
 
 ## Short converter runs
 
@@ -677,3 +695,30 @@ Six samples of the record at each corner (`signoff sim` of the converter bench w
 
 The trim bench now finds seven thresholds a seed instead of three, in one period each, and its worst
 seed took 156 s against the bench's 5 minutes.
+
+## Sign-off time
+
+Each bench prints the simulator's CPU time: the decks through ngspice's `rusage` (its total analysis
+time), the converter and wake benches as ngspice_cpu_s, and the trim bench as bench_cpu_s, since its
+ngspice runs in the bench's own process. The table is from the clean-clone CI run of 2026-12-21 that
+the README's results name, and each bench's `minutes` is twice its longest run, rounded up. The
+converter's two pieces run side by side, so its run takes about half its CPU.
+
+| Bench | Runs | CPU of one run | CPU in all | minutes |
+|---|---|---|---|---|
+| converter | 3 corners, each as two pieces side by side | 1,416 s typ, 1,467 s slow, 1,453 s fast | 4,336 s | 26 |
+| staircase | typ | 1,053 s | 1,053 s | 36 |
+| wake | slow | 779 s | 779 s | 26 |
+| trim | 10 seeds at each corner | 79 s to 99 s | 2,605 s | 4 |
+| track_hold | 3 corners | 74 s to 79 s | 231 s | 3 |
+| slice_step | 3 corners | 22 s to 26 s | 71 s | 1 |
+| slice_step of signoff/comparator.toml | 3 corners | 28 s to 32 s | 92 s | 2 |
+
+The planted bootstrap fault reran track_hold_thd at three corners in 55 s, and the comparator's DRC,
+LVS and extraction took 12 s. The whole `.ci/run` took 31 min 19 s of wall time and 150 min 23 s of
+CPU on 8 cores, so the plan's targets stand as follows: each converter record took 23.6 to 24.4 min
+of CPU against 25 min, the sign-off about 148 min against 150 min, and the wall time missed 30 min
+by 1.3 min. A second `signoff sim` ran beside the CI run for its first 25 minutes. The converter's
+CPU rose from about 1,000 s a corner in the first clean-clone run of the drawn slice, which shared
+the machine less, so the figures depend on the load, and a run on a quiet machine should be timed
+before the targets are taken as met or missed.
