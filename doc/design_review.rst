@@ -142,7 +142,9 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - The carry step's sigma was about 25 % of a step, so the DAC could be non-monotonic at 4 sigma.
      - serious
      - Fifteen equal unit devices of 0.6 um by 4.2 um in one symmetric row.
-     - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps in the design notes.
+     - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps in the design notes. On the
+       extracted slice the row is met at slow and fast and missed at typ (0.124), and stays in
+       ``signoff/pending``. The sweeps are of the schematic before the trim was ungated.
    * - D4
      - The model's hold gain and delay would come from a track-and-hold run without the
        comparators' kickback.
@@ -197,12 +199,14 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
        with the record in pieces side by side.
-     - The CPU table of the whole CI run in the design notes.
+     - The CPU table of the whole CI run in the design notes. Each record took under 25 minutes of
+       CPU at every corner.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
      - moderate
      - The range is stated in sigma at every corner.
-     - ``make mc`` prints the range in sigma at its corner.
+     - ``make mc`` prints the range in sigma at its corner. On the extracted slice the range is 5.1,
+       5.4 and 3.7 sigma at typ, slow and fast (design notes).
    * - E5
      - Nothing checked the time left to the encoder when LATCH moves later.
      - moderate

@@ -148,8 +148,9 @@ The plan targets an offset sigma of 3.5 mV before trim. The signoff run of 2026-
 row offset_sigma_untrimmed). The worst residual after trim in the same run was 0.87 mV at typ,
 1.20 mV at slow and 2.04 mV at fast, within the 6 mV of residual_offset, so the trim range still
 covers every seed. The input devices are 5 um2 each, and the latch and trim DAC add offset that the
-plan's budget left out. This stays open until the mismatch closure, where the input pair is to be
-sized against the measured sigma.
+plan's budget left out. After the offset closure and the drawing, the clean-clone CI run of
+2026-12-21 measured 3.52, 2.86 and 5.73 mV on the extracted slice (section on the measured offset),
+so typ and fast remain over the target.
 
 ## Converter operating point at slow
 
@@ -700,25 +701,25 @@ seed took 156 s against the bench's 5 minutes.
 
 Each bench prints the simulator's CPU time: the decks through ngspice's `rusage` (its total analysis
 time), the converter and wake benches as ngspice_cpu_s, and the trim bench as bench_cpu_s, since its
-ngspice runs in the bench's own process. The table is from the clean-clone CI run of 2026-12-21 that
-the README's results name, and each bench's `minutes` is twice its longest run, rounded up. The
-converter's two pieces run side by side, so its run takes about half its CPU.
+ngspice runs in the bench's own process. The table is from the last clean-clone CI run of 2026-12-21,
+which had the machine to itself and whose figures equal those of the run before it. Each bench's
+`minutes` was set from that earlier run at twice its longest run, rounded up, and is at least twice
+the longest run below. The converter's two pieces run side by side, so its run takes about half its
+CPU.
 
 | Bench | Runs | CPU of one run | CPU in all | minutes |
 |---|---|---|---|---|
-| converter | 3 corners, each as two pieces side by side | 1,416 s typ, 1,467 s slow, 1,453 s fast | 4,336 s | 26 |
-| staircase | typ | 1,053 s | 1,053 s | 36 |
-| wake | slow | 779 s | 779 s | 26 |
-| trim | 10 seeds at each corner | 79 s to 99 s | 2,605 s | 4 |
-| track_hold | 3 corners | 74 s to 79 s | 231 s | 3 |
-| slice_step | 3 corners | 22 s to 26 s | 71 s | 1 |
-| slice_step of signoff/comparator.toml | 3 corners | 28 s to 32 s | 92 s | 2 |
+| converter | 3 corners, each as two pieces side by side | 1,359 s typ, 1,398 s slow, 1,405 s fast | 4,162 s | 26 |
+| staircase | typ | 988 s | 988 s | 36 |
+| wake | slow | 754 s | 754 s | 26 |
+| trim | 10 seeds at each corner | 61 s to 103 s | 2,554 s | 4 |
+| track_hold | 3 corners | 57 s to 72 s | 195 s | 3 |
+| slice_step | 3 corners | 20 s to 22 s | 63 s | 1 |
+| slice_step of signoff/comparator.toml | 3 corners | 26 s to 35 s | 94 s | 2 |
 
-The planted bootstrap fault reran track_hold_thd at three corners in 55 s, and the comparator's DRC,
-LVS and extraction took 12 s. The whole `.ci/run` took 31 min 19 s of wall time and 150 min 23 s of
-CPU on 8 cores, so the plan's targets stand as follows: each converter record took 23.6 to 24.4 min
-of CPU against 25 min, the sign-off about 148 min against 150 min, and the wall time missed 30 min
-by 1.3 min. A second `signoff sim` ran beside the CI run for its first 25 minutes. The converter's
-CPU rose from about 1,000 s a corner in the first clean-clone run of the drawn slice, which shared
-the machine less, so the figures depend on the load, and a run on a quiet machine should be timed
-before the targets are taken as met or missed.
+The planted bootstrap fault reran track_hold_thd at three corners in 66 s, and the comparator's DRC,
+LVS and extraction took 12 s. The whole `.ci/run` took 29 min 16 s of wall time and 146 min 48 s of
+CPU on 8 cores. Each converter record took 22.7 to 23.4 min of CPU against the plan's 25 min, the
+whole run stayed under 150 min of CPU, and the wall time under 30 min. The run before it, which shared
+the machine with one wake run, took 31 min 19 s and 150 min 23 s, so the margins are small and depend
+on the load.
