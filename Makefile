@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim crossings test layout layout-gds layout-png extract model datasheet clean
+.PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract model datasheet clean
 
 all: netlists build/encoder.vvp build/extracted/comparator.merged.spice
 
@@ -41,6 +41,9 @@ sim: all venv
 mc: all venv
 	signoff sim signoff/virta.toml trim --corner $(CORNER) --samples $(SEEDS)
 	$(PYTHON) benches/mismatch_summary.py build/signoff/virta.sim.trim/spec/values.csv $(CORNER)
+
+dac-sweep: all venv
+	signoff sim benches/sweeps/dac_sweep.toml dac_sweep --corner $(CORNER) --samples 2
 
 crossings: all venv
 	sh benches/crossings/run.sh

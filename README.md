@@ -128,6 +128,7 @@ configuration in `signoff/` and prints `signoff/pending`.
 | layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl |
 | layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) |
 | extract | build/extracted/comparator.merged.spice, the extracted slice with its parallel fingers joined, which the benches simulate |
+| dac-sweep CORNER=… | the thresholds of slice 1 at all 16 trim codes on two seeds, with the smallest step and whether the DAC is monotonic |
 | crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings |
 | layout-png | doc/comparator_layout.png, the drawn slice, from the layout with KLayout |
 | model, datasheet | not built yet; each prints so and fails |

@@ -447,6 +447,21 @@ Seed 2's smallest steps were 2.19, 1.87 and 2.55 mV. The 7-to-8 step is 6 to 9 %
 at every corner and on both seeds, a systematic shortfall of the eight-finger bit that the search
 absorbs. A sweep took about 190 threshold runs, 7 minutes a seed.
 
+The final slice, with the trim ungated and drawn, was swept again on its extracted netlist (`make
+dac-sweep` at each corner, seeds 1 and 2, the same 20 uV bisection). Every DAC was monotonic.
+Thresholds of seed 1 in mV, code 0 first:
+
+| Corner | Thresholds | Smallest step, seeds 1 and 2 |
+|---|---|---|
+| typ | 15.43, 12.75, 10.49, 7.79, 5.75, 3.02, 0.64, -2.54, -4.07, -6.37, -8.53, -11.13, -13.10, -15.74, -17.98, -20.64 | 1.53, 1.96 mV |
+| slow | 11.99, 9.75, 7.78, 5.54, 3.71, 1.44, -0.65, -3.12, -4.67, -6.68, -8.58, -10.81, -12.62, -14.86, -16.82, -19.08 | 1.55, 1.77 mV |
+| fast | 19.60, 16.42, 13.79, 10.59, 8.31, 5.07, 2.35, -0.99, -2.82, -5.76, -8.22, -11.29, -13.48, -16.59, -19.13, -22.28 | 1.83, 2.08 mV |
+
+The steps alternate, larger where bit 0 sets (2.7 mV at typ) than where it clears (2.0 to 2.4 mV),
+and the 6-to-7 step is the largest and the 7-to-8 step the smallest. So bit 0 acts as about 1.1
+units and the carry falls short, the same shortfall that the row trim_carry_spread sees. Each
+corner took about 3 minutes a seed.
+
 ## WAKE's fall during the decision (R11)
 
 The trim bench at slow on seeds 1 and 2 (`trim.py` and `trim.py --wake-fall 19` under a scratch
