@@ -3,16 +3,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import deck  # noqa: E402
-from session import Session  # noqa: E402
-from trim import TAP, Slice  # noqa: E402
+from trim import open_slice  # noqa: E402
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-session = Session(folder / "sweep.log")
-params = {"tap_low": f"{TAP:.6g}", "tap_high": f"{31 * TAP:.6g}"}
-session.command(f"source {deck.compose(deck.ROOT / 'benches/trim.sp', folder, params)}")
-slice_ = Slice(session, vdd, temp)
+session, slice_ = open_slice(folder, 1, vdd, temp, "sweep.log")
 guess = 0.0
 values = []
 for code in range(16):

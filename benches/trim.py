@@ -67,6 +67,14 @@ class Slice:
         return (first - last) / (2 * TOP)
 
 
+def open_slice(folder, number, vdd, temp, log, extra=None):
+    """One slice at its own taps in a session of its own, at the given supply and temperature."""
+    session = Session(folder / log)
+    params = {"tap_low": f"{number * TAP:.6g}", "tap_high": f"{(32 - number) * TAP:.6g}", **(extra or {})}
+    session.command(f"source {deck.compose(deck.ROOT / 'benches/trim.sp', folder, params)}")
+    return session, Slice(session, vdd, temp)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--slice", type=int, default=1, choices=range(1, 32), metavar="1..31")
@@ -74,12 +82,8 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    session = Session(folder / "trim.log")
-    params = {"tap_low": f"{args.slice * TAP:.6g}", "tap_high": f"{(32 - args.slice) * TAP:.6g}"}
-    if args.wake_fall is not None:
-        params["wake_fall"] = f"{args.wake_fall:g}n"
-    session.command(f"source {deck.compose(deck.ROOT / 'benches/trim.sp', folder, params)}")
-    slice_ = Slice(session, vdd, temp)
+    extra = {} if args.wake_fall is None else {"wake_fall": f"{args.wake_fall:g}n"}
+    session, slice_ = open_slice(folder, args.slice, vdd, temp, "trim.log", extra)
 
     # untrimmed offset and carry step at the corner
     # codes 7 and 8 correct by one unit either way, so their mean threshold is the offset with no trim

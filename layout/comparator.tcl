@@ -270,8 +270,8 @@ set mirrored {
 # A dash keeps an empty track between nets that switch in opposite directions, where both
 # are present.
 # Stubs side by side couple over the shorter one's length, so the isolated nets and the
-# rails come first, then the mirrored halves in the order above, a rail as a shield, and
-# the rest in the order below.
+# rails come first, then the mirrored halves in the order above with an empty track either
+# side and between a net's two slots, a rail as a shield, and the rest in the order below.
 set track_order {
     VBP INP INN REFP REFN source_a source_b tail_a tail_b dummy_a dummy_b TRIM0 TRIM1 TRIM2
     TRIM3 trim0_bar trim1_bar trim2_bar trim3_bar CLK clock_buffered - clock_bar WAKE
