@@ -142,9 +142,10 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - The carry step's sigma was about 25 % of a step, so the DAC could be non-monotonic at 4 sigma.
      - serious
      - Fifteen equal unit devices of 0.6 um by 4.2 um in one symmetric row.
-     - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps in the design notes. On the
-       extracted slice the row is met at slow and fast and missed at typ (0.124), and stays in
-       ``signoff/pending``. The sweeps are of the schematic before the trim was ungated.
+     - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps of the schematic and of the
+       extracted slice in the design notes. On the extracted slice the row is met at slow and fast and
+       missed at typ (0.124), and stays in ``signoff/pending``. The cause, the units' coupling to the
+       outputs, and six attempts are in the design notes.
    * - D4
      - The model's hold gain and delay would come from a track-and-hold run without the
        comparators' kickback.

@@ -378,7 +378,8 @@ preamplifier's gain at LATCH, so the StrongARM's offset, largest at fast, counts
 input, and the mean offset at fast carries 3.75 mV of the layout's asymmetry. Every seed still
 trimmed to 2.13 mV or better. The carry step is short of two units by 28 % at typ, 19 % at slow and
 32 % at fast, which is more than the schematic's 6 to 9 %, and its spread at typ misses the row
-trim_carry_spread (listed in signoff/pending). Its cause was not found.
+trim_carry_spread (listed in signoff/pending). Its cause is given under the carry step on the drawn
+slice below.
 
 ## Integrated gain at LATCH
 
@@ -461,6 +462,69 @@ The steps alternate, larger where bit 0 sets (2.7 mV at typ) than where it clear
 and the 6-to-7 step is the largest and the 7-to-8 step the smallest. So bit 0 acts as about 1.1
 units and the carry falls short, the same shortfall that the row trim_carry_spread sees. Each
 corner took about 3 minutes a seed.
+
+## Carry step on the drawn slice (open)
+
+The carry's shortfall comes from the drawn wiring. The DAC sweep's bench without mismatch (slice 1 at
+typ, all 16 codes, one scratch run a netlist on 2026-12-21, about 3 minutes each) gives steps within
+0.03 mV of 2.35 mV on the schematic and on the extracted slice with its wiring capacitance removed.
+Removing one group of extracted capacitors at a time found the part that matters. Steps in mV:
+
+| Netlist | 0 to 1 | 3 to 4 | 6 to 7 | 7 to 8 | 8 to 9 |
+|---|---|---|---|---|---|
+| schematic | 2.35 | 2.36 | 2.34 | 2.35 | 2.32 |
+| extracted slice as signed off | 2.63 | 2.07 | 3.05 | 1.78 | 2.18 |
+| the same with the fingers left unjoined | 2.64 | 2.05 | 3.05 | 1.77 | 2.19 |
+| without any wiring capacitance | 2.36 | 2.36 | 2.35 | 2.32 | 2.35 |
+| without the 8 capacitors between the units' nodes and the outputs | 2.37 | 2.39 | 2.79 | 2.30 | 1.93 |
+| without the capacitors between the units' nodes | 2.62 | 2.09 | 3.03 | 1.84 | 2.17 |
+| without the units' capacitance to the rails and VBP | 2.61 | 2.14 | 3.00 | 1.88 | 2.15 |
+| with only the units' capacitors kept | 2.55 | 2.10 | 2.52 | 1.96 | 2.53 |
+
+Each unit's node couples to both outputs, mostly along the steering switches' source and drain
+stubs, by 3.1, 2.7, 1.9 and 0.9 fF for bits 0 to 3 summed over both outputs, whatever the bit's
+weight. The node is held only by its switch, so the charge that the outputs' moves put on it flows
+into the output that its bit steers to. Each bit thus adds a term that is not binary, and bit 0 acts
+as about 1.1 units while the carry falls short.
+
+Without those 8 capacitors, codes 7 and 8 still sit about 0.4 mV low. That part comes from the bench.
+Each decision runs one period from an operating point in which the trim currents latch the
+preamplifier's cross-coupled load, and at codes 7 and 8 alone the imbalance is one unit and the latch
+weak. The same bench decided in a second period gave a 7-to-8 step of 1.83 mV on the slice as signed
+off (1.78 mV in one period), and 2.39 mV with attempt 2 below (2.31 mV).
+
+| Attempt | Units to outputs, bits 0 to 3, fF | Steps 0 to 1, 3 to 4, 7 to 8, no mismatch, mV | trim_carry_spread, 10 seeds, typ, slow, fast | preamp_min_mv, typ, slow, fast | Kept |
+|---|---|---|---|---|---|
+| slice as signed off | 3.12, 2.73, 1.87, 0.86 | 2.63, 2.07, 1.78 | 0.124, 0.089, 0.069 | 8.54, 7.75, 7.47 | |
+| 1. steering switches in pairs N0 P0 N1 P1 along the row, and the units' tracks beyond the outputs' tracks and their shield | 2.24, 1.80, 1.71, 2.23 | 2.56, 2.21, 2.03 | 0.077, 0.066, 0.062 | 8.01, 7.15, 6.80 | no |
+| 2. attempt 1 with steering switches of 1, 2, 4 and 8 fingers of 0.5/0.13 | 2.21, 4.45, 9.01, 16.9 | 2.58, 2.56, 2.31 | 0.099, 0.085, 0.081 | 7.21, 5.97, 5.99 | no |
+| 3. half-size dummies of the equaliser on clock_bar, added to the netlist | as signed off | 2.65, 2.07, 1.81 | not run | 7.95, 8.25, 6.88 | no |
+| 4. 20, 40, 80 and 160 fF from each unit's node to VDD, added to the netlist | as signed off | 2.61, 1.75, 1.63 | not run | not run | no |
+| 5. steering switches 0.5 um long instead of 0.13 um, in the netlist | as signed off | 2.73, 1.96, 1.59 | not run | not run | no |
+| 6. the units' tracks in reverse order, unit0 nearest the switches | 2.21, 2.41, 2.24, 1.57 | 2.53, 2.24, 1.91 | not run | 8.36, 7.63, 7.23 | no |
+
+The first row's spreads and preamp_min_mv come from the clean-clone CI run. The attempts' spreads
+come from `signoff sim signoff/virta.toml trim --samples 10` and their preamp_min_mv from `signoff sim
+signoff/virta.toml slice_step` in scratch clones, and attempt 3's from the composed slice_step deck
+with the edited netlist. Attempt 3 removed the outputs' 23 mV dip at the CLK fall and left the steps
+as they were, so the term is not set by the common mode's move while the preamplifier integrates.
+Attempts 4 and 5 make the units' nodes slower and the term larger, and attempt 2, which gives every
+bit the same current density and a coupling in proportion to its weight, makes it binary. Attempt 2
+met the row at every corner, but its 30 switch fingers and their couplings cut preamp_min_mv by 16 to
+23 %, further from the row preamp_at_latch, and the comparator configuration's slice_step at slow
+stopped there with "timestep too small". It was not kept. The trim search absorbs the shortfall, and
+every seed trims to 2.13 mV or better against 6 mV.
+
+Even a binary DAC leaves the row near its limit. At 1.6 % a finger the carry's sigma is sqrt(15) times
+that, 6.2 % of a step. The extracted netlist joins each bit's fingers into one device of m copies, and
+the kit draws one width error (4 nm on 0.6 um) for all copies of a device, which by the same
+coefficients makes it about 8 %.
+A redrawn slice also reorders the extracted netlist, so each seed's draws fall on other devices, and
+10 seeds give a sigma to within about 24 %. Attempt 1 raised the sigma before trim at typ from 3.52 to
+4.90 mV though it moved no device of the quad, the loads or the latch, most likely by that reordering.
+So the attempts are compared by their steps without mismatch, and the spreads are only a check. The
+lever left is a larger unit finger, which the row's length across the slice does not allow without a
+second trim row.
 
 ## WAKE's fall during the decision (R11)
 
