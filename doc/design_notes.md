@@ -802,3 +802,14 @@ CPU on 8 cores. Each converter record took 22.7 to 23.4 min of CPU against the p
 whole run stayed under 150 min of CPU, and the wall time under 30 min. The run before it, which shared
 the machine with one wake run, took 31 min 19 s and 150 min 23 s, so the margins are small and depend
 on the load.
+
+A later clean-clone run of the same circuit (commit a9ab0b9, whose changes since the table's run are
+in documents, the pending list, a comment of the layout script, the DAC sweep's make target and a
+function that the trim bench now shares with it) gave every figure equal to the
+table's run, but every bench took 13 to 20 % more CPU on the same machine with nothing else of the
+project running. The converter took 1,580 s, 1,624 s and 1,617 s at typ, slow and fast, the staircase
+1,113 s, the wake bench 854 s, and the trim bench 85 s to 116 s a seed. The whole `.ci/run` took
+33 min 48 s of wall time and 168 min 14 s of CPU, over the plan's 30 min and 150 min, and each
+converter record over its 25 min. Every bench stayed inside its `minutes`, and 168 min of CPU is about
+84 min on each of 2 cores, inside CI's 120 minutes. The targets of E3 are therefore met only at the machine's faster
+speed, and the converter's CPU is the first to cut when the model's runs are added.
