@@ -25,7 +25,7 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
      - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
        on the extracted slice. ``preamp_at_latch`` is met on the schematic and unmet on the extracted
-       slice (8.54, 7.72 and 7.48 mV against 14.8 mV, LATCH at 13.5 ns), and stays in ``signoff/pending``. The
+       slice (8.54, 7.75 and 7.47 mV against 14.8 mV, LATCH at 13.5 ns), and stays in ``signoff/pending``. The
        converter's ``sndr`` and ``function`` rows at every corner, and the crossings table in the
        design notes.
    * - R2
@@ -201,7 +201,8 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
        with the record in pieces side by side.
      - The CPU table of the whole CI run in the design notes. Each record took under 25 minutes of
-       CPU at every corner.
+       CPU at every corner in that run, and 26 to 27 minutes in a later run of the same circuit
+       whose benches all ran 13 to 20 % slower, so the target is met only with little margin.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
      - moderate
