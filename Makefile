@@ -9,7 +9,7 @@ SEEDS ?= 10
 
 .PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract model datasheet clean
 
-all: netlists build/encoder.vvp build/extracted/comparator.merged.spice
+all: netlists build/encoder.vvp build/model.vvp build/extracted/comparator.merged.spice
 
 # leaf netlists
 # xschem exits 0 even when it writes nothing, so the file is checked afterwards.
@@ -25,6 +25,11 @@ build/netlist/%.spice: xschem/%.sch
 build/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s encoder_cosim -o $@ $^
+
+# real-number model and its bench
+build/model.vvp: model/flash_adc_model.sv model/model_bench.sv rtl/encoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s model_bench -o $@ $^
 
 # python environment
 venv: build/venv/.done
