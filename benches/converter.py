@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import deck  # noqa: E402
-from virta import measure  # noqa: E402
+from virta import measure, model  # noqa: E402
 
 PERIOD = 20e-9
 FIN = 29 / 64 * 50e6
@@ -84,8 +85,11 @@ def main():
 
     bounds = np.linspace(0, args.samples, args.pieces + 1).round().astype(int)
     pieces = [(folder / f"piece{i + 1}", int(first), int(last - first)) for i, (first, last) in enumerate(zip(bounds, bounds[1:]))]
-    with ThreadPoolExecutor(len(pieces)) as pool:
+    # the block runs for the model go side by side with the record
+    with ThreadPoolExecutor(len(pieces) + 1) as pool:
+        blocks = pool.submit(characterise.agreement_model, folder / "blocks") if args.samples == RECORD else None
         found = list(pool.map(lambda piece: run_piece(*piece), pieces))
+        agreement = blocks and blocks.result()
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
     results = [read_piece(path, count, vdd) for path, _, count in pieces]
@@ -110,6 +114,16 @@ def main():
     print(f"ideal_sndr_db = {measure.ideal_sndr_db(held, 29):.4f}")
     print(f"hold_gain = {fit.gain:.5f}")
     print(f"sampling_delay_ps = {fit.delay * 1e12:.2f}")
+
+    # the model on the same record, with parameters from the block runs alone
+    converter, hold = agreement
+    record = model.Model(folder / "model").run([("parameters", converter), ("sine", RECORD, AMPLITUDE, FIN, INPUT_PHASE)])[0]
+    sndr_model = measure.sndr_db(record.codes, 29)
+    print(f"model_hold_gain = {hold.gain:.5f}")
+    print(f"model_sampling_delay_ps = {hold.delay * 1e12:.2f}")
+    print(f"sndr_model_db = {sndr_model:.4f}")
+    print(f"model_code_differences = {int(np.count_nonzero(record.codes != codes))}")
+    print(f"sndr_gap_db = {abs(sndr_model - measure.sndr_db(codes, 29)):.4f}")
 
 
 if __name__ == "__main__":

@@ -29,10 +29,10 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
-def compose(deck, folder, params=None):
+def compose(deck, folder, params=None, header=None):
     """A runnable copy of a plain deck in folder: its title, the corner's header and cells, then its body."""
     title, _, body = inline(deck).partition("\n")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     # params follow the deck's own, since the last definition wins

@@ -39,11 +39,11 @@ class Slice:
         out = self.session.values(f"meas tran decision find v(out) at={DECIDED_AT}")["decision"]
         return out > self.vdd / 2
 
-    def threshold(self, code, guess=0.0, width=SPAN):
+    def threshold(self, code, guess=0.0, width=SPAN, resolution=RESOLUTION):
         """The input above the ideal threshold at which the slice starts to fire at code.
 
         The bracket guess +- width is widened until the slice fires at its top and not at its
-        bottom, then halved down to RESOLUTION.
+        bottom, then halved down to the resolution.
         """
         low, high = guess - width, guess + width
         while self.fires(code, low):
@@ -54,7 +54,7 @@ class Slice:
             low, high = high, high + 2 * width
             if high > SPAN:
                 raise RuntimeError(f"the threshold at code {code} lies above {SPAN * 1e3:g} mV")
-        while high - low > RESOLUTION:
+        while high - low > resolution:
             middle = (low + high) / 2
             low, high = (low, middle) if self.fires(code, middle) else (middle, high)
         return (low + high) / 2
@@ -67,11 +67,11 @@ class Slice:
         return (first - last) / (2 * TOP)
 
 
-def open_slice(folder, number, vdd, temp, log, extra=None):
+def open_slice(folder, number, vdd, temp, log, extra=None, header=None):
     """One slice at its own taps in a session of its own, at the given supply and temperature."""
     session = Session(folder / log)
     params = {"tap_low": f"{number * TAP:.6g}", "tap_high": f"{(32 - number) * TAP:.6g}", **(extra or {})}
-    session.command(f"source {deck.compose(deck.ROOT / 'benches/trim.sp', folder, params)}")
+    session.command(f"source {deck.compose(deck.ROOT / 'benches/trim.sp', folder, params, header)}")
     return session, Slice(session, vdd, temp)
 
 

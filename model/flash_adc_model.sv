@@ -94,7 +94,10 @@ module comparator_model (
 
     real sampled_at = 0.0;
     real woken_at = 0.0;
-    real correction, awake, threshold;
+    real correction, threshold;
+    real awake = 1.0;
+    real window = 0.0;
+    real lead = 0.0;
 
     initial OUT = 1'b0;
 
@@ -122,10 +125,15 @@ module comparator_model (
 
     // decision
     // the trim current is steady, so its share of the threshold grows as the integrated gain falls
+    // the share is kept while the clocks keep their timing, since it costs two exponentials
     always @(posedge LATCH) begin
         correction = steered(TRIM[0], WEIGHT0) + steered(TRIM[1], WEIGHT1)
                    + steered(TRIM[2], WEIGHT2) + steered(TRIM[3], WEIGHT3);
-        awake = WAKE ? charge(sampled_at, $realtime) / ($realtime - sampled_at) : STANDBY_SHARE;
+        if ($abs($realtime - sampled_at - window) > 1e-6 || $abs(sampled_at - woken_at - lead) > 1e-6 || !WAKE) begin
+            window = $realtime - sampled_at;
+            lead = sampled_at - woken_at;
+            awake = WAKE ? charge(sampled_at, $realtime) / window : STANDBY_SHARE;
+        end
         threshold = (REFP - REFN) + OFFSET - correction / awake;
         OUT <= #(DECISION_DELAY) (INP - INN) > threshold;
     end

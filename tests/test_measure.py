@@ -5,15 +5,20 @@ from virta.measure import (
     LSB,
     code_errors,
     crossings,
+    dnl,
     fit_hold,
     hold_drift,
     ideal_codes,
     ideal_sndr_db,
+    inl,
+    inl_lsb,
     settle_time,
+    sfdr_db,
     slowest,
     sndr_db,
     thd_dbc,
     therm_margin,
+    transition_levels,
     window_mean,
 )
 
@@ -365,3 +370,102 @@ def test_garbled_settling_fails(time, values, target, start, stop):
 def test_slowest_of_nothing_fails():
     with pytest.raises(ValueError):
         slowest([])
+
+
+# transfer curve
+
+def ideal_ramp(transitions, step=LSB / 32, reach=0.34):
+    levels = np.arange(-reach, reach + step / 2, step)
+    codes = np.sum(levels[:, None] > np.asarray(transitions)[None, :], axis=1)
+    return levels, codes
+
+
+IDEAL = (np.arange(1, 32) - 16) * LSB
+
+
+def test_transitions_of_an_ideal_ramp():
+    levels, codes = ideal_ramp(IDEAL)
+    assert transition_levels(levels, codes) == pytest.approx(IDEAL, abs=LSB / 64)
+
+
+def test_inl_of_one_moved_transition():
+    moved = IDEAL.copy()
+    moved[9] += 0.4 * LSB
+    levels, codes = ideal_ramp(moved)
+    found = inl(transition_levels(levels, codes))
+    # the best-fit line takes a little of the move, 0.4 of an LSB over 31 points
+    assert found[9] == pytest.approx(0.4 - 0.4 / 31, abs=0.03)
+    assert inl_lsb(transition_levels(levels, codes)) == pytest.approx(0.4, abs=0.03)
+
+
+def test_inl_ignores_gain_and_offset():
+    levels, codes = ideal_ramp(1.05 * IDEAL + 3e-3)
+    assert inl_lsb(transition_levels(levels, codes)) < 0.02
+
+
+def test_inl_picks_the_worst_in_either_order():
+    first, second = IDEAL.copy(), IDEAL.copy()
+    first[4] += 0.3 * LSB
+    first[20] -= 0.6 * LSB
+    second[4] -= 0.6 * LSB
+    second[20] += 0.3 * LSB
+    for moved in (first, second):
+        assert inl_lsb(moved) == pytest.approx(0.6, abs=0.05)
+
+
+def test_dnl_of_a_wide_code():
+    moved = IDEAL.copy()
+    moved[15:] += 0.5 * LSB
+    found = dnl(moved)
+    assert found[14] == pytest.approx(0.5, abs=0.05)
+    assert abs(found[13]) < 0.05
+
+
+def test_transitions_reject_a_garbled_ramp():
+    levels, codes = ideal_ramp(IDEAL)
+    with pytest.raises(ValueError):
+        transition_levels(levels[::-1], codes)
+    with pytest.raises(ValueError):
+        transition_levels(levels[:-1], codes)
+    with pytest.raises(ValueError):
+        transition_levels(levels[200:], codes[200:])
+    with pytest.raises(ValueError):
+        transition_levels(levels, np.where(codes == 5, 40, codes))
+    with pytest.raises(ValueError):
+        transition_levels(np.append(levels[:-1], np.nan), codes)
+    with pytest.raises(ValueError):
+        inl_lsb(IDEAL[:30])
+    with pytest.raises(ValueError):
+        inl_lsb(IDEAL[::-1])
+
+
+# sfdr
+
+def test_sfdr_of_a_known_spur():
+    record = tone(1, 1.0) + tone(3, 0.01, 0.4) + tone(5, 0.003) + 0.2
+    assert sfdr_db(record, CYCLES) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sfdr_finds_the_largest_spur_in_either_order():
+    first = tone(1, 1.0) + tone(2, 0.02) + tone(3, 0.005)
+    second = tone(1, 1.0) + tone(2, 0.005) + tone(3, 0.02)
+    for record in (first, second):
+        assert sfdr_db(record, CYCLES) == pytest.approx(-20 * np.log10(0.02), abs=0.01)
+
+
+def test_sfdr_of_a_quantised_record():
+    n = np.arange(4096)
+    codes = np.round(15.5 + 15.5 * np.sin(2 * np.pi * 1857 * n / 4096))
+    # a 5-bit quantiser near full scale leaves spurs some 40 dB down
+    assert 35 < sfdr_db(codes, 1857) < 50
+
+
+def test_sfdr_rejects_a_garbled_record():
+    with pytest.raises(ValueError):
+        sfdr_db(tone(1, 1.0)[:40], CYCLES)
+    with pytest.raises(ValueError):
+        sfdr_db(np.append(tone(1, 1.0)[:-1], np.inf), CYCLES)
+    with pytest.raises(ValueError):
+        sfdr_db(tone(1, 1.0), 32)
+    with pytest.raises(ValueError):
+        sfdr_db(np.zeros(LENGTH), CYCLES)

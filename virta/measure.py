@@ -260,3 +260,63 @@ def slowest(times):
     times = _samples(times, "times")
     index = int(np.argmax(times))
     return index, float(times[index])
+
+
+def transition_levels(levels, codes):
+    """Input levels at which the code rises past each of its 31 transitions, from a uniform ramp.
+
+    Transition k lies half a ramp step below the first level counted at code k or above,
+    where the count of levels below code k is taken as the ramp's position, as in a
+    histogram test. The ramp must start below the first transition and end above the last.
+    """
+    levels = _samples(levels, "levels")
+    codes = _codes(codes)
+    if levels.size != codes.size:
+        raise ValueError(f"{levels.size} levels against {codes.size} codes")
+    if levels.size < 2:
+        raise ValueError("a ramp needs at least two levels")
+    step = np.diff(levels)
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise ValueError("levels must rise in equal steps")
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise ValueError("the ramp must start at code 0 and end at the top code")
+    below = np.array([np.count_nonzero(codes < k) for k in range(1, CODES)])
+    return levels[0] + (below - 0.5) * step.mean()
+
+
+def best_fit_line(transitions):
+    """Offset and slope of the straight line fitted to the transitions by least squares."""
+    transitions = _samples(transitions, "transitions")
+    if transitions.size != CODES - 1:
+        raise ValueError(f"{transitions.size} transitions, not {CODES - 1}")
+    slope, offset = np.polyfit(np.arange(1, CODES), transitions, 1)
+    if slope <= 0:
+        raise ValueError("the transitions do not rise")
+    return offset, slope
+
+
+def inl(transitions):
+    """Each transition's distance from the best-fit line, in LSB of that line's slope."""
+    transitions = _samples(transitions, "transitions")
+    offset, slope = best_fit_line(transitions)
+    return (transitions - offset - slope * np.arange(1, CODES)) / slope
+
+
+def dnl(transitions):
+    """Width of each inner code against the best-fit slope, less one, in LSB."""
+    transitions = _samples(transitions, "transitions")
+    _, slope = best_fit_line(transitions)
+    return np.diff(transitions) / slope - 1
+
+
+def inl_lsb(transitions):
+    """Worst best-fit INL of one transfer curve, in LSB."""
+    return float(np.max(np.abs(inl(transitions))))
+
+
+def sfdr_db(values, cycles):
+    """Signal power over the largest other bin of a coherent record, DC aside."""
+    samples, cycles = _coherent(values, cycles)
+    power = _bin_powers(samples)
+    others = np.delete(power, [0, cycles])
+    return _ratio_db(power[cycles], others.max())
