@@ -143,10 +143,11 @@ def main():
         return list(model.transitions(run, [use for use, _ in items], [own for _, own in items], levels))
 
     trimmed_levels = sum(in_chunks(runs, curves, list(zip(used, codes))), [])
-    untrimmed_levels = sum(in_chunks(runs, curves, list(zip(used[:WORST_OF], untrimmed[:WORST_OF]))), [])
+    untrimmed_levels = sum(in_chunks(runs, curves, list(zip(used, untrimmed))), [])
     trimmed_inl = np.array([measure.inl_lsb(found_levels) for found_levels in trimmed_levels])
     untrimmed_inl = np.array([measure.inl_lsb(found_levels) for found_levels in untrimmed_levels])
     residual = np.array([use.thresholds(own) - measure.THRESHOLDS for use, own in zip(used, codes)])
+    before = np.array([use.thresholds(own) - measure.THRESHOLDS for use, own in zip(used, untrimmed)])
 
     # coherent records at -0.5 dBFS
     amplitude = measure.FULL_SCALE / 2 * 10 ** (-0.5 / 20)
@@ -170,11 +171,12 @@ def main():
     print(f"dnl_lsb = {max(np.abs(measure.dnl(found_levels)).max() for found_levels in trimmed_levels[:WORST_OF]):.4f}")
     print(f"residual_worst_mv = {np.abs(residual[:WORST_OF]).max() * 1e3:.4f}")
     print(f"codes_at_ends = {int(np.count_nonzero((codes == 0) | (codes == trim.TRIM_CODES - 1)))}")
-    print(f"inl_untrimmed_lsb = {untrimmed_inl.max():.4f}")
+    print(f"inl_untrimmed_lsb = {untrimmed_inl[:WORST_OF].max():.4f}")
+    print(f"inl_yield_untrimmed_pct = {100 * np.mean(untrimmed_inl <= YIELD_LIMIT):.2f}")
     print(f"sfdr_untrimmed_db = {min(sfdr_untrimmed):.3f}")
 
     np.savez(folder / "model_results.npz", levels=levels, codes=codes, trimmed=np.array(trimmed_levels),
-             untrimmed=np.array(untrimmed_levels), trimmed_record=trimmed_records[0],
+             untrimmed=np.array(untrimmed_levels), residual=residual, before=before, trimmed_record=trimmed_records[0],
              untrimmed_record=untrimmed_records[0], cycles=CYCLES)
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 

@@ -123,13 +123,16 @@ module comparator_model (
         return STANDBY_SHARE * (start - from) + (to - start) - rising;
     endfunction
 
+    // the awake share is kept while the clocks and the wake parameters stay as they were,
+    // since it costs two exponentials
+    always @(WAKE_DELAY or STANDBY_SHARE) window = -1.0;
+
     // decision
     // the trim current is steady, so its share of the threshold grows as the integrated gain falls
-    // the share is kept while the clocks keep their timing, since it costs two exponentials
     always @(posedge LATCH) begin
         correction = steered(TRIM[0], WEIGHT0) + steered(TRIM[1], WEIGHT1)
                    + steered(TRIM[2], WEIGHT2) + steered(TRIM[3], WEIGHT3);
-        if ($abs($realtime - sampled_at - window) > 1e-6 || $abs(sampled_at - woken_at - lead) > 1e-6 || !WAKE) begin
+        if (($realtime - sampled_at - window) ** 2 > 1e-12 || (sampled_at - woken_at - lead) ** 2 > 1e-12 || !WAKE) begin
             window = $realtime - sampled_at;
             lead = sampled_at - woken_at;
             awake = WAKE ? charge(sampled_at, $realtime) / window : STANDBY_SHARE;
