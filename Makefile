@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract model datasheet clean
+.PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract encoder-flow model datasheet clean
 
 all: netlists build/encoder.vvp build/extracted/comparator.merged.spice
 
@@ -80,6 +80,10 @@ layout: netlists layout-gds
 
 layout-png: layout-gds
 	klayout -zz -r layout/comparator_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
+
+# encoder's stock flow, into build/encoder_flow
+encoder-flow: venv
+	$(PYTHON) benches/encoder_flow.py
 
 # not built yet
 model datasheet:

@@ -1,0 +1,197 @@
+`timescale 1ns / 1ps
+
+module encoder_bench;
+
+    localparam real REFERENCE = 0.3;
+    localparam real LSB = 2 * REFERENCE / 32;
+    localparam real COMMON_MODE = 0.15;
+    localparam real LEVEL_SPREAD = 0.2;
+    localparam int  RESET_PERIODS = 2;
+    localparam int  RANDOM_PERIODS = 600;
+    localparam int  REPORTED_MISMATCHES = 20;
+
+    typedef enum {CLEAN, LONE_ABOVE, LONE_BELOW, NEXT_ABOVE, NEXT_BELOW} bubble_kind;
+
+    logic         clk = 1'b0;
+    logic         wake = 1'b0;
+    logic         latch = 1'b0;
+    logic         reset_n = 1'b0;
+    real          inp = COMMON_MODE;
+    real          inn = COMMON_MODE;
+    real          refp = REFERENCE;
+    real          refn = 0.0;
+    logic [123:0] trim = {31{4'd8}};
+    logic [30:0]  therm;
+    logic [30:0]  bubble = '0;
+    logic [4:0]   model_code;
+    logic [4:0]   code;
+
+    integer seed = 20261221;
+    int     period = 0;
+    int     failures = 0;
+    int     checks = 0;
+    int     bubbled = 0;
+
+    bit         previous_checked = 1'b0;
+    int         previous_level;
+    int         previous_expected;
+    bubble_kind previous_kind;
+
+    flash_adc_model model (
+        .CLK   (clk),
+        .WAKE  (wake),
+        .LATCH (latch),
+        .RST_N (reset_n),
+        .INP   (inp),
+        .INN   (inn),
+        .REFP  (refp),
+        .REFN  (refn),
+        .TRIM  (trim),
+        .THERM (therm),
+        .CODE  (model_code)
+    );
+
+    encoder dut (
+        .CLK   (clk),
+        .RST_N (reset_n),
+        .THERM (therm ^ bubble),
+        .CODE  (code)
+    );
+
+    // clocks
+    always begin
+        clk = 1'b1;
+        #10 clk = 1'b0;
+        #10;
+    end
+
+    always begin
+        #8 wake = 1'b1;
+        #8.5 wake = 1'b0;
+        #3.5;
+    end
+
+    always begin
+        #13.5 latch = 1'b1;
+        #4 latch = 1'b0;
+        #2.5;
+    end
+
+    // ideal quantisation
+    // Comparator k fires above a differential input of (2k - 32)/32 of the reference.
+    function automatic int level_code(input real differential);
+        level_code = 0;
+        for (int k = 1; k <= 31; k++) begin
+            if (differential > (2 * k - 32) / 32.0 * REFERENCE) level_code++;
+        end
+    endfunction
+
+    function automatic real random_spread();
+        return LEVEL_SPREAD * ($random(seed) % 1001) / 1000.0;
+    endfunction
+
+    // bubbles
+    // A lone flipped bit with a clean tap between it and the edge must vanish. A bit flipped next to
+    // the edge leaves the pattern 1 0 1 0, whose majority puts the edge between its two middle bits,
+    // one code toward the flipped bit.
+    function automatic int flipped_bit(input bubble_kind kind, input int level);
+        case (kind)
+            LONE_ABOVE: return level + 2;
+            LONE_BELOW: return level - 3;
+            NEXT_ABOVE: return level + 1;
+            NEXT_BELOW: return level - 2;
+            default:    return -1;
+        endcase
+    endfunction
+
+    function automatic int bubbled_code(input bubble_kind kind, input int level);
+        case (kind)
+            NEXT_ABOVE: return level + 1;
+            NEXT_BELOW: return level - 1;
+            default:    return level;
+        endcase
+    endfunction
+
+    function automatic bit fits(input bubble_kind kind, input int level);
+        int bit_index = flipped_bit(kind, level);
+        return kind == CLEAN || (bit_index >= 0 && bit_index <= 30);
+    endfunction
+
+    // registered code of the previous period
+    task automatic check_previous();
+        if (previous_checked) begin
+            checks++;
+            if (code !== 5'(previous_expected)) begin
+                failures++;
+                if (failures <= REPORTED_MISMATCHES) begin
+                    $display("mismatch in period %0d: level code %0d, bubble %s, expected %0d, registered %b",
+                             period - 1, previous_level, previous_kind.name(), previous_expected, code);
+                end
+            end
+        end
+    endtask
+
+    // one period
+    // Each period starts 1 ns after the CLK rise, where the code of the one before is read. The input
+    // is set while CLK is high, and the bubble after the sampling edge and before LATCH.
+    task automatic convert(input int target, input bubble_kind kind);
+        real differential;
+        int  level;
+
+        check_previous();
+
+        #1;
+        differential = (target - 15.5 + random_spread()) * LSB;
+        inp = COMMON_MODE + differential / 2;
+        inn = COMMON_MODE - differential / 2;
+        level = level_code(differential);
+
+        #10;
+        bubble = '0;
+        if (kind != CLEAN) begin
+            bubble[flipped_bit(kind, level)] = 1'b1;
+            bubbled++;
+        end
+
+        #9;
+        previous_checked = reset_n === 1'b1;
+        previous_level = level;
+        previous_kind = kind;
+        previous_expected = bubbled_code(kind, level);
+        period++;
+    endtask
+
+    // every code with every bubble, then random periods
+    initial begin
+        bubble_kind kind;
+        int target;
+
+        #1;
+        repeat (RESET_PERIODS) convert(16, CLEAN);
+        reset_n = 1'b1;
+
+        for (target = 0; target < 32; target++) begin
+            kind = kind.first();
+            do begin
+                if (fits(kind, target)) begin
+                    convert(target, kind);
+                    convert(target, CLEAN);
+                end
+                kind = kind.next();
+            end while (kind != kind.first());
+        end
+
+        repeat (RANDOM_PERIODS) begin
+            target = $unsigned($random(seed)) % 32;
+            kind = bubble_kind'($unsigned($random(seed)) % 5);
+            convert(target, fits(kind, target) ? kind : CLEAN);
+        end
+        check_previous();
+
+        $display("checks = %0d", checks);
+        $display("bubbled_periods = %0d", bubbled);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
