@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 ENCODER = ROOT / "rtl" / "encoder.sv"
 MODEL = ROOT / "model" / "flash_adc_model.sv"
-STAND_IN = ROOT / "benches" / "encoder" / "model_stand_in.sv"
 TIMEOUT_S = 120
 
 
@@ -51,14 +50,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "encoder"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the model, or its stand-in until it exists
-    source = MODEL if MODEL.is_file() else STAND_IN
-    bench_sources = [ENCODER, source, ROOT / "benches" / "encoder" / "bench.sv"]
+    bench_sources = [ENCODER, MODEL, ROOT / "benches" / "encoder" / "bench.sv"]
     reset_sources = [ENCODER, ROOT / "benches" / "encoder" / "reset_test.sv"]
     for path in bench_sources + reset_sources:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    print(f"thermometer source: {source.relative_to(ROOT)}")
 
     bench, bench_text = simulate(folder, "bench", "encoder_bench", bench_sources,
                                  ["checks", "bubbled_periods", "failures"])

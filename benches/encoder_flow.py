@@ -40,10 +40,9 @@ def figure(text, name):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "encoder_flow"))
     folder.mkdir(parents=True, exist_ok=True)
-    flow_home = os.environ.get("FLOW_HOME", "")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        raise FlowError(f"no ORFS flow at FLOW_HOME '{flow_home}'")
-    flow_home = Path(flow_home).resolve()
+    flow_home = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow").resolve()
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError(f"no ORFS flow at {flow_home}")
 
     # stock flow
     # The work folder is emptied first, since make would otherwise keep stages built from older RTL.
@@ -64,7 +63,7 @@ def main():
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {results / name}")
-    environment = dict(os.environ, ENCODER_RESULTS=str(results))
+    environment = dict(os.environ, FLOW_HOME=str(flow_home), ENCODER_RESULTS=str(results))
     report = run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "report.tcl")], folder,
                  "report.log", environment)
     setup = {corner: figure(report, f"setup_slack_{corner}_ns") for corner in ("slow", "fast")}

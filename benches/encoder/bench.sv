@@ -20,6 +20,8 @@ module encoder_bench;
     real          inn = COMMON_MODE;
     real          refp = REFERENCE;
     real          refn = 0.0;
+    // Trim code 8 lowers each threshold by 1 mV, well inside the 0.3 LSB that each input level
+    // keeps from its nearest threshold.
     logic [123:0] trim = {31{4'd8}};
     logic [30:0]  therm;
     logic [30:0]  bubble = '0;
@@ -145,6 +147,7 @@ module encoder_bench;
         inp = COMMON_MODE + differential / 2;
         inn = COMMON_MODE - differential / 2;
         level = level_code(differential);
+        if (!fits(kind, level)) kind = CLEAN;
 
         #10;
         bubble = '0;

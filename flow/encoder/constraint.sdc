@@ -11,18 +11,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # thermometer
-# The converter bench measured the latest THERM change 2.07 ns before the CLK rise that registers it,
-# at slow (therm_margin_ns, clean-clone CI run of 2026-12-21). THERM therefore arrives 17.93 ns after
-# the rise before, and the registers' setup is judged against that arrival. No decision moves THERM
-# before LATCH rises at 13.5 ns.
+# The converter bench measured the latest THERM change 2.07 ns before the CLK rise that registers
+# it, at slow (therm_margin_ns, clean-clone CI run of 2026-12-21). THERM therefore arrives 17.93 ns
+# after the CLK rise before it, and the registers' setup is judged against that arrival. No decision
+# moves THERM before LATCH rises at 13.5 ns.
 set_input_delay -max 17.93 -clock clock [get_ports {THERM[*]}]
 set_input_delay -min 13.5 -clock clock [get_ports {THERM[*]}]
 
-# reset from a register on CLK in the host
+# reset and code, from and to registers on CLK in the host
 set_input_delay -max 4.0 -clock clock [get_ports RST_N]
 set_input_delay -min 1.0 -clock clock [get_ports RST_N]
 
-# code to a register on CLK in the host
 set_output_delay -max 4.0 -clock clock [all_outputs]
 set_output_delay -min 0.0 -clock clock [all_outputs]
 
