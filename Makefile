@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract encoder-flow model datasheet clean
+.PHONY: all netlists venv plots sim mc trim dac-sweep crossings test layout layout-gds layout-png extract encoder-flow model datasheet results clean
 
 all: netlists build/encoder.vvp build/model.vvp build/extracted/comparator.merged.spice
 
@@ -90,10 +90,29 @@ layout-png: layout-gds
 encoder-flow: venv
 	$(PYTHON) benches/encoder_flow.py
 
-# not built yet
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# model records at one corner
+model: all venv
+	signoff sim signoff/virta.toml model --corner $(CORNER)
+
+# datasheet
+# the rows come from the sign-off run collected under doc/results, the plots from make sim and
+# make model at typ, which runs first if its results are missing
+MODEL_RESULTS := build/signoff/virta.sim.model/spec/model/typ/model_results.npz
+SIM_RECORD := build/signoff/virta.sim.converter/spec/converter/typ/record.txt
+
+plots: build/venv/.plots
+
+build/venv/.plots: build/venv/.done
+	$(PYTHON) -m pip install -q -e '.[plots]'
+	@touch $@
+
+datasheet: all plots
+	@test -f $(SIM_RECORD) || { echo "make datasheet: $(SIM_RECORD) is missing, run make sim CORNER=typ first" >&2; exit 1; }
+	test -f $(MODEL_RESULTS) || $(MAKE) model CORNER=typ
+	$(PYTHON) datasheet/make_datasheet.py
+
+results: venv
+	$(PYTHON) datasheet/collect.py --run "$(RUN)"
 
 clean:
 	rm -rf build

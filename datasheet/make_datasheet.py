@@ -1,11 +1,13 @@
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import characterise  # noqa: E402
 import deck  # noqa: E402
 import plots  # noqa: E402
 from virta import measure  # noqa: E402
@@ -18,26 +20,11 @@ CORNERS = ("typ", "slow", "fast")
 
 # where each row's figure comes from, as the benches hold the cells
 SOURCES = {
-    "sndr": "extracted slice",
-    "model_agreement": "model and extracted slice",
-    "function": "extracted slice",
-    "power": "extracted slice",
-    "function_typ": "extracted slice",
+    "model_agreement": "model against the extracted slice",
     "trimmed_inl": "model",
     "inl_yield": "model",
     "model_sfdr": "model",
-    "residual_offset": "extracted slice",
-    "offset_sigma_untrimmed": "extracted slice",
-    "wake_time": "extracted slice",
     "track_hold_thd": "schematic",
-    "slice_step": "extracted slice",
-    "hold_drift": "extracted slice",
-    "therm_margin": "extracted slice",
-    "preamp_at_latch": "extracted slice",
-    "trim_carry_spread": "extracted slice",
-    "trim_unit_use": "extracted slice",
-    "trim_unit_search": "extracted slice",
-    "trim_carry_step": "extracted slice",
     "encoder_bench": "RTL in Icarus",
     "encoder_reset": "RTL in Icarus",
     "encoder_setup_slack": "routed encoder",
@@ -46,33 +33,27 @@ SOURCES = {
 }
 
 
-def read_rows(name):
-    path = RESULTS / f"{name}_rows.csv"
+def required(path, hint):
     if not path.is_file():
-        raise SystemExit(f"{path} is missing; make results copies it from a whole signoff run")
-    with open(path) as stream:
+        raise SystemExit(f"{path} is missing; {hint}")
+    return path
+
+
+def read_rows(name):
+    with open(required(RESULTS / f"{name}_rows.csv", "make results collects it from a whole signoff run")) as stream:
         return list(csv.DictReader(stream))
 
 
 def read_figures(name):
-    path = RESULTS / f"{name}_figures.csv"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing; make results copies it from a whole signoff run")
     found = {}
-    with open(path) as stream:
+    with open(required(RESULTS / f"{name}_figures.csv", "make results collects it from a whole signoff run")) as stream:
         for row in csv.DictReader(stream):
             found[(row["bench"], row["where"], row["name"])] = float(row["value"])
     return found
 
 
-def worst(rows, name, corner, pick):
-    values = [float(row["value"]) for row in rows if row["row"] == name and row["where"].split()[0].rstrip(",") == corner]
-    return pick(values) if values else None
-
-
-def limits():
-    """Each locked row's bound and unit, from the limits file that the configuration includes."""
-    import tomllib
+def specs():
+    """Every row of the configuration, locked or the project's own, in the order signoff lists them."""
     found = {}
     for path in (ROOT / "signoff/virta.limits.toml", ROOT / "signoff/virta.toml"):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
@@ -80,56 +61,315 @@ def limits():
     return found
 
 
-def bound(spec):
+def values(rows, name, corner):
+    return [float(row["value"]) for row in rows if row["row"] == name and row["where"].split()[0].rstrip(",") == corner]
+
+
+def figure(rows, spec, corner):
+    """A row's figure at one corner, as signoff judges it: the worst sample, or its statistic."""
+    found = values(rows, spec["name"], corner)
+    if not found:
+        return None
+    if "min" in spec:
+        return min(found)
+    if "max" in spec and not spec.get("statistic"):
+        return max(found)
+    return found[0] if len(found) == 1 else max(found)
+
+
+def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec:
-        return f"≥ {spec['min']:g}{unit}", max
+        return f"≥ {spec['min']:g}{unit}"
     if "max" in spec:
-        return f"≤ {spec['max']:g}{unit}", min
-    return "none", max
+        return f"≤ {spec['max']:g}{unit}"
+    return "none"
 
 
-def number(value, digits=3):
+def cell(value, digits=4):
     return "not run" if value is None else f"{value:.{digits}g}"
 
 
-def results_table(rows, specs, pending):
+def state(spec, pending):
+    if spec.get("stretch"):
+        return "stretch, gates nothing"
+    if f"virta:spec:{spec['name']}" in pending:
+        return "unmet, open in signoff/pending"
+    return "met"
+
+
+def results_table(rows, pending):
     lines = ["| Row | Limit | typ | slow | fast | Source | State |", "|---|---|---|---|---|---|---|"]
-    for name, spec in specs.items():
-        text, _ = bound(spec)
-        statistic = spec.get("statistic")
-        # a row with a bound is judged at its worst, and a stretch row without one is reported at its mean
-        pick = {"min": min, "max": max}.get(next((key for key in ("min", "max") if key in spec), ""), max)
-        if statistic:
-            pick = max
-        cells = [number(worst(rows, name, corner, pick)) for corner in CORNERS]
-        state = "stretch" if spec.get("stretch") else ("unmet, listed open" if f"virta:spec:{name}" in pending else "met")
-        lines.append(f"| {name} | {text} | {' | '.join(cells)} | {SOURCES.get(name, 'extracted slice')} | {state} |")
+    for spec in specs().values():
+        cells = " | ".join(cell(figure(rows, spec, corner)) for corner in CORNERS)
+        source = SOURCES.get(spec["name"], "extracted slice")
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | {cells} | {source} | {state(spec, pending)} |")
     return "\n".join(lines)
 
 
+def at(figures, bench, corner, name, digits=4, scale=1.0):
+    value = figures.get((bench, corner, name))
+    return "not run" if value is None else f"{value * scale:.{digits}g}"
+
+
+def wake_lead():
+    """The recorded sweep of the wake lead, and the smallest lead that keeps every move under 1 mV."""
+    path = RESULTS / "wake_lead.csv"
+    if not path.is_file():
+        return None, None
+    with open(path) as stream:
+        table = list(csv.DictReader(stream))
+    return table, (RESULTS / "wake_lead.txt").read_text().strip() if (RESULTS / "wake_lead.txt").is_file() else None
+
+
 def main():
-    missing = [path for path in (MODEL / "model_results.npz", SIM / "record.txt") if not path.is_file()]
-    if missing:
-        raise SystemExit(f"{', '.join(map(str, missing))} missing; make sim CORNER=typ and make model CORNER=typ make them")
+    required(MODEL / "model_results.npz", "make model CORNER=typ makes it")
+    required(SIM / "record.txt", "make sim CORNER=typ makes it")
     rows, figures = read_rows("virta"), read_figures("virta")
-    run = (RESULTS / "run.txt").read_text().strip()
+    run = required(RESULTS / "run.txt", "make results writes it").read_text().strip()
     pending = (ROOT / "signoff/pending").read_text()
-    specs = limits()
     model = np.load(MODEL / "model_results.npz")
-    held_codes = np.loadtxt(SIM / "record.txt")[:, 1].astype(int)
+    transistor_codes = np.loadtxt(SIM / "record.txt")[:, 1].astype(int)
 
     # plots
     plots.transfer(model["levels"], model["trimmed"], model["untrimmed"], ROOT / "doc/transfer.png",
-                   "model at typ, make model")
-    plots.spectra(model["trimmed_record"], held_codes, ROOT / "doc/spectra.png",
-                  f"model, 4096 points, {int(model['cycles'])} cycles, trimmed instance 1",
-                  "transistors, 64 points, 29 cycles, make sim")
+                   f"model at typ, {model['trimmed'].shape[0]} mismatch instances (make model)")
+    plots.spectra(model["trimmed_record"], transistor_codes, ROOT / "doc/spectra.png",
+                  f"model at typ, 4096 points, trimmed instance 1 (make model)",
+                  "transistors at typ, 64 points (make sim)")
     plots.offsets(model["before"], model["residual"], ROOT / "doc/offsets.png",
-                  f"model at typ, {model['before'].shape[0]} instances of 31 comparators, make model")
+                  f"model at typ, {model['before'].shape[0]} instances of 31 comparators (make model)")
     waves = deck.raw(MODEL / "wake/wake.raw")
-    currents = {pair: waves[f"pair {pair}"] for pair in ()} if False else None
-    print("rows", len(rows), "figures", len(figures), run, results_table(rows, specs, pending)[:0])
+    sources = characterise.pair_sources(MODEL / "cells.spice")
+    currents = {pair: sum(sign * waves[f"i(@n.xslice.{name}.nsg13_lv_pmos[ids])"] for sign, name in devices)
+                for pair, devices in sources.items()}
+    window = (waves["time"] > characterise.STANDBY - 4e-9) & (waves["time"] < characterise.STANDBY + 24e-9)
+    plots.wake(waves["time"][window] - characterise.STANDBY, waves["v(wake)"][window],
+               {pair: current[window] for pair, current in currents.items()}, ROOT / "doc/wake.png",
+               "extracted slice at typ, first wake after 200 ns of standby (make model)")
+
+    sweep, lead = wake_lead()
+    text = TEMPLATE.format(
+        run=run,
+        results=results_table(rows, pending),
+        power_typ=at(figures, "converter", "typ", "power_mw", 3),
+        encoder_power=at(figures, "encoder_flow", "typ", "power_mw", 2),
+        setup=at(figures, "encoder_flow", "typ", "setup_slack_ns", 3),
+        hold=at(figures, "encoder_flow", "typ", "hold_slack_ns", 3),
+        margin_slow=at(figures, "converter", "slow", "therm_margin_ns", 3),
+        lead=lead or "not recorded",
+        sweep=sweep_table(sweep),
+        trim=trim_table(rows, figures),
+        model_table=model_table(figures),
+        agreement=agreement_table(figures),
+    )
+    (ROOT / "doc/datasheet.md").write_text(text)
+
+
+def sweep_table(sweep):
+    if not sweep:
+        return "The sweep has not been recorded."
+    names = list(sweep[0])
+    lines = ["| " + " | ".join(names) + " |", "|" + "---|" * len(names)]
+    lines += ["| " + " | ".join(row[name] for name in names) + " |" for row in sweep]
+    return "\n".join(lines)
+
+
+def trim_table(rows, figures):
+    lines = ["| Figure | typ | slow | fast | Source |", "|---|---|---|---|---|"]
+    entries = [
+        ("offset sigma before trim, 10 seeds (mV)", "offset_sigma_untrimmed", "extracted slice"),
+        ("residual offset after trim, worst of 10 seeds (mV)", "residual_offset", "extracted slice"),
+        ("trim unit at 1.2 V and 27 C, mean of 10 seeds (mV)", "trim_unit_search", "extracted slice"),
+        ("trim unit at the corner, mean of 10 seeds (mV)", "trim_unit_use", "extracted slice"),
+    ]
+    all_specs = specs()
+    for label, name, source in entries:
+        cells = " | ".join(cell(figure(rows, all_specs[name], corner), 3) for corner in CORNERS)
+        lines.append(f"| {label} | {cells} | {source} |")
+    model_entries = [
+        ("best-fit INL before trim, worst of 10 instances (LSB)", "inl_untrimmed_lsb"),
+        ("best-fit INL after trim, worst of 10 instances (LSB)", "inl_lsb"),
+        ("instances within 0.5 LSB before trim, of 200 (%)", "inl_yield_untrimmed_pct"),
+        ("instances within 0.5 LSB after trim, of 200 (%)", "inl_yield_pct"),
+        ("SFDR before trim, worst of 10 instances (dB)", "sfdr_untrimmed_db"),
+        ("SFDR after trim, worst of 10 instances (dB)", "sfdr_db"),
+    ]
+    for label, name in model_entries:
+        cells = " | ".join(at(figures, "model", corner, name, 3) for corner in CORNERS)
+        lines.append(f"| {label} | {cells} | model |")
+    return "\n".join(lines)
+
+
+def model_table(figures):
+    lines = ["| Parameter | typ | slow | fast |", "|---|---|---|---|"]
+    entries = [
+        ("hold gain, track-and-hold driving the array", "hold_gain", 4, 1.0),
+        ("sampling delay after the CLK edge's midpoint (ps)", "sampling_delay_ps", 3, 1.0),
+        ("wake delay of the tail to 95 % (ns)", "wake_delay_ns", 3, 1.0),
+        ("standby share of the tail current", "standby_share", 3, 1.0),
+        ("offset sigma at 1.2 V and 27 C, 6 seeds (mV)", "offset_sigma_search_mv", 3, 1.0),
+        ("offset sigma at the corner, 6 seeds (mV)", "offset_sigma_use_mv", 3, 1.0),
+        ("unit finger sigma (%)", "unit_finger_sigma_pct", 3, 1.0),
+        ("trim unit at 1.2 V and 27 C (mV)", "unit_search_mv", 4, 1.0),
+        ("trim unit at the corner (mV)", "unit_use_mv", 4, 1.0),
+    ]
+    for label, name, digits, scale in entries:
+        cells = " | ".join(at(figures, "model", corner, name, digits, scale) for corner in CORNERS)
+        lines.append(f"| {label} | {cells} |")
+    return "\n".join(lines)
+
+
+def agreement_table(figures):
+    lines = ["| Figure | typ | slow | fast |", "|---|---|---|---|"]
+    entries = [
+        ("SNDR of the transistors (dB)", "sndr_db"),
+        ("SNDR of the model on the same record (dB)", "sndr_model_db"),
+        ("ideal SNDR of the transistors' held samples (dB)", "ideal_sndr_db"),
+        ("codes that differ between model and transistors, of 64", "model_code_differences"),
+        ("hold gain, block run given to the model", "model_hold_gain"),
+        ("hold gain fitted to the record itself, diagnostic", "hold_gain"),
+        ("sampling delay, block run given to the model (ps)", "model_sampling_delay_ps"),
+        ("sampling delay fitted to the record itself, diagnostic (ps)", "sampling_delay_ps"),
+    ]
+    for label, name in entries:
+        cells = " | ".join(at(figures, "converter", corner, name, 4) for corner in CORNERS)
+        lines.append(f"| {label} | {cells} |")
+    return "\n".join(lines)
+
+
+TEMPLATE = """<!-- written by datasheet/make_datasheet.py (make datasheet); edit the generator, not this file -->
+# virta datasheet
+
+virta is a 5-bit, 50 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 at 1.2 V, for
+the current-sense path of a motor-control microcontroller. A bootstrapped track-and-hold drives 31
+comparators against taps of one resistor ladder, and an encoder corrects bubbles and registers the
+code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
+production at room temperature and held by the host.
+
+Figures below name their source (model, schematic or extracted slice) and their run. The results
+table comes from the {run}. The plots come from `make sim` and `make model` at typ.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.20 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| sample rate | | 50 | | MS/s |
+| differential full scale | | 0.6 | | V p-p |
+| input common mode | | 0.15 | | V |
+| input on either pin, absolute | 0 | | 0.33 | V |
+| REFP, REFN | | 0.3, 0 | | V |
+| IBIAS, drawn from the macro | | 10 | | uA |
+
+One LSB is 18.75 mV. Comparator k trips at a differential input of (k - 16) LSB. The bootstrapped
+switch's gate reaches the input plus VDD, so an input above 0.33 V on either pin at 1.32 V would take
+it past the kit's 1.65 V.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | core supply and ground |
+| INP, INN | input | differential analog input |
+| REFP, REFN | input | ladder references |
+| IBIAS | input | bias current |
+| CLK | input | sample clock, tracking while high |
+| WAKE | input | preamplifier wake |
+| LATCH | input | comparator decision |
+| RST_N | input | active-low reset of the output register |
+| TRIMk_0 to TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
+| CODE0 to CODE4 | output | output code, registered on CLK rising |
+
+## Timing
+
+All three clocks come from the host with edges of about 100 ps. The code of the sample taken at a
+CLK fall is registered at the next CLK rise.
+
+| Signal | Rises | Falls | Purpose |
+|---|---|---|---|
+| CLK | 0 ns | 10 ns | track while high, sample at the fall |
+| WAKE | 8 ns | 16.5 ns | preamplifier tails at full current |
+| LATCH | 13.5 ns | 17.5 ns | comparators decide at the rise |
+| CODE | 20 ns, after CLK rises | | registered code |
+
+The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timing. The required wake
+lead is {lead}. It is the smallest lead at which the threshold of slice 1 moves by less than 1 mV with
+full-scale inputs of alternating sign, from the sweep below, run once outside CI and recorded.
+
+{sweep}
+
+WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
+at slow came {margin_slow} ns before the CLK rise that registers it, and the routed encoder meets setup
+with {setup} ns and hold with {hold} ns of slack at the slow and fast Liberty corners with a 5 %
+derate.
+
+## Trim procedure
+
+The trim codes are found once in production, at 1.2 V and 27 C, and then hold across supply and
+temperature. The search is virta/trim.py, the same code that the benches run.
+
+1. Power the macro at 1.2 V and 27 C with its normal clocks and every trim code at 8.
+2. For comparator k, hold the input at (k - 16) LSB plus 1 mV, half a trim step above its tap.
+3. Set comparator k's code to the middle of its open range, 7 at first.
+4. Convert. Comparator k fires if the code is k or more. If it fires, the code is kept as the top
+   of the range, otherwise the range moves above it.
+5. Repeat from step 3 until four halvings have settled one of the 16 codes. All 31 comparators
+   can be searched at once, each with its own input level in turn.
+6. Store the 31 codes in the host and drive them on the TRIM pins from then on.
+
+A comparator that never fires is given code 15, and one that always fires code 0. The codes found at
+1.2 V and 27 C leave the residual offsets below at the corners.
+
+{trim}
+
+## Power
+
+| Part | typ | Source |
+|---|---|---|
+| analog blocks and reference, converter bench at 50 MS/s | {power_typ} mW | extracted slice, whole converter |
+| encoder, stock flow's power report at 50 MHz | {encoder_power} mW | routed encoder, typical Liberty |
+
+The power row of the specification is judged on the converter bench, which holds the encoder as an
+ideal logic model, so the encoder's share is added here from the flow.
+
+## Results at every corner
+
+{results}
+
+## Model
+
+The real-number model (model/flash_adc_model.sv) takes its parameters from short block runs at the
+same corner, made by the bench that uses it: the track-and-hold driving the real comparator array on
+a sine, one slice at its tap for thresholds and trim weights at 1.2 V and 27 C and at the corner, six
+seeded slices for the mismatch, and one slice waking from standby.
+
+{model_table}
+
+The converter bench runs the model on its own 64-sample record with parameters from its own block
+runs, and compares the two.
+
+{agreement}
+
+## Noise
+
+ngspice has no periodic noise analysis. The hold capacitors' kT/C noise is about 0.1 mV by
+calculation. The comparator's input noise has not been estimated with `.noise`, so no noise figure is
+given.
+
+## Plots
+
+![Transfer, INL and DNL before and after trim](transfer.png)
+
+![Model and transistor spectra](spectra.png)
+
+![Comparator thresholds before and after trim](offsets.png)
+
+![Tail currents against the WAKE edge](wake.png)
+
+![The drawn comparator slice](comparator_layout.png)
+"""
 
 
 if __name__ == "__main__":
