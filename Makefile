@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= typ
 SEEDS ?= 10
 
-.PHONY: all netlists venv sim mc trim dac-sweep crossings test layout layout-gds layout-png extract model datasheet clean
+.PHONY: all netlists venv sim mc trim dac-sweep wake-lead crossings test layout layout-gds layout-png extract model datasheet clean
 
 all: netlists build/encoder.vvp build/extracted/comparator.merged.spice
 
@@ -44,6 +44,17 @@ mc: all venv
 
 dac-sweep: all venv
 	signoff sim benches/sweeps/dac_sweep.toml dac_sweep --corner $(CORNER) --samples 2
+
+# wake lead of slice 1
+# Each signoff sim empties its folder, so the table and the transient's data are kept per corner.
+WAKE_LEAD_RUN := build/signoff/wake_lead.sim.wake_lead/spec/wake_lead/$(CORNER)
+
+wake-lead: all venv
+	signoff sim benches/sweeps/wake_lead.toml wake_lead --corner $(CORNER)
+	@mkdir -p build/wake_lead/$(CORNER)
+	cp $(WAKE_LEAD_RUN)/command.log build/wake_lead/$(CORNER)/table.txt
+	cp $(WAKE_LEAD_RUN)/transient/wake_transient.csv build/wake_lead/$(CORNER)/wake_transient.csv
+	@cat build/wake_lead/$(CORNER)/table.txt
 
 crossings: all venv
 	sh benches/crossings/run.sh
