@@ -533,6 +533,93 @@ configuration, one period, schematic) gave the same codes and the same residuals
 at 18 ns, 3 ns after LATCH rises, and at 19 ns, with LATCH's fall: -0.1927 mV and +0.8198 mV in both.
 The StrongARM has decided well before 18 ns.
 
+## Wake lead
+
+The wake lead is LATCH's rise less WAKE's rise, 5.5 ns in the present timing (section on clock
+timing). The datasheet states the required lead, the shortest lead at which the comparator's
+threshold moves by less than 1 mV with full-scale inputs of alternating sign.
+
+`make wake-lead CORNER=C` sweeps the lead on slice 1, extracted, with the bias cell from its
+schematic, as the trim bench holds them. It runs `signoff sim benches/sweeps/wake_lead.toml
+wake_lead --corner C` outside the sign-off. LATCH keeps its rise at 13.5 ns and WAKE its fall at
+16.5 ns, while WAKE's rise moves from 8 ns to 13 ns, for leads from 5.5 ns down to 0.5 ns in steps
+of 0.25 ns. Leads under 3.5 ns put WAKE's rise after the sampling edge. Each decision is a run of two
+periods. The first period holds a full-scale differential input of +0.3 V or -0.3 V, on which the
+slice decides. At the second period's sampling edge the input steps to the value under test, as in
+slice_step, and the SR latch is read after the second LATCH has fallen. The threshold is bisected on
+that input at trim code 8 to 25 uV, and is given above slice 1's ideal threshold of -281.25 mV.
+
+T+(L) and T-(L) are the thresholds at lead L after a positive and after a negative full-scale period.
+The move is the threshold's change from the nominal lead under the same history,
+M+(L) = T+(L) - T+(5.5 ns) and M-(L) = T-(L) - T-(5.5 ns). The required lead is the shortest swept
+lead at which both moves are under 1 mV in magnitude, there and at every longer swept lead. The bench
+also prints the shortest lead whose own moves are under 1 mV, which is shorter where the moves are not
+monotonic in the lead. Each corner's sweep runs each history in three blocks of seven leads on three
+ngspice processes of one thread, with the trim bench's settings (100 ps step, gear integration and a
+relative tolerance of 1e-4 from the configuration), and one more run for the transient below.
+
+| Lead | T+, slow | T-, slow | M+, slow | M-, slow | M+, typ | M-, typ | M+, fast | M-, fast |
+|---|---|---|---|---|---|---|---|---|
+| 5.50 ns | -1.855 | -0.473 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 5.25 ns | -1.754 | -0.434 | 0.102 | 0.039 | 0.055 | 0.055 | 0.117 | 0.133 |
+| 5.00 ns | -1.613 | -0.387 | 0.242 | 0.086 | 0.148 | 0.148 | 0.211 | 0.242 |
+| 4.75 ns | -1.418 | -0.332 | 0.438 | 0.141 | 0.250 | 0.250 | 0.359 | 0.391 |
+| 4.50 ns | -1.199 | -0.270 | 0.656 | 0.203 | 0.375 | 0.375 | 0.484 | 0.531 |
+| 4.25 ns | -1.004 | -0.199 | 0.852 | 0.273 | 0.508 | 0.508 | 0.664 | 0.680 |
+| 4.00 ns | -0.863 | -0.137 | 0.992 | 0.336 | 0.633 | 0.617 | 0.805 | 0.805 |
+| 3.75 ns | -0.848 | -0.121 | **1.008** | 0.352 | 0.750 | 0.703 | 0.914 | 0.961 |
+| 3.50 ns | -1.559 | -0.691 | 0.297 | -0.219 | -0.039 | -0.008 | 0.187 | 0.219 |
+| 3.25 ns | -1.840 | -0.895 | 0.016 | -0.422 | -0.430 | -0.398 | -0.219 | -0.250 |
+| 3.00 ns | -2.004 | -0.965 | -0.148 | -0.492 | -0.437 | -0.484 | 0.055 | -0.180 |
+| 2.75 ns | -2.191 | -1.059 | -0.336 | -0.586 | -0.469 | -0.578 | 0.305 | -0.133 |
+| 2.50 ns | -2.434 | -1.176 | -0.578 | -0.703 | -0.523 | -0.727 | 0.656 | -0.063 |
+| 2.25 ns | -2.730 | -1.316 | -0.875 | -0.844 | -0.633 | -0.898 | **1.047** | -0.047 |
+| 2.00 ns | -3.121 | -1.504 | **-1.266** | **-1.031** | -0.797 | **-1.172** | **1.500** | -0.047 |
+| 1.75 ns | -3.660 | -1.777 | **-1.805** | **-1.305** | **-1.055** | **-1.586** | **2.102** | -0.133 |
+| 1.50 ns | -4.410 | -2.168 | **-2.555** | **-1.695** | **-1.477** | **-2.211** | **2.961** | -0.289 |
+| 1.25 ns | -5.527 | -2.754 | **-3.672** | **-2.281** | **-2.141** | **-3.125** | **4.297** | -0.656 |
+| 1.00 ns | -7.340 | -3.707 | **-5.484** | **-3.234** | **-3.203** | **-4.609** | **6.484** | **-1.188** |
+| 0.75 ns | -10.301 | -5.324 | **-8.445** | **-4.852** | **-4.961** | **-7.195** | **10.633** | **-2.227** |
+| 0.50 ns | -15.363 | -8.387 | **-13.508** | **-7.914** | **-8.086** | **-12.164** | **18.602** | **-4.070** |
+
+Figures are in mV, and moves of 1 mV or more are in bold. The runs were made one at a time on
+2026-12-21 with the commands below, on a machine shared with other jobs. Their CPU times vary with that
+load, and an earlier run at slow with the same figures took 794 s.
+
+| Corner | Command | CPU | Wall time | Required lead | Shortest passing lead |
+|---|---|---|---|---|---|
+| slow, ss, 1.08 V, -40 C | `make wake-lead CORNER=slow` | 558 s | 3 min 15 s | 4.0 ns | 2.25 ns |
+| typ, tt, 1.2 V, 27 C | `make wake-lead CORNER=typ` | 615 s | 3 min 31 s | 2.25 ns | 2.25 ns |
+| fast, ff, 1.32 V, 105 C | `make wake-lead CORNER=fast` | 639 s | 3 min 51 s | 2.5 ns | 2.5 ns |
+
+The required wake lead is 4.0 ns, set by slow, against the 5.5 ns of the present timing. The moves
+grow steadily as the lead shortens from 5.5 ns, and after a positive period at slow they reach
+0.99 mV at 4.0 ns and 1.01 mV at 3.75 ns. At 3.5 ns, where WAKE's rise meets the sampling edge, they
+fall back to 0.30 mV, and they stay under 1 mV down to 2.25 ns before growing to 13.5 mV at 0.5 ns.
+The move at 3.75 ns lies within the bisection's resolution of the limit, since each move is known to
+about 25 uV, so leads from 2.25 ns to 3.5 ns pass as well. The band from 3.5 ns to 4.0 ns is marginal
+at slow, and 4.0 ns is the lead that the datasheet can state. Typ and fast show the same step at
+3.5 ns, with their largest moves above it at 3.75 ns (0.75 mV and 0.96 mV).
+
+For leads of 3.5 ns and more the tails are awake before the equaliser opens at 10 ns, so the
+preamplifier integrates the input from the sampling edge to LATCH whatever the lead, and the lead only
+sets how long the tails run while the outputs are shorted. Shorter leads shorten the integration itself,
+and from 2 ns down the threshold moves by more than 1 mV at slow, and by 4 to 19 mV at 0.5 ns. The
+memory of the full-scale period, T- - T+ at the nominal lead, is 1.38 mV at slow, -1.31 mV at typ and
+-2.46 mV at fast. Why its sign differs at slow, and why the moves rise towards 3.75 ns, was not looked
+into. The sweep holds one period of history and one slice at code 8, without mismatch.
+
+The transient for the datasheet is one run at slow at the nominal lead, whose first period holds a
+positive full-scale input and whose second period, the one drawn, holds slice 1's ideal threshold. The
+sweep saves WAKE at the slice's pin and the current of each tail's VBP device, found in the simulated
+netlist as the wake bench finds them. Both tails settle at 20.4 uA and are within 5 % of it 0.21 ns
+after WAKE crosses half the supply, which agrees with the wake bench's 0.22 ns. `make wake-lead
+CORNER=slow` writes the data to build/wake_lead/slow/wake_transient.csv, which is not kept, and
+`build/venv/bin/python doc/plots/wake_transient.py` draws doc/wake_transient.png from it. The plot needs
+matplotlib, an optional extra of the project (`build/venv/bin/pip install -e '.[plot]'`).
+
+![Preamplifier tails at the WAKE edge](wake_transient.png)
+
 ## Hold-phase drift (open)
 
 The held differential still moves by more than 1.9 mV between 0.6 ns after the sampling edge and
