@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -7,10 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import characterise  # noqa: E402
-import deck  # noqa: E402
 import plots  # noqa: E402
-from virta import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "results"
@@ -113,13 +111,15 @@ def at(figures, bench, corner, name, digits=4, scale=1.0):
 
 
 def wake_lead():
-    """The recorded sweep of the wake lead, and the smallest lead that keeps every move under 1 mV."""
-    path = RESULTS / "wake_lead.csv"
-    if not path.is_file():
-        return None, None
-    with open(path) as stream:
-        table = list(csv.DictReader(stream))
-    return table, (RESULTS / "wake_lead.txt").read_text().strip() if (RESULTS / "wake_lead.txt").is_file() else None
+    """Each corner's required and shortest passing wake lead from the recorded sweeps, and the largest."""
+    found = {}
+    for corner in CORNERS:
+        text = required(RESULTS / f"wake_lead_{corner}.txt", f"make wake-lead CORNER={corner} prints it").read_text()
+        leads = dict(re.findall(r"(?m)^(required_lead_ns|shortest_passing_lead_ns|cpu_s) = (\S+)$", text))
+        if len(leads) != 3:
+            raise SystemExit(f"wake_lead_{corner}.txt lacks its required lead, shortest passing lead or CPU time")
+        found[corner] = {name: float(value) for name, value in leads.items()}
+    return found, max(entry["required_lead_ns"] for entry in found.values())
 
 
 def main():
@@ -139,15 +139,6 @@ def main():
                   "transistors at typ, 64 points (make sim)")
     plots.offsets(model["before"], model["residual"], ROOT / "doc/offsets.png",
                   f"model at typ, {model['before'].shape[0]} instances of 31 comparators (make model)")
-    waves = deck.raw(MODEL / "wake/wake.raw")
-    sources = characterise.pair_sources(MODEL / "cells.spice")
-    currents = {pair: sum(sign * waves[f"i(@n.xslice.{name}.nsg13_lv_pmos[ids])"] for sign, name in devices)
-                for pair, devices in sources.items()}
-    window = (waves["time"] > characterise.STANDBY - 4e-9) & (waves["time"] < characterise.STANDBY + 24e-9)
-    plots.wake(waves["time"][window] - characterise.STANDBY, waves["v(wake)"][window],
-               {pair: current[window] for pair, current in currents.items()}, ROOT / "doc/wake.png",
-               "extracted slice at typ, first wake after 200 ns of standby (make model)")
-
     sweep, lead = wake_lead()
     text = TEMPLATE.format(
         run=run,
@@ -157,7 +148,7 @@ def main():
         setup=at(figures, "encoder_flow", "typ", "setup_slack_ns", 3),
         hold=at(figures, "encoder_flow", "typ", "hold_slack_ns", 3),
         margin_slow=at(figures, "converter", "slow", "therm_margin_ns", 3),
-        lead=lead or "not recorded",
+        lead=f"{lead:g} ns",
         sweep=sweep_table(sweep),
         trim=trim_table(rows, figures),
         model_table=model_table(figures),
@@ -167,11 +158,10 @@ def main():
 
 
 def sweep_table(sweep):
-    if not sweep:
-        return "The sweep has not been recorded."
-    names = list(sweep[0])
-    lines = ["| " + " | ".join(names) + " |", "|" + "---|" * len(names)]
-    lines += ["| " + " | ".join(row[name] for name in names) + " |" for row in sweep]
+    lines = ["| Corner | Required lead | Shortest passing lead | CPU of the sweep |", "|---|---|---|---|"]
+    for corner, entry in sweep.items():
+        lines.append(f"| {corner} | {entry['required_lead_ns']:g} ns | {entry['shortest_passing_lead_ns']:g} ns | "
+                     f"{entry['cpu_s']:.0f} s |")
     return "\n".join(lines)
 
 
@@ -295,10 +285,15 @@ CLK fall is registered at the next CLK rise.
 | CODE | 20 ns, after CLK rises | | registered code |
 
 The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timing. The required wake
-lead is {lead}. It is the smallest lead at which the threshold of slice 1 moves by less than 1 mV with
-full-scale inputs of alternating sign, from the sweep below, run once outside CI and recorded.
+lead is {lead}, the largest of the three corners below. At each corner it is the shortest lead at which
+the threshold of slice 1 moves by less than 1 mV from its value at 5.5 ns with full-scale inputs of
+alternating sign, there and at every longer lead. The sweep (`make wake-lead`, extracted slice, steps
+of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21 and is recorded in the design notes.
+Shorter leads also pass at some corners, but not at every lead above them.
 
 {sweep}
+
+![Tail currents against the WAKE edge at slow](wake_transient.png)
 
 WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
 at slow came {margin_slow} ns before the CLK rise that registers it, and the routed encoder meets setup
@@ -365,8 +360,6 @@ given.
 ![Model and transistor spectra](spectra.png)
 
 ![Comparator thresholds before and after trim](offsets.png)
-
-![Tail currents against the WAKE edge](wake.png)
 
 ![The drawn comparator slice](comparator_layout.png)
 """

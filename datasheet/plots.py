@@ -85,22 +85,3 @@ def offsets(before, after, path, label):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
-
-def wake(time, wake_voltage, currents, path, label):
-    """Tail currents of both input pairs against the WAKE edge."""
-    figure, axis = plt.subplots(figsize=SIZE)
-    for name, current in currents.items():
-        axis.plot(time * 1e9, current * 1e6, linewidth=0.9, label=f"pair {name} tail")
-    axis.set_xlabel("time (ns)", fontsize=8)
-    axis.set_ylabel("current (uA)", fontsize=8)
-    other = axis.twinx()
-    other.plot(time * 1e9, wake_voltage, color="grey", linewidth=0.7, linestyle="--", label="WAKE")
-    other.set_ylabel("WAKE (V)", fontsize=8)
-    axis.set_title(label, fontsize=8)
-    axis.legend(fontsize=7, loc="center right")
-    axis.grid(alpha=0.3)
-    for each in (axis, other):
-        each.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
