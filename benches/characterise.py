@@ -21,7 +21,7 @@ HOLD_SETTLING = 2
 HOLD_SAMPLES = 10
 SEARCH = (1.2, 27.0)
 UNIT_GUESS = 1.2e-3
-RESOLUTION = 20e-6
+RESOLUTION = 50e-6
 # slices at both ends and the middle of the ladder; the others are interpolated
 SLICES = (1, 16, 31)
 STANDBY = 200e-9

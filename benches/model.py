@@ -137,7 +137,7 @@ def main():
     # production search at 1.2 V and 27 C, then the transfer curves at the corner
     codes = np.concatenate(in_chunks(runs, model.search, searched))
     untrimmed = np.full_like(codes, model.DEFAULT_CODE)
-    levels = model.ramp(measure.LSB / 32)
+    levels = model.ramp(measure.LSB / 16)
 
     def curves(run, items):
         return list(model.transitions(run, [use for use, _ in items], [own for _, own in items], levels))
