@@ -20,6 +20,8 @@ TOP = trim.TRIM_CODES - 1
 
 
 class Slice:
+    decided_at = DECIDED_AT
+
     def __init__(self, session, vdd, temp):
         self.session = session
         self.set_conditions(vdd, temp)
@@ -36,7 +38,7 @@ class Slice:
             self.session.command(f"alterparam trim{bit}={code >> bit & 1}")
         self.session.command("reset")
         self.session.command("run")
-        out = self.session.values(f"meas tran decision find v(out) at={DECIDED_AT}")["decision"]
+        out = self.session.values(f"meas tran decision find v(out) at={self.decided_at}")["decision"]
         return out > self.vdd / 2
 
     def threshold(self, code, guess=0.0, width=SPAN, resolution=RESOLUTION):

@@ -88,7 +88,9 @@ def cell(value, digits=4):
     return "not run" if value is None else f"{value:.{digits}g}"
 
 
-def state(spec, pending):
+def state(spec, pending, found):
+    if all(value is None for value in found):
+        return "not run"
     if spec.get("stretch"):
         return "stretch, gates nothing"
     if f"virta:spec:{spec['name']}" in pending:
@@ -99,9 +101,10 @@ def state(spec, pending):
 def results_table(rows, pending):
     lines = ["| Row | Limit | typ | slow | fast | Source | State |", "|---|---|---|---|---|---|---|"]
     for spec in specs().values():
-        cells = " | ".join(cell(figure(rows, spec, corner)) for corner in CORNERS)
+        found = [figure(rows, spec, corner) for corner in CORNERS]
+        cells = " | ".join(cell(value) for value in found)
         source = SOURCES.get(spec["name"], "extracted slice")
-        lines.append(f"| {spec['name']} | {limit_text(spec)} | {cells} | {source} | {state(spec, pending)} |")
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | {cells} | {source} | {state(spec, pending, found)} |")
     return "\n".join(lines)
 
 
@@ -135,8 +138,7 @@ def main():
     plots.transfer(model["levels"], model["trimmed"], model["untrimmed"], ROOT / "doc/transfer.png",
                    f"model at typ, {model['trimmed'].shape[0]} mismatch instances (make model)")
     plots.spectra(model["trimmed_record"], transistor_codes, ROOT / "doc/spectra.png",
-                  f"model at typ, 4096 points, trimmed instance 1 (make model)",
-                  "transistors at typ, 64 points (make sim)")
+                  "model at typ, 4096 points (make model)", "transistors at typ, 64 points (make sim)")
     plots.offsets(model["before"], model["residual"], ROOT / "doc/offsets.png",
                   f"model at typ, {model['before'].shape[0]} instances of 31 comparators (make model)")
     sweep, lead = wake_lead()

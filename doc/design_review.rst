@@ -32,8 +32,9 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - Successive samples 0.56 V apart bias the next decision while the preamplifier is in standby.
      - serious
      - The output equalisation of R1.
-     - Bench ``slice_step``. The datasheet's wake-lead sweep with alternating full-scale inputs is not
-       built yet.
+     - Bench ``slice_step``, and the wake-lead sweep with alternating full-scale inputs
+       (``make wake-lead``, run once at each corner and recorded in the design notes), which gives a
+       required lead of 4.0 ns against the 5.5 ns of the timing.
    * - R3
      - The wake edge pulls about 3 fC from VBP for each of 62 tails, and the master needs about
        100 ns to restore the line.
@@ -60,14 +61,15 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
        caught.
      - serious
      - The planted slip is trim steering with its polarity swapped.
-     - Not built yet: the fault needs the model.
+     - Fault ``trim_polarity`` (tests/faults/trim_polarity.patch), caught by ``trimmed_inl`` on the
+       model at every corner.
    * - R7
      - The record's SNDR moves by up to 1.4 dB with the sampling instant, which the model lacked.
      - serious
      - The converter bench fits hold gain and sampling delay and prints the ideal SNDR of the held
        samples.
-     - Bench ``converter`` prints ``hold_gain``, ``sampling_delay_ps`` and ``ideal_sndr_db``.
-       ``sndr_gap_db`` needs the model, which is not built yet.
+     - Bench ``converter`` prints ``hold_gain``, ``sampling_delay_ps`` and ``ideal_sndr_db``, and
+       row ``model_agreement`` at every corner. The model takes its sampling delay from a block run.
    * - R8
      - Codes compared with the input at the nominal edge count errors for any delay over 0.47 ns.
      - serious
@@ -82,7 +84,8 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - The model trimmed at the use condition, hiding the step's drift.
      - moderate
      - The model is characterised at 1.2 V and 27 C for the search and at the corner for use.
-     - Not built yet: the model.
+     - ``tests/test_model.py``: a step 20 % larger at use leaves the expected residuals. The model's
+       worst residual at slow was 1.61 mV against the trim bench's 1.27 mV (design notes).
    * - R11
      - WAKE fell while the latch was still deciding at slow.
      - moderate
@@ -102,7 +105,8 @@ yet, the row says so, and the part is listed in ``signoff/pending``.
      - The model for the agreement row takes hold gain and delay from the track-and-hold block run
        that the model bench also uses. The values fitted from the converter run are printed only as
        a diagnostic.
-     - Not built yet: the model. The rule stands in its pending entry.
+     - Row ``model_agreement`` at every corner. The converter bench gives the model only the block
+       runs' values and prints its own fit beside them.
    * - S2
      - Wake time measured against the current at the end of the WAKE pulse passes a tail that never
        reaches 95 % of its true active current.
@@ -151,7 +155,9 @@ and the revised plan by one more reviewer. Their findings follow in the same for
        comparators' kickback.
      - serious
      - The model takes them from the track-and-hold driving the real comparator array.
-     - Not built yet: the model and its agreement row, listed in ``signoff/pending``.
+     - Row ``model_agreement`` at every corner, with ``model_hold_gain`` and
+       ``model_sampling_delay_ps`` of the block run beside the converter's own fit. At typ the block
+       run gave 1.0231 and -29 ps against the record's 1.0231 and -24 ps.
    * - D5
      - The wake bench probed tail currents by schematic device names, which an extracted slice
        renumbers.
@@ -213,6 +219,6 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - Nothing checked the time left to the encoder when LATCH moves later.
      - moderate
      - The converter prints the latest thermometer change before the CLK rise that registers it.
-     - Row ``therm_margin`` at every corner. At ss, 1.08 V and 105 C the margin is 0.86 ns, listed in
-       ``signoff/pending`` as ``crossing_therm_margin``. The encoder flow's input delay is not built
-       yet.
+     - Row ``therm_margin`` at every corner, and 3.56 ns at ss, 1.08 V and 105 C in the crossings
+       run of the design notes. The encoder flow gives THERM the input delay measured at slow, and
+       rows ``encoder_setup_slack`` and ``encoder_hold_slack`` judge it.

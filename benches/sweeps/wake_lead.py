@@ -34,18 +34,11 @@ HISTORIES = {"positive": FULL_SCALE, "negative": -FULL_SCALE}
 
 
 class LeadSlice(Slice):
+    decided_at = DECIDED_AT
+
     def set_history(self, lead, previous):
         self.session.command(f"alterparam lead={lead:g}n")
         self.session.command(f"alterparam previous={previous:g}")
-
-    def fires(self, code, delta):
-        self.session.command(f"alterparam delta={delta:.6e}")
-        for bit in range(4):
-            self.session.command(f"alterparam trim{bit}={code >> bit & 1}")
-        self.session.command("reset")
-        self.session.command("run")
-        out = self.session.values(f"meas tran decision find v(out) at={DECIDED_AT}")["decision"]
-        return out > self.vdd / 2
 
     def threshold(self, code, guess, width):
         """The input above the ideal threshold at which the slice starts to fire, to RESOLUTION.

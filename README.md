@@ -6,9 +6,11 @@ registered 5-bit code each period. Its 31 comparators carry 4-bit trim DACs whos
 production and stored by the host, so that residual offsets stay within a few millivolts.
 
 The converter is built on transistors at schematic level, except the comparator slice, which is
-drawn in Magic and simulated from its extracted netlist wherever a bench holds it. The real-number
-model, the encoder's own bench and flow, and the datasheet are not built yet, and `signoff/pending`
-lists them.
+drawn in Magic and simulated from its extracted netlist wherever a bench holds it. A real-number
+SystemVerilog model, characterised from block runs at each corner, carries the records that are too
+long for transistors: trimmed INL over mismatch instances and a 4096-point spectrum. The encoder has
+its own self-checking bench, a reset test and a run through the stock OpenROAD flow. doc/datasheet.md
+is the datasheet.
 
 ## Block diagram
 
@@ -41,6 +43,7 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 | comparator_array | spice/comparator_array.sp | 31 slices on their taps, with wire loads |
 | flash_adc | spice/flash_adc.sp | the macro: all blocks, wire loads and the encoder |
 | encoder | rtl/encoder.sv | majority bubble correction, thermometer to binary, output register |
+| model | model/flash_adc_model.sv | real-number model of the macro, with rtl/encoder.sv for its codes |
 
 ## Ports
 
@@ -96,6 +99,17 @@ encoder's bench, reset test and flow rows are not built yet.
 The drawn slice measures 90.7 µm by 123.7 µm.
 
 ![The drawn comparator slice](doc/comparator_layout.png)
+
+## Stability and start-up
+
+The specification asks for each feedback amplifier's stability and each self-biased block's start-up
+to be shown. Neither applies to this macro. It holds no feedback amplifier, since the track-and-hold
+is a bootstrapped switch onto capacitors and the preamplifiers run open loop. It has no self-biased
+block, since every bias current is mirrored from the 10 uA that the host drives into IBIAS. The one
+positive-feedback element outside the StrongARM, the preamplifier's cross-coupled load, is shorted by
+the equaliser while CLK is high in every period, so no state of it survives into the next decision.
+The StrongARM and its SR latch are reset by LATCH. Every bench starts its clocks in the tracking phase,
+and the converter's operating point is solved from there.
 
 ## Setup
 

@@ -864,6 +864,105 @@ Six samples of the record at each corner (`signoff sim` of the converter bench w
 The trim bench now finds seven thresholds a seed instead of three, in one period each, and its worst
 seed took 156 s against the bench's 5 minutes.
 
+## Real-number model
+
+The model (model/flash_adc_model.sv) is event-driven SystemVerilog on Icarus, with real-valued
+analog nets. The track-and-hold samples the differential input at CLK's fall plus the sampling delay
+d and holds g times it plus an offset. The ladder gives tap j as REFN + j (REFP - REFN) / 32, and
+comparator k compares the held differential with tap k less tap 32 - k. Each comparator fires at LATCH
+if the held input exceeds that difference plus its offset, less its trim correction divided by the
+awake share a. The correction of a code is the sum over its four bits of plus or minus the bit's
+weight, since each unit group steers its current to one load or the other, and the code saturates at
+0 and 15 as the pins do. The awake share is the tail current integrated from the sampling edge to
+LATCH over its full value, with the tail rising from its standby share with a time constant of a third
+of the wake delay. It is 1 at the present 5.5 ns lead, and only a lead shorter than the sampling edge
+moves it. The product's rtl/encoder.sv registers the code. The held value is formed 1 ns after the
+sampling instant from the input's history, linear between input events, so that a delay ahead of the
+clock edge, as the transistors show at typ and fast, can be modelled.
+
+The model bench (benches/model.py, bench `model`) characterises each corner from block runs of its
+own, then runs the model:
+
+| Block run | Condition | Gives |
+|---|---|---|
+| track-and-hold driving the 31 slices, ladder, bias and clock buffers on the converter's sine, 2 settling periods and 10 samples (benches/hold_array.sp) | corner | hold gain, sampling delay and offset, from the held samples 50 ps before LATCH |
+| slice 1 at codes 0, 1, 2, 4 and 8 | 1.2 V and 27 C, and corner | offset and the four bit weights, by superposition of single bits |
+| slices 16 and 31 at codes 0 and 15 | 1.2 V and 27 C, and corner | offset and unit scale along the ladder, interpolated for the other slices |
+| slice 1 on seeds 1 to 6 of the kit's mismatch, codes 7 and 8 | 1.2 V and 27 C, and corner | offset sigma at each condition, their correlation, and the carry's spread |
+| slice 1 waking after 200 ns of standby (benches/slice_wake.sp) | corner | wake delay to 95 % of the active current, and the standby share |
+
+The slice thresholds are bisected to 50 uV. The seeded slices take the corner's header with the kit's
+mismatch sections, so that their draws are those of the trim bench's first six seeds. Each model
+instance draws its comparators' offsets at 1.2 V and 27 C and at the corner with the measured sigmas
+and correlation, and each bit weight's error with the unit finger's sigma over the square root of its
+finger count. The finger sigma is the carry step's spread over the square root of 15, since the carry
+is the difference of 8 fingers and 7. The search runs on the instances at 1.2 V and 27 C with an ideal
+track-and-hold, since its test levels are held still, and the transfer curves are taken at the corner
+from a ramp in steps of 1/16 LSB. The 200 instances come from one fixed seed, and the first 10 give
+the worst-of-10 figures.
+
+At slow (`make model CORNER=slow`, 2026-12-21, with bisection to 20 uV and a ramp in steps of
+1/32 LSB) the bench gave a hold gain of 1.043 and a sampling delay of 51 ps, an offset sigma of
+2.70 mV at 1.2 V and 27 C and 2.51 mV at the corner with a correlation of 0.998, a unit of 1.032 mV
+and 1.043 mV, a finger sigma of 2.5 %, a wake delay of 0.21 ns and a standby share of 0.023. Trimmed
+INL was 0.092 LSB (0.401 LSB before trim), all 200 instances were within 0.5 LSB (99.5 % before
+trim), and SFDR was 44.5 dB. The model's worst residual over its 10 instances was 1.61 mV, against the
+trim bench's 1.27 mV at slow, within the 1 mV that review finding R10 asks. The run took 892 s of CPU,
+694 s of it in the block runs, and 5.3 min of wall time. With the present settings the run at typ
+(`make model CORNER=typ`) took 563 s of CPU, 439 s of it in the block runs, and gave 0.106 LSB.
+
+The standby share is 0.023 to 0.027, not the eighth of the first plan, since the drawn slice's
+standby devices are 0.2 um wide against the tails' 2 x 4.3 um. The superposition weights of slice 1 at
+typ were 1.31, 2.48, 4.81 and 9.76 mV, so the model's DAC is not binary in the same way as the drawn
+slice's.
+
+The model's tests (tests/test_model.py) drive it through Icarus: an ideal converter at code 8, offsets
+and codes that move each transition by the expected amount, the search's codes against a direct
+calculation, saturation at both ends, a step 20 % larger at use leaving residuals of -1.1 mV and
++0.4 mV (review finding R10), the held samples of a sine with a gain and a delay of either sign, the
+trim scaled by a short wake, and garbled results, jobs and parameter files, which must fail.
+
+## Model kept a stale awake share
+
+The first model computed the awake share at every LATCH, which took half of its run time in two
+exponentials for each comparator and period. Keeping the share while the clock timing stayed the same
+made the short-wake test fail: the share had been worked out at the first LATCH with the default
+parameters and was kept after a parameter file changed the wake delay. The share is now recomputed
+whenever the wake delay or the standby share changes, as well as when the timing does, and the test
+passes. A 5,000-level ramp then took 1.3 s against 1.9 s before.
+
+## Model agreement
+
+The converter bench runs the model on its own 64-sample record, with parameters from block runs that
+it makes side by side with the record: the track-and-hold driving the comparator array as above,
+slices 1, 16 and 31 at trim code 8 for the thresholds, and the waking slice. The hold gain and delay
+fitted to the converter's own held samples are printed beside them and are not given to the model.
+At typ (`make sim CORNER=typ`, 2026-12-21) the block run gave a hold gain of 1.0231 and a delay of
+-29 ps, against 1.0231 and -24 ps fitted to the record. The model gave 31.60 dB against the
+transistors' 31.20 dB, a gap of 0.40 dB, with 4 of 64 codes different. The block runs added 270 s of
+CPU and no wall time, since they finish before the record's two pieces.
+
+## Encoder bench and flow
+
+The encoder's self-checking bench (benches/encoder/bench.sv) drives the model's thermometer outputs
+into rtl/encoder.sv with one bubble at a time flipped in, through every code and every bubble place
+and then 600 random periods, and checks each registered code against the code of the input level. A
+bubble next to the thermometer's edge moves the code by one step towards the flipped bit, which is
+what a three-input majority does with that pattern, and a lone bubble further away must vanish. The
+reset test (benches/encoder/reset_test.sv) asserts RST_N five times, at power-up, on each clock edge
+and mid-period, with THERM unknown, mixed or random, and samples every CODE bit every 0.5 ns. Both gave
+no failure and no unknown bit (`signoff sim signoff/virta.toml encoder`, 900 codes checked, 564 with
+a bubble, 1.9 s).
+
+The stock flow (benches/encoder_flow.py, flow/encoder) synthesises the encoder with read_slang, and
+places, builds the clock tree and routes it with the slow and fast Liberty corners and a 5 % derate.
+THERM arrives 17.93 ns after the CLK rise, the latest change that the converter bench measured at slow,
+2.07 ns before the next rise. The routed encoder had 0.736 ns of setup slack at slow and 0.159 ns of
+hold slack at fast, with no routing violation (`signoff sim signoff/virta.toml encoder_flow`, 98 s of
+CPU). The kit's only slow Liberty is 1.08 V at 125 C, hotter than the slow corner's -40 C. The flow's
+power at 50 MHz, at the typical Liberty with THERM toggling in 0.61 of the periods as it does over the
+sine record, was 0.102 mW.
+
 ## Sign-off time
 
 Each bench prints the simulator's CPU time: the decks through ngspice's `rusage` (its total analysis
