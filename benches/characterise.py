@@ -2,7 +2,7 @@ import multiprocessing
 import os
 import re
 import resource
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -175,11 +175,10 @@ def agreement_model(folder):
     folder = Path(folder)
     corner = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     jobs = [(folder / f"slice{k}", k, [corner], (model.DEFAULT_CODE,)) for k in SLICES]
-    with ThreadPoolExecutor(2) as pool:
-        hold = pool.submit(hold_run, folder / "hold")
-        wake = pool.submit(wake_run, folder / "wake")
-        slices, _ = run_slices(jobs, len(jobs))
-        hold, (wake_delay, standby_share) = hold.result(), wake.result()
+    # one run at a time, beside the record's two pieces
+    hold = hold_run(folder / "hold")
+    slices, _ = run_slices(jobs, 1)
+    wake_delay, standby_share = wake_run(folder / "wake")
     thresholds = ladder_profile([found[(*corner, model.DEFAULT_CODE)] for found in slices])
     # the model's default DAC is binary with a 1 mV unit, so its code-8 correction is added back
     offsets = thresholds + model.correction(model.DEFAULT_CODE, model.binary_weights())

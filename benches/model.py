@@ -13,7 +13,9 @@ from virta import measure, model, trim  # noqa: E402
 INSTANCES = 200
 WORST_OF = 10
 SEEDS = 6
-WORKERS = 3
+# the sign-off runs many benches at once, so this bench keeps to two processes: the array-loaded
+# hold run beside the slice runs, then two model processes
+WORKERS = 2
 INSTANCE_SEED = 20261221
 DAC_CODES = (0, 1, 2, 4, 8)
 RECORD = 4096
@@ -27,11 +29,11 @@ def block_runs(folder, corner):
     jobs = [(folder / "slice1", 1, conditions, DAC_CODES)]
     jobs += [(folder / f"slice{k}", k, conditions, (0, trim.TRIM_CODES - 1)) for k in characterise.SLICES[1:]]
     jobs += [(folder / f"seed{seed}", 1, conditions, (7, 8), seed) for seed in range(1, SEEDS + 1)]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1) as pool:
         hold = pool.submit(characterise.hold_run, folder / "hold")
-        wake = pool.submit(characterise.wake_run, folder / "wake")
-        slices, _ = characterise.run_slices(jobs, WORKERS)
-        return conditions, slices, hold.result(), wake.result()
+        slices, _ = characterise.run_slices(jobs, 1)
+        wake = characterise.wake_run(folder / "wake")
+        return conditions, slices, hold.result(), wake
 
 
 def dac(found, condition):

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification, the plan and
 the kit. They worked concrete cases through it by hand and reported the faults they could show. A
 second reading of the plan added cases S1 and S2, and the first converter on transistors and the
-revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below). Each row gives the failing case, its severity, the
-fix taken into the plan, and the test or run that covers it now. Where the covering part is not built
-yet, the row says so, and the part is listed in ``signoff/pending``.
+revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below). Each row gives the
+failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where
+that test is not met, the row says so, and the row is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
