@@ -109,10 +109,12 @@ model: all venv
 	signoff sim signoff/virta.toml model --corner $(CORNER)
 
 # datasheet
-# the rows come from the sign-off run collected under doc/results, the plots from make sim and
-# make model at typ, which runs first if its results are missing
+# the rows come from the sign-off run collected under doc/results, and the plots from make sim and
+# make model at typ, or from a whole sign-off run; make model runs first if neither has the model
 MODEL_RESULTS := build/signoff/virta.sim.model/spec/model/typ/model_results.npz
 SIM_RECORD := build/signoff/virta.sim.converter/spec/converter/typ/record.txt
+SIGNOFF_MODEL := build/signoff/virta/spec/model/typ/model_results.npz
+SIGNOFF_RECORD := build/signoff/virta/spec/converter/typ/record.txt
 
 plots: build/venv/.plots
 
@@ -121,8 +123,8 @@ build/venv/.plots: build/venv/.done
 	@touch $@
 
 datasheet: all plots
-	@test -f $(SIM_RECORD) || { echo "make datasheet: $(SIM_RECORD) is missing, run make sim CORNER=typ first" >&2; exit 1; }
-	test -f $(MODEL_RESULTS) || $(MAKE) model CORNER=typ
+	@test -f $(SIM_RECORD) -o -f $(SIGNOFF_RECORD) || { echo "make datasheet: run make sim CORNER=typ first" >&2; exit 1; }
+	test -f $(MODEL_RESULTS) -o -f $(SIGNOFF_MODEL) || $(MAKE) model CORNER=typ
 	$(PYTHON) datasheet/make_datasheet.py
 
 results: venv

@@ -12,8 +12,11 @@ import plots  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "results"
-MODEL = ROOT / "build/signoff/virta.sim.model/spec/model/typ"
-SIM = ROOT / "build/signoff/virta.sim.converter/spec/converter/typ"
+# a bench's folder from make sim or make model, or from a whole signoff run, whichever is newer
+MODEL_RUNS = {"make model": ROOT / "build/signoff/virta.sim.model/spec/model/typ/model_results.npz",
+              "signoff run": ROOT / "build/signoff/virta/spec/model/typ/model_results.npz"}
+SIM_RUNS = {"make sim": ROOT / "build/signoff/virta.sim.converter/spec/converter/typ/record.txt",
+            "signoff run": ROOT / "build/signoff/virta/spec/converter/typ/record.txt"}
 CORNERS = ("typ", "slow", "fast")
 
 # where each row's figure comes from, as the benches hold the cells
@@ -102,7 +105,9 @@ def results_table(rows, pending):
     lines = ["| Row | Limit | typ | slow | fast | Source | State |", "|---|---|---|---|---|---|---|"]
     for spec in specs().values():
         found = [figure(rows, spec, corner) for corner in CORNERS]
-        cells = " | ".join(cell(value) for value in found)
+        # a corner outside the row's own list is left blank
+        own = spec.get("corners", CORNERS)
+        cells = " | ".join(cell(value) if corner in own else "" for corner, value in zip(CORNERS, found))
         source = SOURCES.get(spec["name"], "extracted slice")
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {cells} | {source} | {state(spec, pending, found)} |")
     return "\n".join(lines)
@@ -125,25 +130,34 @@ def wake_lead():
     return found, max(entry["required_lead_ns"] for entry in found.values())
 
 
+def newest(runs, hint):
+    found = {name: path for name, path in runs.items() if path.is_file()}
+    if not found:
+        raise SystemExit(f"{' and '.join(map(str, runs.values()))} are missing; {hint}")
+    return max(found.items(), key=lambda item: item[1].stat().st_mtime)
+
+
 def main():
-    required(MODEL / "model_results.npz", "make model CORNER=typ makes it")
-    required(SIM / "record.txt", "make sim CORNER=typ makes it")
+    model_run, model_path = newest(MODEL_RUNS, "make model CORNER=typ makes the first")
+    sim_run, sim_path = newest(SIM_RUNS, "make sim CORNER=typ makes the first")
     rows, figures = read_rows("virta"), read_figures("virta")
     run = required(RESULTS / "run.txt", "make results writes it").read_text().strip()
     pending = (ROOT / "signoff/pending").read_text()
-    model = np.load(MODEL / "model_results.npz")
-    transistor_codes = np.loadtxt(SIM / "record.txt")[:, 1].astype(int)
+    model = np.load(model_path)
+    transistor_codes = np.loadtxt(sim_path)[:, 1].astype(int)
 
     # plots
     plots.transfer(model["levels"], model["trimmed"], model["untrimmed"], ROOT / "doc/transfer.png",
-                   f"model at typ, {model['trimmed'].shape[0]} mismatch instances (make model)")
+                   f"model at typ, {model['trimmed'].shape[0]} mismatch instances ({model_run})")
     plots.spectra(model["trimmed_record"], transistor_codes, ROOT / "doc/spectra.png",
-                  "model at typ, 4096 points (make model)", "transistors at typ, 64 points (make sim)")
+                  f"model at typ, 4096 points ({model_run})", f"transistors at typ, 64 points ({sim_run})")
     plots.offsets(model["before"], model["residual"], ROOT / "doc/offsets.png",
-                  f"model at typ, {model['before'].shape[0]} instances of 31 comparators (make model)")
+                  f"model at typ, {model['before'].shape[0]} instances of 31 comparators ({model_run})")
     sweep, lead = wake_lead()
     text = TEMPLATE.format(
         run=run,
+        plot_runs=(f"`{sim_run}` and `{model_run}`" if sim_run != model_run
+                   else "that run's converter and model benches"),
         results=results_table(rows, pending),
         power_typ=at(figures, "converter", "typ", "power_mw", 3),
         encoder_power=at(figures, "encoder_flow", "typ", "power_mw", 2),
@@ -240,7 +254,7 @@ code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose
 production at room temperature and held by the host.
 
 Figures below name their source (model, schematic or extracted slice) and their run. The results
-table comes from the {run}. The plots come from `make sim` and `make model` at typ.
+table comes from the {run}. The plots come from {plot_runs} at typ.
 
 ## Operating conditions
 
@@ -332,6 +346,9 @@ The power row of the specification is judged on the converter bench, which holds
 ideal logic model, so the encoder's share is added here from the flow.
 
 ## Results at every corner
+
+A blank cell is a corner at which the row is not run. The encoder's rows are judged once, on the RTL
+and on the routed encoder at the slow and fast Liberty corners, and are given under typ.
 
 {results}
 

@@ -62,41 +62,60 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-21 (run A, `.ci/run`, whose `signoff run
-signoff/virta.toml` ended SIGNOFF OPEN), except where the Run column names another. Benches that hold
-the comparator simulate its extracted slice, with the bias cell and the rest of the converter from
-their schematics, and the Source column says which. Trim figures are the worst of 10 mismatch seeds
-at each corner. Run B is `make layout`, run C is `make crossings`, both of the same date and the same
+The figures come from the clean-clone CI run of 2026-12-21 of commit 44006a3 (run A, `.ci/run`,
+whose `signoff run signoff/virta.toml` ended SIGNOFF OPEN), except where the Run column names
+another. Benches that hold the comparator simulate its extracted slice, with the bias cell and the
+rest of the converter from their schematics, and the Source column says which. Model figures come from
+the model bench at the same corner, whose parameters come from block runs of the extracted slice and
+the schematic track-and-hold. Trim figures are the worst of 10 mismatch seeds at each corner, and model
+figures the worst of 10 model instances. The encoder's rows are judged once, on the RTL and on the
+routed encoder at the slow and fast Liberty corners. Run C is `make crossings` of the same date and
 circuit.
 
 | Row | Limit | typ | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
 | sndr | ≥ 28 dB | 31.20 dB | 31.35 dB | 31.07 dB | extracted slice | A |
+| model_agreement, SNDR gap to the model | ≤ 1.5 dB | 0.40 dB | 0.31 dB | 0.68 dB | model and extracted slice | A |
 | function, code errors in the record | 0 | 0 | 0 | 0 | extracted slice | A |
 | power | ≤ 2 mW at typ | 1.84 mW | 1.45 mW, not judged | 2.53 mW, not judged | extracted slice | A |
 | function_typ, staircase code errors | 0 at typ | 0 | not run | not run | extracted slice | A |
-| track_hold_thd | ≤ −50 dBc | −58.6 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| trimmed_inl, best-fit INL after trim | ≤ 0.5 LSB | 0.106 LSB | 0.097 LSB | 0.173 LSB | model | A |
 | residual_offset, after trim | ≤ 6 mV | 1.31 mV | 1.27 mV | 2.13 mV | extracted slice | A |
 | wake_time | ≤ 4 ns at slow | not run | 0.22 ns | not run | extracted slice | A |
-| slice_step, wrong decisions | 0 at typ | 0 | 0 | 0 | extracted slice | A at typ, B |
+| track_hold_thd | ≤ −50 dBc | −58.5 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| encoder_bench, failures with bubbles | 0 | 0, one run | | | RTL in Icarus | A |
+| encoder_reset, unknown outputs | 0 | 0, one run | | | RTL in Icarus | A |
+| encoder_setup_slack | ≥ 0 ns | 0.736 ns at slow Liberty | | | routed encoder | A |
+| encoder_hold_slack | ≥ 0 ns | 0.159 ns at fast Liberty | | | routed encoder | A |
+| encoder_route_violations | 0 | 0 | | | routed encoder | A |
+| slice_step, wrong decisions | 0 | 0 | 0 | 0 | extracted slice | A |
 | therm_margin | ≥ 1.5 ns | 3.90 ns | 2.07 ns | 4.42 ns | extracted slice | A |
 | preamp_at_latch | ≥ 14.8 mV | 8.54 mV | 7.75 mV | 7.47 mV | extracted slice | A, unmet |
 | hold_drift | ≤ 1.9 mV | 5.60 mV | 9.76 mV | 6.32 mV | extracted slice | A, unmet |
 | trim_carry_spread | ≤ 0.1 | 0.124 | 0.089 | 0.069 | extracted slice | A, unmet at typ |
+| inl_yield, stretch | ≥ 95 % of 200 | 100 % | 100 % | 100 % | model | A |
+| model_sfdr, stretch, 4096 points | ≥ 38 dB | 42.6 dB | 44.5 dB | 42.0 dB | model | A |
 | offset_sigma_untrimmed, stretch | none | 3.52 mV | 2.86 mV | 5.73 mV | extracted slice | A |
 | trim_unit_use, stretch | none | 1.198 mV | 1.030 mV | 1.393 mV | extracted slice | A |
 | trim_unit_search, stretch | none | 1.198 mV | 1.012 mV | 1.405 mV | extracted slice | A |
-| comparator DRC and LVS | clean | clean | | | drawn slice | A, B |
-| model_agreement | ≤ 1.5 dB | not built | not built | not built | | |
-| trimmed_inl | ≤ 0.5 LSB | not built | not built | not built | | |
+| comparator DRC and LVS | clean | clean | | | drawn slice | A |
 
-The converter bench also prints diagnostics. The ideal SNDR of the held samples was 31.10 dB at typ,
+Before trim, at code 8, the model's best-fit INL was 0.54, 0.42 and 0.91 LSB at typ, slow and fast
+(worst of 10 instances), and 87 %, 99.5 % and 4 % of the 200 instances were within 0.5 LSB. The
+converter bench also prints diagnostics. The ideal SNDR of the held samples was 31.10 dB at typ,
 31.18 dB at slow and 31.61 dB at fast. The hold gain fitted to the held samples was 1.023, 1.043 and
-0.998, and the sampling delay after the nominal edge −24 ps, 58 ps and −81 ps. The wake bench's VBP
-step at slow was 2.99 mV. Every code was right at the crossings of run C (design notes). The
-encoder's bench, reset test and flow rows are not built yet.
+0.998, and the sampling delay after the nominal edge −24 ps, 58 ps and −81 ps, while the block runs
+that the model takes gave 1.023, 1.043 and 0.998 with −29 ps, 51 ps and −87 ps. The wake bench's VBP
+step at slow was 2.99 mV. Every code was right at the crossings of run C (design notes). The routed
+encoder's power at 50 MHz was 0.10 mW in the flow's report. The required wake lead is 4.0 ns, from
+a sweep run once outside CI and recorded in the design notes.
 
-The drawn slice measures 90.7 µm by 123.7 µm.
+The drawn slice measures 90.7 µm by 123.7 µm. doc/datasheet.md holds the ports, timing, trim
+procedure, power and results at every corner, with these plots and the transfer curve.
+
+![Model and transistor spectra](doc/spectra.png)
+
+![Comparator thresholds before and after trim](doc/offsets.png)
 
 ![The drawn comparator slice](doc/comparator_layout.png)
 
@@ -113,8 +132,10 @@ and the converter's operating point is solved from there.
 
 ## Setup
 
-The project needs ngspice, xschem, Magic, Icarus Verilog, Python 3 and the IHP SG13G2 kit under
-PDK_ROOT, and KLayout for the layout picture.
+The project needs ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME (or /opt/orfs/flow), Python 3 and the IHP SG13G2 kit under PDK_ROOT, and KLayout for
+the layout picture. The plots need matplotlib, which `make plots` installs from PyPI into the
+project's environment.
 It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 `signoff/pending`.
@@ -132,22 +153,33 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 ## Make targets
 
-| Target | Action |
-|---|---|
-| all | netlists from the schematics, the encoder for d_cosim and the comparator's extracted netlist, into build/ |
-| sim CORNER=… | the converter bench at one corner |
-| mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner |
-| trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv |
-| test | the Python tests of the measurements, the trim search and the encoder |
-| layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl |
-| layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) |
-| extract | build/extracted/comparator.merged.spice, the extracted slice with its parallel fingers joined, which the benches simulate |
-| dac-sweep CORNER=… | the thresholds of slice 1 at all 16 trim codes on two seeds, with the smallest step and whether the DAC is monotonic |
-| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings |
-| layout-png | doc/comparator_layout.png, the drawn slice, from the layout with KLayout |
-| model, datasheet | not built yet; each prints so and fails |
+The CPU column gives the time that each target takes on one core, from the runs named in the design
+notes. `make sim` is the longest that a user will meet.
+
+| Target | Action | CPU |
+|---|---|---|
+| all | netlists from the schematics, the encoder for d_cosim, the model for Icarus and the comparator's extracted netlist, into build/ | about 3 s |
+| sim CORNER=… | the converter bench at one corner, with the model on the same record | 28 to 30 min |
+| model CORNER=… | the model bench at one corner: block runs, production search on 200 model instances, INL, yield and SFDR before and after trim | 9 to 15 min |
+| mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner | about 15 min for 10 seeds |
+| trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv | as mc |
+| test | the Python tests of the measurements, the trim search, the model and the encoder | 7 s |
+| layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl | seconds |
+| layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) | 2 min |
+| extract | build/extracted/comparator.merged.spice, the extracted slice with its parallel fingers joined, which the benches simulate | seconds |
+| dac-sweep CORNER=… | the thresholds of slice 1 at all 16 trim codes on two seeds, with the smallest step and whether the DAC is monotonic | 6 min |
+| wake-lead CORNER=… | the wake-lead sweep of slice 1 with full-scale inputs of alternating sign, and the required lead | 9 to 11 min |
+| wake-plot | doc/wake_transient.png from the transient that `make wake-lead CORNER=slow` saved | seconds |
+| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | not timed as a whole, about 65 min by its parts |
+| encoder-flow | the encoder through the stock OpenROAD flow, into build/encoder_flow | 1 to 2 min |
+| results RUN=… | copies the figures of the last whole `signoff run` into doc/results, naming the run | seconds |
+| datasheet | doc/datasheet.md and its plots, from doc/results, `make sim` and `make model` at typ (run first if missing) | seconds, or the model's time |
+| layout-png | doc/comparator_layout.png, the drawn slice, from the layout with KLayout | seconds |
+| plots | matplotlib in the project's environment, for the plots | seconds |
 
 ## Documents
 
-doc/design_review.rst keeps the review of the plan and the test that covers each finding.
-doc/design_notes.md keeps each design failure met so far, with its cause and fix.
+doc/datasheet.md is the datasheet, written by `make datasheet` from the figures that `make results`
+keeps in doc/results. doc/design_review.rst keeps the review of the plan and the test that covers each
+finding. doc/design_notes.md keeps each design failure met so far, with its cause and fix, the model's
+characterisation, the wake-lead sweep and the sign-off's CPU time.

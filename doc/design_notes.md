@@ -908,8 +908,9 @@ and 1.043 mV, a finger sigma of 2.5 %, a wake delay of 0.21 ns and a standby sha
 INL was 0.092 LSB (0.401 LSB before trim), all 200 instances were within 0.5 LSB (99.5 % before
 trim), and SFDR was 44.5 dB. The model's worst residual over its 10 instances was 1.61 mV, against the
 trim bench's 1.27 mV at slow, within the 1 mV that review finding R10 asks. The run took 892 s of CPU,
-694 s of it in the block runs, and 5.3 min of wall time. With the present settings the run at typ
-(`make model CORNER=typ`) took 563 s of CPU, 439 s of it in the block runs, and gave 0.106 LSB.
+694 s of it in the block runs, and 5.3 min of wall time with up to five processes at once. With the
+present settings the run at typ (`make model CORNER=typ`) took 563 s of CPU, 439 s of it in the block
+runs, and gave 0.106 LSB.
 
 The standby share is 0.023 to 0.027, not the eighth of the first plan, since the drawn slice's
 standby devices are 0.2 um wide against the tails' 2 x 4.3 um. The superposition weights of slice 1 at
@@ -931,16 +932,36 @@ parameters and was kept after a parameter file changed the wake delay. The share
 whenever the wake delay or the standby share changes, as well as when the timing does, and the test
 passes. A 5,000-level ramp then took 1.3 s against 1.9 s before.
 
+## Sign-off runs timed out beside the model's processes
+
+The first clean-clone CI run with the model (commit 182fdf7, 2026-12-21) ended SIGNOFF FAIL. One trim
+seed, typ sample 1, had not finished after its 4 minutes, so residual_offset and trim_carry_spread gave
+no value there. Every other row gave its usual figure. The model bench then ran three slice processes,
+the array-loaded hold run and the waking slice side by side, and the converter ran its block runs as
+four processes beside its two pieces, so the machine's load stood near 15 on 8 cores while the trim
+seeds ran. The seed's own CPU time was as before. The model bench now runs the hold run beside one
+slice process at a time, and two model processes after them, and the converter runs its block runs one
+after the other in a third process. Both finish inside their minutes with that, since the converter's
+pieces take longer than its block runs, and the model bench's minutes are twice its CPU time.
+
 ## Model agreement
 
 The converter bench runs the model on its own 64-sample record, with parameters from block runs that
 it makes side by side with the record: the track-and-hold driving the comparator array as above,
 slices 1, 16 and 31 at trim code 8 for the thresholds, and the waking slice. The hold gain and delay
 fitted to the converter's own held samples are printed beside them and are not given to the model.
-At typ (`make sim CORNER=typ`, 2026-12-21) the block run gave a hold gain of 1.0231 and a delay of
--29 ps, against 1.0231 and -24 ps fitted to the record. The model gave 31.60 dB against the
-transistors' 31.20 dB, a gap of 0.40 dB, with 4 of 64 codes different. The block runs added 270 s of
-CPU and no wall time, since they finish before the record's two pieces.
+The first clean-clone CI run with the model (commit 182fdf7) gave:
+
+| Corner | Transistors | Model | Gap | Codes that differ | Hold gain, block run and record | Sampling delay, block run and record |
+|---|---|---|---|---|---|---|
+| typ | 31.20 dB | 31.60 dB | 0.40 dB | 4 of 64 | 1.0231, 1.0231 | -29 ps, -24 ps |
+| slow | 31.35 dB | 31.66 dB | 0.31 dB | 9 of 64 | 1.0430, 1.0433 | 51 ps, 58 ps |
+| fast | 31.07 dB | 31.74 dB | 0.68 dB | 10 of 64 | 0.9980, 0.9978 | -87 ps, -81 ps |
+
+The model stays above the transistors at every corner. Its thresholds are those of slices 1, 16 and 31
+in a bench of their own, so the hold-phase drift that each code brings in the whole converter (section
+on hold-phase drift) reaches the model only through the fitted gain. At typ the block runs added 270 s
+of CPU to the converter bench and no wall time, since they finish before the record's two pieces.
 
 ## Encoder bench and flow
 
@@ -965,38 +986,45 @@ sine record, was 0.102 mW.
 
 ## Sign-off time
 
-Each bench prints the simulator's CPU time: the decks through ngspice's `rusage` (its total analysis
-time), the converter and wake benches as ngspice_cpu_s, and the trim bench as bench_cpu_s, since its
-ngspice runs in the bench's own process. The table is from the last clean-clone CI run of 2026-12-21,
-which had the machine to itself and whose figures equal those of the run before it. Each bench's
-`minutes` was set from that earlier run at twice its longest run, rounded up, and is at least twice
-the longest run below. The converter's two pieces run side by side, so its run takes about half its
-CPU.
+Each bench prints its CPU time: the decks through ngspice's `rusage` (its total analysis time), the
+converter as ngspice_cpu_s, and the trim and model benches as bench_cpu_s, since ngspice runs in their
+own processes. The table is from the clean-clone CI run of commit 44006a3 on 2026-12-21, which had the
+machine to itself. Wall times are from the run folders' file times. Each bench's `minutes` is at least
+twice its longest run's CPU time or, for the converter, whose two pieces run side by side, twice its
+wall time of an unloaded run.
 
-| Bench | Runs | CPU of one run | CPU in all | minutes |
-|---|---|---|---|---|
-| converter | 3 corners, each as two pieces side by side | 1,359 s typ, 1,398 s slow, 1,405 s fast | 4,162 s | 26 |
-| staircase | typ | 988 s | 988 s | 36 |
-| wake | slow | 754 s | 754 s | 26 |
-| trim | 10 seeds at each corner | 61 s to 103 s | 2,554 s | 4 |
-| track_hold | 3 corners | 57 s to 72 s | 195 s | 3 |
-| slice_step | 3 corners | 20 s to 22 s | 63 s | 1 |
-| slice_step of signoff/comparator.toml | 3 corners | 26 s to 35 s | 94 s | 2 |
+| Bench | Runs | CPU of one run | CPU in all | Wall time of one run | minutes |
+|---|---|---|---|---|---|
+| converter, with the model's block runs | 3 corners | 1,728 s typ, 1,800 s slow, 1,790 s fast | 5,318 s | 20.5 to 21.1 min | 26 |
+| model | 3 corners | 629 s typ, 885 s slow, 856 s fast | 2,370 s | 11.6 to 16.5 min | 30 |
+| staircase | typ | 1,252 s | 1,252 s | 21.1 min | 36 |
+| wake | slow | 652 s | 652 s | 10.9 min | 26 |
+| trim | 10 seeds at each corner | 72 s to 102 s | 2,653 s | up to 3.5 min | 4 |
+| track_hold | 3 corners | 50 s to 60 s | 164 s | | 3 |
+| slice_step | 3 corners | 13 s to 18 s | 47 s | | 1 |
+| encoder | once | 0.4 s of Icarus | 0.4 s | | 1 |
+| encoder_flow | once | 79 s | 79 s | 1.3 min | 4 |
+| slice_step of signoff/comparator.toml | 3 corners | 26 s to 32 s | 89 s | | 2 |
 
-The planted bootstrap fault reran track_hold_thd at three corners in 66 s, and the comparator's DRC,
-LVS and extraction took 12 s. The whole `.ci/run` took 29 min 16 s of wall time and 146 min 48 s of
-CPU on 8 cores. Each converter record took 22.7 to 23.4 min of CPU against the plan's 25 min, the
-whole run stayed under 150 min of CPU, and the wall time under 30 min. The run before it, which shared
-the machine with one wake run, took 31 min 19 s and 150 min 23 s, so the margins are small and depend
-on the load.
+The three planted faults of signoff/virta.toml took 648 s of wall time, most of it the trim polarity
+fault's three model runs, and the comparator's DRC, LVS and extraction 10 s. The whole `.ci/run` took
+45 min 38 s of wall time and 233 min 55 s of CPU on 8 cores, against the plan's 30 min and 150 min, and
+each converter record took 29 to 30 min of CPU against its 25 min. The model bench (about 40 min of
+CPU with its fault) and the converter's block runs (about 14 min) are what the model added. On 2 cores
+the run would take about 117 min of CPU time on each, at the edge of CI's 120 minutes. The targets of
+review finding E3 are therefore missed, and the converter's record and the model bench's slice runs
+are the first to cut.
 
-A later clean-clone run of the same circuit (commit a9ab0b9, whose changes since the table's run are
-in documents, the pending list, a comment of the layout script, the DAC sweep's make target and a
-function that the trim bench now shares with it) gave every figure equal to the
-table's run, but every bench took 13 to 20 % more CPU on the same machine with nothing else of the
-project running. The converter took 1,580 s, 1,624 s and 1,617 s at typ, slow and fast, the staircase
-1,113 s, the wake bench 854 s, and the trim bench 85 s to 116 s a seed. The whole `.ci/run` took
-33 min 48 s of wall time and 168 min 14 s of CPU, over the plan's 30 min and 150 min, and each
-converter record over its 25 min. Every bench stayed inside its `minutes`, and 168 min of CPU is about
-84 min on each of 2 cores, inside CI's 120 minutes. The targets of E3 are therefore met only at the machine's faster
-speed, and the converter's CPU is the first to cut when the model's runs are added.
+The trim seeds are the closest to their minutes. While the converter's and the model's block runs
+shared the machine, a seed of about 100 s of CPU took up to 3.5 min of wall time against its 4 min
+(typ samples 1 to 3), and in the run before it, with more processes at once, one seed did not finish
+(section on sign-off runs that timed out).
+
+The CPU times of the make targets in the README come from this run (sim and model at one corner, mc
+and trim from the trim bench's 10 seeds, encoder-flow), from `make model` at typ and slow, from
+`make wake-lead` at each corner (section on the wake lead), and from one run each of `make test`
+(6.6 s), `make all` with its netlists, layout and extraction removed (3.1 s), `make layout` (127 s) and `make dac-sweep CORNER=typ`
+(359 s) on the same date. `make
+crossings` was not timed as a whole. Its parts, five crossings of slice_step, track_hold, two trim
+seeds and a 5-period converter run, and two wake runs, come to about 65 min of CPU by the figures
+above.

@@ -1,0 +1,197 @@
+<!-- written by datasheet/make_datasheet.py (make datasheet); edit the generator, not this file -->
+# virta datasheet
+
+virta is a 5-bit, 50 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 at 1.2 V, for
+the current-sense path of a motor-control microcontroller. A bootstrapped track-and-hold drives 31
+comparators against taps of one resistor ladder, and an encoder corrects bubbles and registers the
+code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
+production at room temperature and held by the host.
+
+Figures below name their source (model, schematic or extracted slice) and their run. The results
+table comes from the clean-clone CI run of 2026-12-21 of commit 44006a3, collected 2026-12-21. The plots come from that run's converter and model benches at typ.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.20 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| sample rate | | 50 | | MS/s |
+| differential full scale | | 0.6 | | V p-p |
+| input common mode | | 0.15 | | V |
+| input on either pin, absolute | 0 | | 0.33 | V |
+| REFP, REFN | | 0.3, 0 | | V |
+| IBIAS, drawn from the macro | | 10 | | uA |
+
+One LSB is 18.75 mV. Comparator k trips at a differential input of (k - 16) LSB. The bootstrapped
+switch's gate reaches the input plus VDD, so an input above 0.33 V on either pin at 1.32 V would take
+it past the kit's 1.65 V.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | core supply and ground |
+| INP, INN | input | differential analog input |
+| REFP, REFN | input | ladder references |
+| IBIAS | input | bias current |
+| CLK | input | sample clock, tracking while high |
+| WAKE | input | preamplifier wake |
+| LATCH | input | comparator decision |
+| RST_N | input | active-low reset of the output register |
+| TRIMk_0 to TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
+| CODE0 to CODE4 | output | output code, registered on CLK rising |
+
+## Timing
+
+All three clocks come from the host with edges of about 100 ps. The code of the sample taken at a
+CLK fall is registered at the next CLK rise.
+
+| Signal | Rises | Falls | Purpose |
+|---|---|---|---|
+| CLK | 0 ns | 10 ns | track while high, sample at the fall |
+| WAKE | 8 ns | 16.5 ns | preamplifier tails at full current |
+| LATCH | 13.5 ns | 17.5 ns | comparators decide at the rise |
+| CODE | 20 ns, after CLK rises | | registered code |
+
+The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timing. The required wake
+lead is 4 ns, the largest of the three corners below. At each corner it is the shortest lead at which
+the threshold of slice 1 moves by less than 1 mV from its value at 5.5 ns with full-scale inputs of
+alternating sign, there and at every longer lead. The sweep (`make wake-lead`, extracted slice, steps
+of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21 and is recorded in the design notes.
+Shorter leads also pass at some corners, but not at every lead above them.
+
+| Corner | Required lead | Shortest passing lead | CPU of the sweep |
+|---|---|---|---|
+| typ | 2.25 ns | 2.25 ns | 615 s |
+| slow | 4 ns | 2.25 ns | 558 s |
+| fast | 2.5 ns | 2.5 ns | 639 s |
+
+![Tail currents against the WAKE edge at slow](wake_transient.png)
+
+WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
+at slow came 2.07 ns before the CLK rise that registers it, and the routed encoder meets setup
+with 0.736 ns and hold with 0.159 ns of slack at the slow and fast Liberty corners with a 5 %
+derate.
+
+## Trim procedure
+
+The trim codes are found once in production, at 1.2 V and 27 C, and then hold across supply and
+temperature. The search is virta/trim.py, the same code that the benches run.
+
+1. Power the macro at 1.2 V and 27 C with its normal clocks and every trim code at 8.
+2. For comparator k, hold the input at (k - 16) LSB plus 1 mV, half a trim step above its tap.
+3. Set comparator k's code to the middle of its open range, 7 at first.
+4. Convert. Comparator k fires if the code is k or more. If it fires, the code is kept as the top
+   of the range, otherwise the range moves above it.
+5. Repeat from step 3 until four halvings have settled one of the 16 codes. All 31 comparators
+   can be searched at once, each with its own input level in turn.
+6. Store the 31 codes in the host and drive them on the TRIM pins from then on.
+
+A comparator that never fires is given code 15, and one that always fires code 0. The codes found at
+1.2 V and 27 C leave the residual offsets below at the corners.
+
+| Figure | typ | slow | fast | Source |
+|---|---|---|---|---|
+| offset sigma before trim, 10 seeds (mV) | 3.52 | 2.86 | 5.73 | extracted slice |
+| residual offset after trim, worst of 10 seeds (mV) | 1.31 | 1.27 | 2.13 | extracted slice |
+| trim unit at 1.2 V and 27 C, mean of 10 seeds (mV) | 1.2 | 1.01 | 1.41 | extracted slice |
+| trim unit at the corner, mean of 10 seeds (mV) | 1.2 | 1.03 | 1.39 | extracted slice |
+| best-fit INL before trim, worst of 10 instances (LSB) | 0.539 | 0.415 | 0.905 | model |
+| best-fit INL after trim, worst of 10 instances (LSB) | 0.106 | 0.0971 | 0.173 | model |
+| instances within 0.5 LSB before trim, of 200 (%) | 87 | 99.5 | 4 | model |
+| instances within 0.5 LSB after trim, of 200 (%) | 100 | 100 | 100 | model |
+| SFDR before trim, worst of 10 instances (dB) | 39.2 | 42.4 | 33.9 | model |
+| SFDR after trim, worst of 10 instances (dB) | 42.6 | 44.5 | 42 | model |
+
+## Power
+
+| Part | typ | Source |
+|---|---|---|
+| analog blocks and reference, converter bench at 50 MS/s | 1.84 mW | extracted slice, whole converter |
+| encoder, stock flow's power report at 50 MHz | 0.1 mW | routed encoder, typical Liberty |
+
+The power row of the specification is judged on the converter bench, which holds the encoder as an
+ideal logic model, so the encoder's share is added here from the flow.
+
+## Results at every corner
+
+A blank cell is a corner at which the row is not run. The encoder's rows are judged once, on the RTL
+and on the routed encoder at the slow and fast Liberty corners, and are given under typ.
+
+| Row | Limit | typ | slow | fast | Source | State |
+|---|---|---|---|---|---|---|
+| sndr | ≥ 28 dB | 31.2 | 31.35 | 31.07 | extracted slice | met |
+| model_agreement | ≤ 1.5 dB | 0.4049 | 0.3111 | 0.6756 | model against the extracted slice | met |
+| function | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
+| power | ≤ 2 mW | 1.841 |  |  | extracted slice | met |
+| function_typ | ≤ 0 | 0 |  |  | extracted slice | met |
+| trimmed_inl | ≤ 0.5 LSB | 0.1061 | 0.0971 | 0.1733 | model | met |
+| residual_offset | ≤ 6 mV | 1.314 | 1.271 | 2.135 | extracted slice | met |
+| wake_time | ≤ 4 ns |  | 0.221 |  | extracted slice | met |
+| track_hold_thd | ≤ -50 dBc | -58.55 | -59.02 | -62.51 | schematic | met |
+| encoder_bench | ≤ 0 | 0 |  |  | RTL in Icarus | met |
+| encoder_reset | ≤ 0 | 0 |  |  | RTL in Icarus | met |
+| encoder_setup_slack | ≥ 0 ns | 0.7355 |  |  | routed encoder | met |
+| encoder_hold_slack | ≥ 0 ns | 0.1594 |  |  | routed encoder | met |
+| encoder_route_violations | ≤ 0 | 0 |  |  | routed encoder | met |
+| offset_sigma_untrimmed | none | 3.516 | 2.864 | 5.73 | extracted slice | stretch, gates nothing |
+| inl_yield | ≥ 95 % | 100 | 100 | 100 | model | stretch, gates nothing |
+| model_sfdr | ≥ 38 dB | 42.63 | 44.5 | 42 | model | stretch, gates nothing |
+| slice_step | ≤ 0 | 0 |  |  | extracted slice | met |
+| hold_drift | ≤ 1.9 mV | 5.601 | 9.764 | 6.321 | extracted slice | unmet, open in signoff/pending |
+| therm_margin | ≥ 1.5 ns | 3.904 | 2.071 | 4.424 | extracted slice | met |
+| preamp_at_latch | ≥ 14.8 mV | 8.538 | 7.747 | 7.466 | extracted slice | unmet, open in signoff/pending |
+| trim_unit_use | none | 1.198 | 1.03 | 1.393 | extracted slice | stretch, gates nothing |
+| trim_unit_search | none | 1.198 | 1.012 | 1.405 | extracted slice | stretch, gates nothing |
+| trim_carry_step | none | 1.961 | 1.883 | 2.133 | extracted slice | stretch, gates nothing |
+| trim_carry_spread | ≤ 0.1 | 0.1237 | 0.0891 | 0.06862 | extracted slice | unmet, open in signoff/pending |
+
+## Model
+
+The real-number model (model/flash_adc_model.sv) takes its parameters from short block runs at the
+same corner, made by the bench that uses it: the track-and-hold driving the real comparator array on
+a sine, one slice at its tap for thresholds and trim weights at 1.2 V and 27 C and at the corner, six
+seeded slices for the mismatch, and one slice waking from standby.
+
+| Parameter | typ | slow | fast |
+|---|---|---|---|
+| hold gain, track-and-hold driving the array | 1.023 | 1.043 | 0.998 |
+| sampling delay after the CLK edge's midpoint (ps) | -29 | 50.9 | -87.3 |
+| wake delay of the tail to 95 % (ns) | 0.132 | 0.212 | 0.0948 |
+| standby share of the tail current | 0.0265 | 0.023 | 0.0324 |
+| offset sigma at 1.2 V and 27 C, 6 seeds (mV) | 3.36 | 2.7 | 5.06 |
+| offset sigma at the corner, 6 seeds (mV) | 3.36 | 2.51 | 5.75 |
+| unit finger sigma (%) | 3.76 | 2.58 | 2.03 |
+| trim unit at 1.2 V and 27 C (mV) | 1.226 | 1.031 | 1.434 |
+| trim unit at the corner (mV) | 1.226 | 1.042 | 1.419 |
+
+The converter bench runs the model on its own 64-sample record with parameters from its own block
+runs, and compares the two.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| SNDR of the transistors (dB) | 31.2 | 31.35 | 31.07 |
+| SNDR of the model on the same record (dB) | 31.6 | 31.66 | 31.74 |
+| ideal SNDR of the transistors' held samples (dB) | 31.1 | 31.18 | 31.61 |
+| codes that differ between model and transistors, of 64 | 4 | 9 | 10 |
+| hold gain, block run given to the model | 1.023 | 1.043 | 0.998 |
+| hold gain fitted to the record itself, diagnostic | 1.023 | 1.043 | 0.9978 |
+| sampling delay, block run given to the model (ps) | -28.98 | 50.85 | -87.29 |
+| sampling delay fitted to the record itself, diagnostic (ps) | -24.02 | 57.69 | -81.06 |
+
+## Noise
+
+ngspice has no periodic noise analysis. The hold capacitors' kT/C noise is about 0.1 mV by
+calculation. The comparator's input noise has not been estimated with `.noise`, so no noise figure is
+given.
+
+## Plots
+
+![Transfer, INL and DNL before and after trim](transfer.png)
+
+![Model and transistor spectra](spectra.png)
+
+![Comparator thresholds before and after trim](offsets.png)
+
+![The drawn comparator slice](comparator_layout.png)
