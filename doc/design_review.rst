@@ -206,9 +206,9 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
        with the record in pieces side by side.
-     - The CPU table of the whole CI run in the design notes. Each record took under 25 minutes of
-       CPU at every corner in that run, and 26 to 27 minutes in a later run of the same circuit
-       whose benches all ran 13 to 20 % slower, so the target is met only with little margin.
+     - The CPU table of the whole CI run in the design notes. With the model and the converter's
+       block runs for it, the run took 45.6 minutes of wall time and 234 minutes of CPU, and each
+       record 29 to 30 minutes of CPU, so every target is missed. It is recorded there as open.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
      - moderate
