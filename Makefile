@@ -51,7 +51,7 @@ dac-sweep: all venv
 	signoff sim benches/sweeps/dac_sweep.toml dac_sweep --corner $(CORNER) --samples 2
 
 # wake lead of slice 1
-# Each signoff sim empties its folder, so the table and the transient's data are kept per corner.
+# each signoff sim empties its folder, so the table and the transient's data are kept per corner.
 WAKE_LEAD_RUN := build/signoff/wake_lead.sim.wake_lead/spec/wake_lead/$(CORNER)
 
 wake-lead: all venv

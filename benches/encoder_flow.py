@@ -45,7 +45,7 @@ def main():
         raise FlowError(f"no ORFS flow at {flow_home}")
 
     # stock flow
-    # The work folder is emptied first, since make would otherwise keep stages built from older RTL.
+    # the work folder is emptied first, since make would otherwise keep stages built from older RTL.
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",

@@ -20,7 +20,7 @@ module encoder_bench;
     real          inn = COMMON_MODE;
     real          refp = REFERENCE;
     real          refn = 0.0;
-    // Trim code 8 lowers each threshold by 1 mV, well inside the 0.3 LSB that each input level
+    // trim code 8 lowers each threshold by 1 mV, well inside the 0.3 LSB that each input level
     // keeps from its nearest threshold.
     logic [123:0] trim = {31{4'd8}};
     logic [30:0]  therm;
@@ -80,7 +80,7 @@ module encoder_bench;
     end
 
     // ideal quantisation
-    // Comparator k fires above a differential input of (2k - 32)/32 of the reference.
+    // comparator k fires above a differential input of (2k - 32)/32 of the reference.
     function automatic int level_code(input real differential);
         level_code = 0;
         for (int k = 1; k <= 31; k++) begin
@@ -93,7 +93,7 @@ module encoder_bench;
     endfunction
 
     // bubbles
-    // A lone flipped bit with a clean tap between it and the edge must vanish. A bit flipped next to
+    // a lone flipped bit with a clean tap between it and the edge must vanish. A bit flipped next to
     // the edge leaves the pattern 1 0 1 0, whose majority puts the edge between its two middle bits,
     // one code toward the flipped bit.
     function automatic int flipped_bit(input bubble_kind kind, input int level);
@@ -134,7 +134,7 @@ module encoder_bench;
     endtask
 
     // one period
-    // Each period starts 1 ns after the CLK rise, where the code of the one before is read. The input
+    // each period starts 1 ns after the CLK rise, where the code of the one before is read. The input
     // is set while CLK is high, and the bubble after the sampling edge and before LATCH.
     task automatic convert(input int target, input bubble_kind kind);
         real differential;

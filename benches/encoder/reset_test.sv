@@ -65,13 +65,13 @@ module encoder_reset_test;
     end
 
     // unknown and random thermometer
-    // The driver steps every 3.1 ns, so over a run its changes fall on both clock edges and between them.
+    // the driver steps every 3.1 ns, so over a run its changes fall on both clock edges and between them.
     always #3.1 begin
         if (scramble) therm = scrambled();
     end
 
     // outputs during reset
-    // The samples sit 0.25 ns off the half-nanosecond grid, away from every clock and reset edge.
+    // the samples sit 0.25 ns off the half-nanosecond grid, away from every clock and reset edge.
     initial begin
         #0.25;
         forever begin

@@ -145,7 +145,7 @@ def main():
     leads = [round(NOMINAL_LEAD - i * args.step, 3) for i in range(count)]
 
     # blocks of leads for each history, and the transient, on three workers
-    # Each task gets a fresh process, since libngspice holds one circuit for the whole process.
+    # each task gets a fresh process, since libngspice holds one circuit for the whole process.
     blocks = [list(block) for block in np.array_split(leads, min(BLOCKS, len(leads)))]
     context = get_context("spawn")
     with ProcessPoolExecutor(max_workers=WORKERS, mp_context=context, max_tasks_per_child=1) as pool:

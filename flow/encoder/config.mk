@@ -18,19 +18,19 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.65
 
 # clock tree
-# The leaves take at most 8 sinks and the root gets a buffer distance, since Liberty limits every
+# the leaves take at most 8 sinks and the root gets a buffer distance, since Liberty limits every
 # net, the clock tree's too, to a fanout of 8.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.1
 
 # routing
-# The tracks follow the cells' grid, which the platform's tracks miss, and global routing keeps 30 %
+# the tracks follow the cells' grid, which the platform's tracks miss, and global routing keeps 30 %
 # of each layer free.
 export MAKE_TRACKS = $(ENCODER_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(ENCODER_FLOW)/fastroute.tcl
 
 # fill
-# The fill after routing takes no decap cells, which are clean only when placed before detailed
+# the fill after routing takes no decap cells, which are clean only when placed before detailed
 # routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,7 +1,7 @@
 current_design encoder
 
 # clock
-# The platform takes ABC's target period from the line that sets clk_period.
+# the platform takes ABC's target period from the line that sets clk_period.
 set clk_period 20.0
 create_clock -name clock -period $clk_period [get_ports CLK]
 set_clock_uncertainty 0.1 [get_clocks clock]
@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # thermometer
-# The converter bench measured the latest THERM change 2.07 ns before the CLK rise that registers
+# the converter bench measured the latest THERM change 2.07 ns before the CLK rise that registers
 # it, at slow (therm_margin_ns, clean-clone CI run of 2026-12-21). THERM therefore arrives 17.93 ns
 # after the CLK rise before it, and the registers' setup is judged against that arrival. No decision
 # moves THERM before LATCH rises at 13.5 ns.

@@ -20,7 +20,7 @@ foreach corner {slow fast} {
 }
 
 # power at typical
-# The THERM bits toggle in 0.61 of the periods on average over the sndr record, a sine 0.5 dB below
+# the THERM bits toggle in 0.61 of the periods on average over the sndr record, a sine 0.5 dB below
 # full scale at 29/64 of the sample rate, and RST_N stays high.
 set_power_activity -input_ports [get_ports {THERM[*]}] -activity 0.61 -duty 0.5
 set_power_activity -input_ports [get_ports RST_N] -activity 0 -duty 1
