@@ -1015,6 +1015,12 @@ the run would take about 117 min of CPU time on each, at the edge of CI's 120 mi
 review finding E3 are therefore missed, and the converter's record and the model bench's slice runs
 are the first to cut.
 
+The clean-clone CI run of commit 7766ee2 on the same date, whose changes since the table's run are in
+documents and the datasheet's generator, gave every row figure equal to it and took 38 min 17 s of
+wall time and 177 min 12 s of CPU. The machine ran faster in it: the converter took 1,230 s to 1,292 s,
+the model bench 408 s to 583 s, the staircase 900 s, the wake bench 611 s and a trim seed up to 68 s.
+Its records met 25 min, while the whole run still missed 30 min and 150 min.
+
 The trim seeds are the closest to their minutes. While the converter's and the model's block runs
 shared the machine, a seed of about 100 s of CPU took up to 3.5 min of wall time against its 4 min
 (typ samples 1 to 3), and in the run before it, with more processes at once, one seed did not finish
