@@ -209,7 +209,7 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - The CPU table of the whole CI run in the design notes. With the model and the converter's
        block runs for it, the run took 45.6 minutes of wall time and 234 minutes of CPU, and each
        record 29 to 30 minutes of CPU. A later run of the same rows on a faster machine took 38.3
-       and 177 minutes, with records of 20.5 to 21.5 minutes. The targets for the whole run are
+       and 177 minutes, with records of 20.7 to 21.5 minutes. The targets for the whole run are
        missed in both, and are recorded there as open.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.

@@ -1017,8 +1017,8 @@ are the first to cut.
 
 The clean-clone CI run of commit 7766ee2 on the same date, whose changes since the table's run are in
 documents and the datasheet's generator, gave every row figure equal to it and took 38 min 17 s of
-wall time and 177 min 12 s of CPU. The machine ran faster in it: the converter took 1,230 s to 1,292 s,
-the model bench 408 s to 583 s, the staircase 900 s, the wake bench 611 s and a trim seed up to 68 s.
+wall time and 177 min 12 s of CPU. The machine ran faster in it: the converter took 1,243 s to 1,292 s,
+the model bench 426 s to 583 s, the staircase 900 s, the wake bench 611 s and a trim seed up to 68 s.
 Its records met 25 min, while the whole run still missed 30 min and 150 min.
 
 The trim seeds are the closest to their minutes. While the converter's and the model's block runs
