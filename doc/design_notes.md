@@ -923,6 +923,15 @@ calculation, saturation at both ends, a step 20 % larger at use leaving residual
 +0.4 mV (review finding R10), the held samples of a sine with a gain and a delay of either sign, the
 trim scaled by a short wake, and garbled results, jobs and parameter files, which must fail.
 
+## Icarus traps in the model
+
+Three parts of the first model did not run on Icarus 13. A local variable named `before` stopped the
+compile, since it is a keyword of SystemVerilog's constraints, so the track-and-hold's search of its
+input history names its events earlier and later. A `case` on a string compared wrongly at run time
+and sent every command of the bench to its first branch, so the bench and the parameter loader use
+`if` chains. A function call with a generate index in a port connection was taken as an implicit wire,
+so each comparator's taps are written as the ladder's expression with constant shares.
+
 ## Model kept a stale awake share
 
 The first model computed the awake share at every LATCH, which took half of its run time in two
