@@ -107,20 +107,8 @@ def pair_sources(netlist):
     The switched tail feeds the pair's source through the WAKE switch, and the standby device
     feeds it directly, so both count. Names are read from the simulated netlist.
     """
-    pairs = {pair: [] for pair in ("a", "b")}
-    for fields in wake_bench.subcircuit(netlist, "comparator"):
-        if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
-            drain, gate, source = (field.lower() for field in fields[1:4])
-            if gate != "vbp" or "vdd" not in (drain, source):
-                continue
-            other = source if drain == "vdd" else drain
-            for pair in pairs:
-                if other in (f"tail_{pair}", f"source_{pair}"):
-                    pairs[pair].append((1 if drain == other else -1, fields[0].lower()))
-    for pair, devices in pairs.items():
-        if len(devices) < 2:
-            raise ValueError(f"{netlist} has no tail and standby source for pair {pair} in the comparator")
-    return pairs
+    found = wake_bench.tail_devices(netlist, ("tail_a", "source_a", "tail_b", "source_b"))
+    return {pair: found[f"tail_{pair}"] + found[f"source_{pair}"] for pair in ("a", "b")}
 
 
 def wake_run(folder):
@@ -156,17 +144,13 @@ quit
     if edges.size != 2:
         raise ValueError(f"{edges.size} WAKE rises, not 2")
     delays, shares = [], []
-    for devices in tails.values():
-        active = measure.window_mean(active_waves["time"], tail_current(active_waves, devices), ACTIVE_FROM, ACTIVE_TO)
-        current = tail_current(waves, devices)
+    active_currents = wake_bench.currents(active_waves, tails)
+    for pair, current in wake_bench.currents(waves, tails).items():
+        active = measure.window_mean(active_waves["time"], active_currents[pair], ACTIVE_FROM, ACTIVE_TO)
         standby = measure.window_mean(time, current, STANDBY - 50e-9, STANDBY - 5e-9)
         shares.append(standby / active)
         delays += [measure.settle_time(time, current, active, edge, edge + WAKE_WINDOW) for edge in edges]
     return max(delays), float(np.mean(shares))
-
-
-def tail_current(waves, devices):
-    return sum(sign * waves[f"i({probe})"] for sign, probe in devices)
 
 
 def agreement_model(folder):

@@ -10,16 +10,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import deck  # noqa: E402
+from characterise import AMPLITUDE, FIN, HELD_BEFORE_LATCH, INPUT_PHASE, PERIOD  # noqa: E402
 from virta import measure, model  # noqa: E402
 
-PERIOD = 20e-9
-FIN = 29 / 64 * 50e6
-AMPLITUDE = 0.3 * 10 ** (-0.5 / 20)
-INPUT_PHASE = 0.1
 SETTLING = 3
 RECORD = 64
 CODE_AT = 10e-9
-HELD_BEFORE_LATCH = 50e-12
 DRIFT_FROM = 0.6e-9
 THERMOMETER = 31
 

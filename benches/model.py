@@ -151,14 +151,14 @@ def main():
     residual = np.array([use.thresholds(own) - measure.THRESHOLDS for use, own in zip(used, codes)])
     before = np.array([use.thresholds(own) - measure.THRESHOLDS for use, own in zip(used, untrimmed)])
 
-    # coherent records at -0.5 dBFS
-    amplitude = measure.FULL_SCALE / 2 * 10 ** (-0.5 / 20)
+    # coherent records at the converter bench's amplitude and phase
     frequency = CYCLES / RECORD * 50e6
 
     def spectra(run, items):
         jobs = []
         for use, own in items:
-            jobs += [("parameters", use), ("trim", own), ("sine", RECORD, amplitude, frequency, 0.1)]
+            sine = ("sine", RECORD, characterise.AMPLITUDE, frequency, characterise.INPUT_PHASE)
+            jobs += [("parameters", use), ("trim", own), sine]
         return [record.codes for record in run.run(jobs)]
 
     trimmed_records = sum(in_chunks(runs, spectra, list(zip(used[:WORST_OF], codes[:WORST_OF]))), [])

@@ -30,14 +30,14 @@ def subcircuit(netlist, name):
     return [line.split() for line in found[1].split("\n") if line.strip() and not line.startswith("*")]
 
 
-def tail_devices(netlist):
-    """The comparator's tail devices for each tail net, as (sign, name): PMOS from VDD with the gate on VBP.
+def tail_devices(netlist, nets=TAIL_NETS):
+    """The comparator's devices feeding each net, as (sign, name): PMOS from VDD with the gate on VBP.
 
     The names are read from the netlist that is simulated, since an extracted slice numbers
     its devices anew and may list a finger with its drain and source the other way round.
     The sign turns each device's drain current into the current flowing into the tail net.
     """
-    tails = {net: [] for net in TAIL_NETS}
+    tails = {net: [] for net in nets}
     for fields in subcircuit(netlist, "comparator"):
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
             drain, gate, source = (field.lower() for field in fields[1:4])

@@ -133,9 +133,12 @@ def parse(text, expected):
     rows = [line.split() for line in text.split("\n") if line.strip()]
     if any(len(row) != 4 for row in rows):
         raise ValueError("the model's results hold a line that is not 'job sample therm code'")
+    by_job = {}
+    for row in rows:
+        by_job.setdefault(int(row[0]), []).append(row)
     records = []
     for job, count in enumerate(expected):
-        mine = [row for row in rows if int(row[0]) == job]
+        mine = by_job.get(job, [])
         if [int(row[1]) for row in mine] != list(range(count)):
             raise ValueError(f"job {job} returned {len(mine)} samples, not {count}")
         if any(set(row[2].lower()) - set("0123456789abcdef") for row in mine):
@@ -145,7 +148,7 @@ def parse(text, expected):
         words = np.array([int(row[2], 16) for row in mine])
         therm = (words[:, None] >> np.arange(COMPARATORS)) & 1 == 1
         records.append(Record(therm, np.array([int(row[3]) for row in mine])))
-    if rows and max(int(row[0]) for row in rows) >= len(expected):
+    if by_job and max(by_job) >= len(expected):
         raise ValueError("the model returned more jobs than were asked for")
     return records
 
