@@ -88,7 +88,8 @@ def hold_run(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = {"settling": HOLD_SETTLING, "samples": HOLD_SAMPLES}
-    deck.run(deck.compose(deck.ROOT / "benches/hold_array.sp", folder, params), folder)
+    text = deck.run(deck.compose(deck.ROOT / "benches/hold_array.sp", folder, params), folder)
+    deck.check_temperature(text, float(os.environ["SIGNOFF_TEMP"]))
     waves = deck.raw(folder / "hold_array.raw")
     time = waves["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -136,7 +137,7 @@ quit
 """
     target = deck.compose(deck.ROOT / "benches/slice_wake.sp", folder)
     target.write_text(re.sub(r"(?im)^\.end\s*$", lambda _: control + ".end", target.read_text()))
-    deck.run(target, folder)
+    deck.check_temperature(deck.run(target, folder), float(os.environ["SIGNOFF_TEMP"]))
 
     active_waves, waves = deck.raw(folder / "active.raw"), deck.raw(folder / "wake.raw")
     time = waves["time"]

@@ -11,6 +11,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 ERROR = re.compile(r"^(stderr )?\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"unable to open|is not a valid|undefined parameter|too (few|many) parameters|doanalyses: .*fail",
                    re.I | re.M)
+TEMPERATURE = re.compile(rf"Doing analysis at TEMP\s*=\s*({NUMBER})")
 
 
 def inline(path, seen=()):
@@ -52,6 +53,21 @@ def run(deck, folder):
         where = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise RuntimeError(f"ngspice failed on {deck} ({where}); see {log}")
     return text
+
+
+def check_temperature(printed, expected):
+    """Raise unless ngspice reported at least one analysis and ran every one at expected degrees C.
+
+    printed is a log's text or a list of its lines.
+    """
+    text = printed if isinstance(printed, str) else "\n".join(printed)
+    found = [float(value) for value in TEMPERATURE.findall(text)]
+    if not found:
+        raise RuntimeError(f"ngspice reported no analysis temperature, where {expected:g} C was asked for")
+    wrong = [value for value in found if abs(value - expected) > 1e-3]
+    if wrong:
+        raise RuntimeError(f"ngspice ran {len(wrong)} of {len(found)} analyses at {wrong[0]:g} C, not {expected:g} C")
+    return len(found)
 
 
 def measures(text):

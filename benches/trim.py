@@ -27,17 +27,19 @@ class Slice:
         self.set_conditions(vdd, temp)
 
     def set_conditions(self, vdd, temp):
-        self.vdd = vdd
+        self.vdd, self.temp = vdd, temp
         self.session.command(f"alterparam vdd={vdd}")
-        self.session.command(f"option temp={temp}")
 
     def fires(self, code, delta):
         # alterparam takes one parameter a command
         self.session.command(f"alterparam delta={delta:.6e}")
         for bit in range(4):
             self.session.command(f"alterparam trim{bit}={code >> bit & 1}")
+
+        # reset reloads the header's .temp, so the temperature is given after it and read back
         self.session.command("reset")
-        self.session.command("run")
+        self.session.command(f"option temp={self.temp}")
+        deck.check_temperature(self.session.command("run"), self.temp)
         out = self.session.values(f"meas tran decision find v(out) at={self.decided_at}")["decision"]
         return out > self.vdd / 2
 
