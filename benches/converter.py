@@ -32,7 +32,7 @@ def edge_in_each(edges, periods):
 
 
 def read_piece(folder, count, vdd):
-    """Held samples, codes, hold drifts and thermometer margin of one piece of the record."""
+    """Held samples, codes, hold drifts, thermometer margin and comparator decisions of one piece of the record."""
     waves = deck.raw(folder / "converter.raw")
     time = waves["time"]
     held_wave = waves["v(xadc.holdp)"] - waves["v(xadc.holdn)"]
@@ -59,7 +59,11 @@ def read_piece(folder, count, vdd):
         found = measure.crossings(time, waves[f"v(xadc.therm{k})"], vdd / 2)
         changes.append(found[(found >= latch[0]) & (found <= window_end)])
     margin = measure.therm_margin(np.concatenate(changes), latch, clock_rises)
-    return held, codes, drift, margin
+
+    # each comparator's decision where the encoder takes it
+    therms = [waves[f"v(xadc.therm{k})"] for k in range(1, THERMOMETER + 1)]
+    decisions = measure.captured_decisions(time, waves["v(xadc.clk_buffered)"], therms, sampling, vdd / 2)
+    return held, codes, drift, margin, decisions
 
 
 def run_piece(folder, first, count):
@@ -97,6 +101,9 @@ def main():
     power = -supply * vdd - reference * 0.3
 
     print(f"code_errors = {measure.code_errors(codes, held)}")
+    decisions = np.concatenate([result[4] for result in results])
+    print(f"decision_errors = {measure.decision_errors(decisions, held)}")
+    print(f"comparators_judged = {measure.judged_comparators(held)}")
     print(f"power_mw = {power * 1e3:.5f}")
     print(f"hold_drift_mv = {max(result[2] for result in results) * 1e3:.4f}")
     print(f"therm_margin_ns = {min(result[3] for result in results) * 1e9:.4f}")

@@ -320,3 +320,62 @@ def sfdr_db(values, cycles):
     power = _bin_powers(samples)
     others = np.delete(power, [0, cycles])
     return _ratio_db(power[cycles], others.max())
+
+
+def captured_decisions(time, clock, outputs, sampling, level):
+    """Each output's logic state at the first falling clock edge after each sampling edge.
+
+    This is where the encoder takes the thermometer, so an output that changes only after
+    that edge is read at its old state. Returns a boolean array of one row a sample and
+    one column an output.
+    """
+    time = _samples(time, "time")
+    clock = _samples(clock, "clock")
+    sampling = _samples(sampling, "sampling")
+    if isinstance(outputs, np.ndarray) and outputs.ndim == 1:
+        raise ValueError("outputs must be a list of waveforms")
+    waves = [_samples(wave, "outputs") for wave in outputs]
+    if not waves:
+        raise ValueError("no outputs to read")
+    if any(wave.size != time.size for wave in waves) or clock.size != time.size:
+        raise ValueError("the clock and every output must have one value a time point")
+
+    falls = crossings(time, clock, level, rising=False)
+    index = np.searchsorted(falls, sampling, side="right")
+    if np.any(index >= falls.size):
+        raise ValueError("a sampling edge has no clock fall after it")
+    takes = falls[index]
+    if np.any(np.diff(takes) <= 0):
+        raise ValueError("two sampling edges share one clock fall")
+    return np.column_stack([np.interp(takes, time, wave) > level for wave in waves])
+
+
+def _decisions(decisions, held):
+    held = _samples(held, "held")
+    decisions = np.asarray(decisions)
+    if decisions.dtype != bool:
+        raise ValueError("decisions must be booleans")
+    if decisions.shape != (held.size, THRESHOLDS.size):
+        raise ValueError(f"decisions of shape {decisions.shape}, not {held.size} samples by {THRESHOLDS.size} comparators")
+    return decisions, held
+
+
+def _sides(held, guard):
+    guard = _positive(guard, "guard")
+    distance = _samples(held, "held")[:, None] - THRESHOLDS[None, :]
+    return distance > guard, distance < -guard
+
+
+def decision_errors(decisions, held, guard=LSB / 2):
+    """Comparator decisions that disagree with a held sample lying more than guard from the
+    comparator's ideal threshold; decisions nearer the threshold are not judged."""
+    decisions, held = _decisions(decisions, held)
+    above, below = _sides(held, guard)
+    return int(np.count_nonzero(above & ~decisions) + np.count_nonzero(below & decisions))
+
+
+def judged_comparators(held, guard=LSB / 2):
+    """Comparators that the held samples drive more than guard above and more than guard below
+    their ideal thresholds."""
+    above, below = _sides(held, guard)
+    return int(np.count_nonzero(above.any(axis=0) & below.any(axis=0)))
