@@ -368,7 +368,7 @@ def _sides(held, guard):
 
 def decision_errors(decisions, held, guard=LSB / 2):
     """Comparator decisions that disagree with a held sample lying more than guard from the
-    comparator's ideal threshold; decisions nearer the threshold are not judged."""
+    comparator's ideal threshold. Decisions nearer the threshold are not judged."""
     decisions, held = _decisions(decisions, held)
     above, below = _sides(held, guard)
     return int(np.count_nonzero(above & ~decisions) + np.count_nonzero(below & decisions))

@@ -1043,3 +1043,78 @@ and trim from the trim bench's 10 seeds, encoder-flow), from `make model` at typ
 crossings` was not timed as a whole. Its parts, five crossings of slice_step, track_hold, two trim
 seeds and a 5-period converter run, and two wake runs, come to about 65 min of CPU by the figures
 above.
+
+## Trim search ran at the corner's temperature
+
+The slice runs gave `option temp=` once, when the conditions changed, and then sent `reset` before
+each decision. The reset reloads the deck with the header's `.temp`, so every decision ran at the
+corner's own temperature. In the trim log of slow sample 1 all 83 analyses reported "Doing analysis
+at TEMP = -40.000000", and the production search, meant for 1.2 V and 27 C, found its codes at -40 C.
+The model's slice runs at the search condition, the DAC sweep and the wake-lead sweep share the same
+class and had the same fault.
+
+The slice now gives `option temp=` after every reset and reads back the temperature of each analysis
+that ngspice reports. A run fails when any analysis ran at another temperature or when none was
+reported. The converter's array-loaded hold run and the wake run, which stay at the corner, check their
+logs the same way. Both were run once on their own at typ with the new check, and gave a hold gain
+of 1.023 and a delay of -29 ps, as before, in 181 s of CPU together. After the fix the same log reads 47 analyses at -40 C for the offset and the unit at
+use, 26 at 27 C for the unit at search and the code, and 10 at -40 C for the residual. A one-off run of
+the composed slice deck with v(vdd) saved read 1.2 V at 27 C and 1.08 V at -40 C after the reset, so
+`alterparam vdd` survives it.
+
+`signoff sim signoff/virta.toml trim --corner slow --samples 2` on 2026-12-22, extracted slice, before
+and after the fix:
+
+| Figure | before, seed 1 | before, seed 2 | after, seed 1 | after, seed 2 |
+|---|---|---|---|---|
+| temperature of the search | -40 C | -40 C | 27 C | 27 C |
+| unit_use_mv | 1.0354 | 1.0352 | 1.0354 | 1.0352 |
+| unit_search_mv | 1.0168 | 1.0166 | 1.1531 | 1.1529 |
+| trim_code | 6 | 8 | 6 | 9 |
+| residual_mv at -40 C | 0.6552 | 0.6551 | 0.6552 | 1.2859 |
+| bench_cpu_s | 69.3 | 73.6 | 55.7 | 56.6 |
+
+The unit at search rose by 13 % and seed 2's code moved by one, which doubled its residual. The model
+bench, the DAC sweep, the wake-lead sweep and the trim bench at typ and fast were not rerun, so
+residual_offset and trimmed_inl at 27 C come from the next whole sign-off. The check reads the
+circuit's temperature only. An instance with its own `dtemp`, or a model card with a fixed
+temperature, would still run elsewhere under a correct report. No instance in the slice or the
+converter's cells sets `dtemp`.
+
+## Comparator decisions and the end levels
+
+code_errors counts codes more than 1 LSB off, so a comparator stuck at 0 or 1 passes it. The
+converter bench now reads each THERM output at the CLK_BUFFERED fall one period after its sampling
+edge, where the encoder takes it, and prints decision_errors, the decisions that disagree with the
+held sample (taken 50 ps before LATCH) when it lies more than half an LSB, 9.375 mV, from that
+comparator's ideal threshold. Code 8's unit, the memory and the drawing's systematic offset put
+correct thresholds up to about 6 mV off the ideal, so a smaller guard would flag a correct slice. An
+output that changes only after the encoder's edge is read at its previous decision and counts as an
+error. The bench also prints comparators_judged, the comparators driven more than half an LSB to each
+side by the record. Row decision_errors holds the count to 0 at every corner.
+
+The record's peaks lie only about 1.4 mV past comparators 1 and 31, so the record never judges them.
+The end-levels bench (benches/end_levels.sp with benches/end_levels_post.py) runs the whole converter
+on transistors from the converter's fixture with its held input alternating between +0.295 V and
+-0.295 V differential, two settling periods and then four samples, and reads the decisions as the
+converter bench does. Every comparator flips every period, so a stuck, inverted or late output fails.
+Rows end_level_errors (0) and end_levels_judged (31) hold it at every corner.
+
+| Run, 2026-12-22, typ | decision_errors | comparators_judged | code_errors | CPU |
+|---|---|---|---|---|
+| `signoff sim benches/crossings/crossings.toml converter_short --corner typ`, 5 samples | 0 | 24 | 0 | 130 s of ngspice |
+| `signoff sim signoff/virta.toml end_levels --corner typ` | 0 | 31 | not read | 107.6 s of analysis |
+
+The end levels held +299.48, -298.07, +299.46 and -298.00 mV, 16.8 mV past comparators 1 and 31.
+With the fast corner's hold gain of 0.998 the margin is about 13 mV. In the short record one decision
+disagreed with the ideal, comparator 27 on a sample 1.19 mV above its threshold, inside the guard and
+not counted. Replaying the end levels' own waveforms gave 2 errors with THERM31 forced low and 2 with
+THERM1 forced high, and none with THERM31 delayed by up to 13 ns, since its latest change came 14.8 ns
+before the encoder's edge. The bench took 114 s of wall time, against 1,252 s of CPU for the
+staircase. It was not run at slow or fast, where the short converter runs took less CPU than at typ.
+
+The end levels drive comparators 2 to 30 by 35 mV to 300 mV, so a middle comparator with a gross
+offset, or with no preamplifier gain at all, still passes them. decision_errors on the record judges
+comparators 2 to 30 within half an LSB, and residual_offset and preamp_at_latch cover the offset and
+gain of slices 1, 16 and 31. A threshold error of comparator 1 or 31 between half an LSB and the end
+levels' margin of 13 to 17 mV is judged only by the staircase, at typ.
