@@ -57,18 +57,20 @@ def main():
             raise BenchError(f"{path} is missing")
 
     bench, bench_text = simulate(folder, "bench", "encoder_bench", bench_sources,
-                                 ["checks", "bubbled_periods", "failures"])
+                                 ["checks", "bubbled_periods", "unresolved_captures", "unresolved_failures", "failures"])
     reset, _ = simulate(folder, "reset_test", "encoder_reset_test", reset_sources,
                         ["checks", "unknown_outputs", "failures"])
-    if bench["checks"] == 0 or bench["bubbled_periods"] == 0 or reset["checks"] == 0:
+    if min(bench["checks"], bench["bubbled_periods"], bench["unresolved_captures"], reset["checks"]) == 0:
         raise BenchError("a bench checked nothing")
 
     for line in bench_text.splitlines():
-        if line.startswith("mismatch"):
+        if line.startswith(("mismatch", "unresolved THERM")):
             print(line)
     print(f"icarus_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.2f}")
     print(f"checked_codes = {bench['checks']}")
     print(f"bubbled_periods = {bench['bubbled_periods']}")
+    print(f"unresolved_captures = {bench['unresolved_captures']}")
+    print(f"unresolved_failures = {bench['unresolved_failures']}")
     # wrong known codes of the reset test count among the failures
     print(f"failures = {bench['failures'] + reset['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")

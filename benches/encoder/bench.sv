@@ -9,6 +9,7 @@ module encoder_bench;
     localparam int  RESET_PERIODS = 2;
     localparam int  RANDOM_PERIODS = 600;
     localparam int  REPORTED_MISMATCHES = 20;
+    localparam int  REPORTED_CAPTURES = 20;
 
     typedef enum {CLEAN, LONE_ABOVE, LONE_BELOW, NEXT_ABOVE, NEXT_BELOW} bubble_kind;
 
@@ -25,6 +26,8 @@ module encoder_bench;
     logic [123:0] trim = {31{4'd8}};
     logic [30:0]  therm;
     logic [30:0]  bubble = '0;
+    logic [30:0]  driven = '0;
+    bit           direct = 1'b0;
     logic [4:0]   model_code;
     logic [4:0]   code;
 
@@ -33,6 +36,8 @@ module encoder_bench;
     int     failures = 0;
     int     checks = 0;
     int     bubbled = 0;
+    int     captures = 0;
+    int     capture_failures = 0;
 
     bit         previous_checked = 1'b0;
     int         previous_level;
@@ -56,7 +61,7 @@ module encoder_bench;
     encoder dut (
         .CLK   (clk),
         .RST_N (reset_n),
-        .THERM (therm ^ bubble),
+        .THERM (direct ? driven : therm ^ bubble),
         .CODE  (code)
     );
 
@@ -164,6 +169,55 @@ module encoder_bench;
         period++;
     endtask
 
+    function automatic logic [30:0] thermometer(input int level);
+        for (int k = 0; k < 31; k++) begin
+            thermometer[k] = k < level;
+        end
+    endfunction
+
+    // known register inputs with the unknown ones set from the bits of one combination
+    function automatic logic [4:0] captured(input logic [4:0] inputs, input logic [4:0] unknown, input int combination);
+        int next = 0;
+        captured = inputs;
+        for (int b = 0; b < 5; b++) begin
+            if (unknown[b]) begin
+                captured[b] = (combination >> next) & 1;
+                next++;
+            end
+        end
+    endfunction
+
+    // unresolved comparator at the register edge
+    // THERM holds the code's thermometer with one bit unknown through the edge. Each register bit
+    // whose input that leaves unknown may capture either value on its own, so every combination of
+    // them is captured, and each must give a code within 1 LSB of the thermometer's.
+    task automatic unresolved(input int target, input int unknown_bit);
+        logic [4:0] inputs;
+        logic [4:0] unknown;
+        logic [4:0] value;
+
+        driven = thermometer(target);
+        driven[unknown_bit] = 1'bx;
+        #1;
+        inputs = dut.binary;
+        for (int b = 0; b < 5; b++) unknown[b] = $isunknown(inputs[b]);
+
+        // the register is CODE itself, so each capture is the code
+        for (int combination = 0; combination < 1 << $countones(unknown); combination++) begin
+            value = captured(inputs, unknown, combination);
+            captures++;
+            if (value > target + 1 || value + 1 < target) begin
+                capture_failures++;
+                if (capture_failures <= REPORTED_CAPTURES) begin
+                    $display("unresolved THERM bit %0d at code %0d: register inputs %b, captured code %0d",
+                             unknown_bit + 1, target, inputs, value);
+                end
+            end
+        end
+        @(posedge clk);
+        #1;
+    endtask
+
     // every code with every bubble, then random periods
     initial begin
         bubble_kind kind;
@@ -191,9 +245,17 @@ module encoder_bench;
         end
         check_previous();
 
+        // every code with each THERM bit unresolved
+        direct = 1'b1;
+        for (target = 0; target < 32; target++) begin
+            for (int unknown_bit = 0; unknown_bit < 31; unknown_bit++) unresolved(target, unknown_bit);
+        end
+
         $display("checks = %0d", checks);
         $display("bubbled_periods = %0d", bubbled);
-        $display("failures = %0d", failures);
+        $display("unresolved_captures = %0d", captures);
+        $display("unresolved_failures = %0d", capture_failures);
+        $display("failures = %0d", failures + capture_failures);
         $finish;
     end
 
