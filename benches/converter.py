@@ -15,6 +15,8 @@ from virta import measure, model  # noqa: E402
 
 SETTLING = 3
 RECORD = 64
+# a sample's code is registered at the CLK rise two periods after its own and read 10 ns later
+CODE_PERIODS = 2
 CODE_AT = 10e-9
 DRIFT_FROM = 0.6e-9
 THERMOMETER = 31
@@ -41,9 +43,8 @@ def read_piece(folder, count, vdd):
     sampling = edge_in_each(measure.crossings(time, waves["v(xadc.clk_buffered)"], vdd / 2, rising=False), periods)
     latch_rises = measure.crossings(time, waves["v(xadc.latch_buffered)"], vdd / 2, rising=True)
     latch = edge_in_each(latch_rises, periods)
-    clock_rises = measure.crossings(time, waves["v(xadc.clk_buffered)"], vdd / 2, rising=True)
 
-    code_times = (periods + 1) * PERIOD + CODE_AT
+    code_times = (periods + CODE_PERIODS) * PERIOD + CODE_AT
     if code_times[-1] > time[-1]:
         raise ValueError(f"{folder} ends at {time[-1]:.4g} s, before the last code")
     bits = [waves[f"v(code{bit})"] for bit in range(5)]
@@ -58,7 +59,7 @@ def read_piece(folder, count, vdd):
     for k in range(1, THERMOMETER + 1):
         found = measure.crossings(time, waves[f"v(xadc.therm{k})"], vdd / 2)
         changes.append(found[(found >= latch[0]) & (found <= window_end)])
-    margin = measure.therm_margin(np.concatenate(changes), latch, clock_rises)
+    margin = measure.therm_margin(time, waves["v(xadc.clk_buffered)"], vdd / 2, np.concatenate(changes), latch)
     return held, codes, drift, margin
 
 

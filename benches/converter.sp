@@ -8,8 +8,8 @@ virta converter, 64-sample coherent record at 29/64 of fs
 .param first_index=0 samples=64
 .param first_sample={3*period + 10.05n}
 .param phase={360*(0.1/(2*3.14159265358979) + fin*first_index*period - fin*first_sample)}
-* the last code is registered at the CLK rise after its sample and read 10 ns later
-.param stop={(samples + 3)*period + 12n}
+* the last code is registered at the second CLK rise after its sample and read 10 ns later
+.param stop={(samples + 4)*period + 12n}
 
 * input through 50 ohm
 vinp inp_source 0 sin(0.15 {amplitude/2} {fin} 0 0 {phase})

@@ -3,6 +3,7 @@ virta staircase through every code
 .include converter_fixture.sp
 
 .param period=20n lsb=18.75m
+* the last level's code is registered at the second CLK rise after its sample, 740 ns, and read at 750 ns
 .param stop={37*period + 12n}
 
 * staircase through 50 ohm

@@ -73,11 +73,17 @@ module model_bench;
     endtask
 
     // codes of each sample
-    // sample n is taken in period n, decided in it, and registered at the next CLK rise
+    // sample n is taken in period n and decided in it, its gray code is registered at the CLK fall of
+    // period n + 1 and its code at the CLK rise of period n + 2, so the job runs one period longer
+    // than its samples
     task automatic record(input int job, input int count, input int file);
-        for (int n = 0; n < count; n++) begin
-            #(THERM_AT - INPUT_AT) $fwrite(file, "%0d %0d %h", job, n, therm);
-            #(PERIOD - THERM_AT + INPUT_AT) $fwrite(file, " %0d\n", code);
+        logic [30:0] decided [];
+        decided = new[count];
+        for (int n = 0; n <= count; n++) begin
+            #(THERM_AT - INPUT_AT);
+            if (n < count) decided[n] = therm;
+            #(PERIOD - THERM_AT + INPUT_AT);
+            if (n > 0) $fwrite(file, "%0d %0d %h %0d\n", job, n - 1, decided[n - 1], code);
         end
     endtask
 

@@ -9,12 +9,16 @@ module encoder (
 
     logic [32:0] padded;
     logic [30:0] corrected;
-    logic [30:0] top;
+    logic [4:0]  gray;
+    logic [4:0]  gray_registered;
     logic [4:0]  binary;
 
-    function automatic logic [30:0] weight_mask(input int position);
+    // thermometer bits of one gray bit
+    // comparator k (1 to 31) toggles gray bit b when k is an odd multiple of 2**b, so each
+    // corrected bit reaches one gray bit only
+    function automatic logic [30:0] gray_mask(input int position);
         for (int k = 0; k < 31; k++) begin
-            weight_mask[k] = ((k + 1) >> position) % 2 == 1;
+            gray_mask[k] = ((k + 1) >> position) % 2 == 1 && (k + 1) % (1 << position) == 0;
         end
     endfunction
 
@@ -24,13 +28,26 @@ module encoder (
                      | (padded[31:1] & padded[32:2])
                      | (padded[30:0] & padded[32:2]);
 
-    // thermometer to one-hot
-    assign top = corrected & ~{1'b0, corrected[30:1]};
-
-    // one-hot to binary
+    // thermometer to gray
     for (genvar b = 0; b < 5; b++) begin : weight
-        localparam logic [30:0] MASK = weight_mask(b);
-        assign binary[b] = |(top & MASK);
+        localparam logic [30:0] MASK = gray_mask(b);
+        assign gray[b] = ^(corrected & MASK);
+    end
+
+    // gray register
+    // THERM is taken on the CLK fall after the one that sampled it, which leaves the comparators'
+    // latches more than 10 ns after LATCH to resolve
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            gray_registered <= '0;
+        end else begin
+            gray_registered <= gray;
+        end
+    end
+
+    // gray to binary
+    for (genvar b = 0; b < 5; b++) begin : prefix
+        assign binary[b] = ^gray_registered[4:b];
     end
 
     // output register

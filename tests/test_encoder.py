@@ -54,7 +54,7 @@ def test_codes_after_each_edge(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     assert VVP.is_file(), f"{VVP} is missing, run make build/encoder.vvp"
     expected, reset_falls = read_vectors()
-    assert len(expected) == 50
+    assert len(expected) == 51
 
     time, bits = run_deck(tmp_path)
 

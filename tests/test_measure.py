@@ -274,28 +274,54 @@ def test_hold_drift_takes_the_largest_window_in_either_order(order):
     assert hold_drift(time, held, starts, ends) == pytest.approx(7.2e-4, rel=1e-6)
 
 
+def clock_wave(periods=3, period=20e-9, edge=0.1e-9, vdd=1.2):
+    """CLK high for the first half of each period, with linear edges centred on each half."""
+    time, value = [0.0], [vdd]
+    for n in range(periods):
+        start = n * period
+        if n:
+            time += [start - edge / 2, start + edge / 2]
+            value += [0.0, vdd]
+        time += [start + period / 2 - edge / 2, start + period / 2 + edge / 2]
+        value += [vdd, 0.0]
+    time.append(periods * period)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_therm_margin_takes_the_latest_change_in_either_order(order):
-    latch = [13e-9, 33e-9]
-    clock = [20e-9, 40e-9]
-    changes = np.array([14e-9, 37.5e-9])[list(order)]
-    assert therm_margin(changes, latch, clock) == pytest.approx(2.5e-9)
+    time, clock = clock_wave()
+    changes = np.array([17.93e-9, 34.6e-9])[list(order)]
+    # taken at the falls at 30 ns and 50 ns, 12.07 ns and 15.4 ns later
+    assert therm_margin(time, clock, 0.6, changes, [13.5e-9, 33.5e-9]) == pytest.approx(12.07e-9, abs=1e-13)
 
 
-def test_a_change_after_its_clock_rise_gives_a_negative_margin():
-    assert therm_margin([20.5e-9], [13e-9, 33e-9], [20e-9, 40e-9]) == pytest.approx(-0.5e-9)
+def test_a_change_after_the_fall_that_takes_it_gives_a_negative_margin():
+    time, clock = clock_wave()
+    assert therm_margin(time, clock, 0.6, [30.5e-9], [13.5e-9, 33.5e-9]) == pytest.approx(-0.5e-9, abs=1e-13)
 
 
-@pytest.mark.parametrize("changes, latch, clock", [
-    ([12e-9], [13e-9], [20e-9]),
-    ([14e-9], [13e-9], [10e-9]),
-    ([], [13e-9], [20e-9]),
-    ([float("nan")], [13e-9], [20e-9]),
-    (["14n"], [13e-9], [20e-9]),
+@pytest.mark.parametrize("changes, latch", [
+    ([12e-9], [13.5e-9]),
+    ([54e-9], [53.5e-9]),
+    ([], [13.5e-9]),
+    ([float("nan")], [13.5e-9]),
+    (["14n"], [13.5e-9]),
+    ([14e-9], []),
 ])
-def test_garbled_margins_fail(changes, latch, clock):
+def test_garbled_margins_fail(changes, latch):
+    time, clock = clock_wave()
     with pytest.raises(ValueError):
-        therm_margin(changes, latch, clock)
+        therm_margin(time, clock, 0.6, changes, latch)
+
+
+def test_a_garbled_clock_fails_the_margin():
+    time, clock = clock_wave()
+    with pytest.raises(ValueError):
+        therm_margin(time[::-1], clock, 0.6, [14e-9], [13.5e-9])
+    with pytest.raises(ValueError):
+        therm_margin(time, clock[:-1], 0.6, [14e-9], [13.5e-9])
 
 
 @pytest.mark.parametrize("time, held, starts, ends", [

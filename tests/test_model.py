@@ -62,6 +62,17 @@ def test_a_larger_step_at_use_leaves_the_expected_residual(run):
     assert residual[20] == pytest.approx(-5.6e-3 + 6.0e-3, abs=measure.LSB / 128)
 
 
+def test_each_code_belongs_to_its_own_sample(run):
+    # code centres in an order whose neighbours differ, in two jobs back to back
+    order = (7 * np.arange(32)) % 32
+    levels = (order - 15.5) * measure.LSB
+    first, second = run.run([("levels", levels), ("levels", levels[::-1])])
+    assert list(first.codes) == list(order)
+    assert list(second.codes) == list(order[::-1])
+    assert list(first.therm.sum(axis=1)) == list(order)
+    assert list(second.therm.sum(axis=1)) == list(order[::-1])
+
+
 @pytest.mark.parametrize("delay", [150e-12, -150e-12])
 def test_hold_gain_and_delay_of_a_sine(run, delay):
     frequency = 29 / 64 * 50e6

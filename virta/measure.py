@@ -195,23 +195,23 @@ def hold_drift(time, held, starts, ends):
     return float(np.max(np.abs(np.interp(ends, time, held) - np.interp(starts, time, held))))
 
 
-def therm_margin(changes, latch_rises, clock_rises):
-    """Shortest time from a thermometer output's change to the clock rise that registers it.
+def therm_margin(time, clock, level, changes, latch_rises):
+    """Shortest time from a thermometer output's change to the CLK fall that takes it into the encoder.
 
-    A change belongs to the decision of the latest LATCH rise before it, and that
-    decision is registered by the first clock rise after the LATCH rise, so a
-    change that comes after its clock rise gives a negative margin.
+    A change belongs to the decision of the latest LATCH rise before it, and the encoder takes that
+    decision on the first CLK fall after the LATCH rise, so a change after that fall gives a negative
+    margin. The falls are where clock passes level downwards.
     """
+    falls = crossings(time, clock, level, rising=False)
     changes = _samples(changes, "changes")
     latch_rises = np.sort(_samples(latch_rises, "latch_rises"))
-    clock_rises = np.sort(_samples(clock_rises, "clock_rises"))
     decision = np.searchsorted(latch_rises, changes, side="right") - 1
     if np.any(decision < 0):
         raise ValueError("a change comes before the first LATCH rise")
-    register = np.searchsorted(clock_rises, latch_rises[decision], side="right")
-    if np.any(register >= clock_rises.size):
-        raise ValueError("a decision has no clock rise after it")
-    return float(np.min(clock_rises[register] - changes))
+    taken = np.searchsorted(falls, latch_rises[decision], side="right")
+    if np.any(taken >= falls.size):
+        raise ValueError("a decision has no CLK fall after it")
+    return float(np.min(falls[taken] - changes))
 
 
 def window_mean(time, values, start, stop):

@@ -8,6 +8,8 @@ module encoder_bench;
     localparam real LEVEL_SPREAD = 0.2;
     localparam int  RESET_PERIODS = 2;
     localparam int  RANDOM_PERIODS = 600;
+    localparam int  LATENCY = 2;
+    localparam int  PERIODS = 2048;
     localparam int  REPORTED_MISMATCHES = 20;
     localparam int  REPORTED_CAPTURES = 20;
 
@@ -28,6 +30,8 @@ module encoder_bench;
     logic [30:0]  bubble = '0;
     logic [30:0]  driven = '0;
     bit           direct = 1'b0;
+    bit           unsettled = 1'b0;
+    logic [4:0]   forced_capture;
     logic [4:0]   model_code;
     logic [4:0]   code;
 
@@ -39,10 +43,10 @@ module encoder_bench;
     int     captures = 0;
     int     capture_failures = 0;
 
-    bit         previous_checked = 1'b0;
-    int         previous_level;
-    int         previous_expected;
-    bubble_kind previous_kind;
+    bit         counted [PERIODS];
+    int         level_of [PERIODS];
+    int         expected_of [PERIODS];
+    bubble_kind kind_of [PERIODS];
 
     flash_adc_model model (
         .CLK   (clk),
@@ -61,7 +65,7 @@ module encoder_bench;
     encoder dut (
         .CLK   (clk),
         .RST_N (reset_n),
-        .THERM (direct ? driven : therm ^ bubble),
+        .THERM (direct ? driven : unsettled ? 31'bx : therm ^ bubble),
         .CODE  (code)
     );
 
@@ -82,6 +86,18 @@ module encoder_bench;
         #13.5 latch = 1'b1;
         #4 latch = 1'b0;
         #2.5;
+    end
+
+    // late decisions
+    // every decision stays unknown from LATCH's rise until 5 ns after the next CLK rise, so that a
+    // register taking THERM on that rise would capture it unresolved
+    initial begin
+        #13.5;
+        forever begin
+            unsettled = 1'b1;
+            #11.5 unsettled = 1'b0;
+            #8.5;
+        end
     end
 
     // ideal quantisation
@@ -124,28 +140,33 @@ module encoder_bench;
         return kind == CLEAN || (bit_index >= 0 && bit_index <= 30);
     endfunction
 
-    // registered code of the previous period
-    task automatic check_previous();
-        if (previous_checked) begin
+    // registered code of the period LATENCY before this one
+    task automatic check_registered();
+        int         sample = period - LATENCY;
+        bubble_kind kind;
+        if (sample >= 0 && counted[sample]) begin
+            kind = kind_of[sample];
             checks++;
-            if (code !== 5'(previous_expected)) begin
+            if (code !== 5'(expected_of[sample])) begin
                 failures++;
                 if (failures <= REPORTED_MISMATCHES) begin
                     $display("mismatch in period %0d: level code %0d, bubble %s, expected %0d, registered %b",
-                             period - 1, previous_level, previous_kind.name(), previous_expected, code);
+                             sample, level_of[sample], kind.name(), expected_of[sample], code);
                 end
             end
         end
     endtask
 
     // one period
-    // each period starts 1 ns after the CLK rise, where the code of the one before is read. The input
-    // is set while CLK is high, and the bubble after the sampling edge and before LATCH.
+    // each period starts 1 ns after the CLK rise, where the code of the period LATENCY before is read.
+    // The input is set while CLK is high, and the bubble after the sampling edge and before LATCH. The
+    // bubble stays until the same time of the next period, past the CLK fall that takes THERM.
     task automatic convert(input int target, input bubble_kind kind);
         real differential;
         int  level;
 
-        check_previous();
+        if (period >= PERIODS) $fatal(1, "more than %0d periods", PERIODS);
+        check_registered();
 
         #1;
         differential = (target - 15.5 + random_spread()) * LSB;
@@ -162,11 +183,19 @@ module encoder_bench;
         end
 
         #9;
-        previous_checked = reset_n === 1'b1;
-        previous_level = level;
-        previous_kind = kind;
-        previous_expected = bubbled_code(kind, level);
+        counted[period] = reset_n === 1'b1;
+        level_of[period] = level;
+        kind_of[period] = kind;
+        expected_of[period] = bubbled_code(kind, level);
         period++;
+    endtask
+
+    task automatic drain();
+        repeat (LATENCY) begin
+            check_registered();
+            #20;
+            period++;
+        end
     endtask
 
     function automatic logic [30:0] thermometer(input int level);
@@ -188,34 +217,37 @@ module encoder_bench;
     endfunction
 
     // unresolved comparator at the register edge
-    // THERM holds the code's thermometer with one bit unknown through the edge. Each register bit
-    // whose input that leaves unknown may capture either value on its own, so every combination of
-    // them is captured, and each must give a code within 1 LSB of the thermometer's.
+    // THERM holds the code's thermometer with one bit unknown through the CLK fall. Each gray register
+    // bit whose input that leaves unknown may capture either value on its own, so every combination
+    // of them is forced into the register in a period of its own, and each must give a code within
+    // 1 LSB of the thermometer's at the next CLK rise. The task starts and ends 1 ns after a rise.
     task automatic unresolved(input int target, input int unknown_bit);
         logic [4:0] inputs;
         logic [4:0] unknown;
-        logic [4:0] value;
 
         driven = thermometer(target);
         driven[unknown_bit] = 1'bx;
         #1;
-        inputs = dut.binary;
+        inputs = dut.gray;
         for (int b = 0; b < 5; b++) unknown[b] = $isunknown(inputs[b]);
 
-        // the register is CODE itself, so each capture is the code
         for (int combination = 0; combination < 1 << $countones(unknown); combination++) begin
-            value = captured(inputs, unknown, combination);
+            @(negedge clk);
+            #1;
+            forced_capture = captured(inputs, unknown, combination);
+            force dut.gray_registered = forced_capture;
+            @(posedge clk);
+            #1;
             captures++;
-            if (value > target + 1 || value + 1 < target) begin
+            if ($isunknown(code) || code > target + 1 || code + 1 < target) begin
                 capture_failures++;
                 if (capture_failures <= REPORTED_CAPTURES) begin
-                    $display("unresolved THERM bit %0d at code %0d: register inputs %b, captured code %0d",
-                             unknown_bit + 1, target, inputs, value);
+                    $display("unresolved THERM bit %0d at code %0d: register inputs %b, captured %b, code %b",
+                             unknown_bit + 1, target, inputs, forced_capture, code);
                 end
             end
+            release dut.gray_registered;
         end
-        @(posedge clk);
-        #1;
     endtask
 
     // every code with every bubble, then random periods
@@ -243,7 +275,7 @@ module encoder_bench;
             kind = bubble_kind'($unsigned($random(seed)) % 5);
             convert(target, fits(kind, target) ? kind : CLEAN);
         end
-        check_previous();
+        drain();
 
         // every code with each THERM bit unresolved
         direct = 1'b1;

@@ -103,13 +103,21 @@ module encoder_reset_test;
         in_reset = 1'b0;
 
         // codes after release
+        // THERM is taken on the first CLK fall after release and reaches CODE on the rise after it. A
+        // rise ahead of that fall registers the cleared gray register.
         #0.5 expect_code(5'd0, "after release");
+        if (clk === 1'b0) begin
+            @(posedge clk);
+            #1 expect_code(5'd0, "at the rise before the first fall after release");
+        end
+        @(negedge clk);
         @(posedge clk);
-        #1 expect_code(5'(level), "at the first edge after release");
+        #1 expect_code(5'(level), "at the first code after release");
         level = random_below(32);
         therm = thermometer(level);
+        @(negedge clk);
         @(posedge clk);
-        #1 expect_code(5'(level), "at the second edge after release");
+        #1 expect_code(5'(level), "at the second code after release");
         scramble = 1'b1;
     endtask
 

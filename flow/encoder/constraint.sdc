@@ -11,12 +11,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # thermometer
-# the converter bench measured the latest THERM change 2.07 ns before the CLK rise that registers
-# it, at slow (therm_margin_ns, clean-clone CI run of 2026-12-21). THERM therefore arrives 17.93 ns
-# after the CLK rise before it, and the registers' setup is judged against that arrival. No decision
-# moves THERM before LATCH rises at 13.5 ns.
-set_input_delay -max 17.93 -clock clock [get_ports {THERM[*]}]
-set_input_delay -min 13.5 -clock clock [get_ports {THERM[*]}]
+# the gray register takes THERM on the CLK fall after the one that sampled it, so its delays are given
+# against the falling edge. The latest THERM change that the converter bench measured at slow came
+# 17.93 ns after the period's start (2.07 ns before the CLK rise, clean-clone CI run of 2026-12-21),
+# 7.93 ns after the fall before it. No decision moves THERM before LATCH rises at 13.5 ns, 3.5 ns after
+# that fall, which bounds the hold check against the fall that takes the previous decision.
+set_input_delay -clock_fall -max 7.93 -clock clock [get_ports {THERM[*]}]
+set_input_delay -clock_fall -min 3.5 -clock clock [get_ports {THERM[*]}]
 
 # reset and code, from and to registers on CLK in the host
 set_input_delay -max 4.0 -clock clock [get_ports RST_N]

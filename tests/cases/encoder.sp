@@ -34,7 +34,7 @@ xencoder clk rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 1000n
+tran 50p 1040n
 wrdata encoder_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end
