@@ -28,6 +28,14 @@ rinn inn_source inn 50
 .meas tran reference_current avg i(vrefp) from={3*period} to={(samples + 3)*period}
 
 .control
+* the encoder's compiled file, linked into the run folder under a lower-case name (spice/encoder.sp)
+* a run whose Icarus image is missing hangs at its end, so the deck stops before the run
+shell ln -sf "$ROOT/build/encoder.vvp" encoder.vvp
+let encoder_found = `find . -maxdepth 1 -name encoder.vvp -xtype f | wc -l`
+if encoder_found = 0
+  echo "error: $ROOT/build/encoder.vvp is missing, make build/encoder.vvp builds it"
+  quit 1
+end
 * the encoder's XSPICE devices cut trtol to 1 for the whole circuit, so the default is restored
 set xtrtol=7
 run

@@ -32,6 +32,8 @@ acode [bit4 bit3 bit2 bit1 bit0]
 + [%vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)] output_bridge
 
 .model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder.vvp"] delay=100p
+* ngspice lowercases the strings of sim_args, so a path holding capital letters is lost. Each deck
+* that holds the encoder links build/encoder.vvp into its run folder under this name before it runs.
+.model encoder_logic d_cosim simulation="ivlng" sim_args=["encoder.vvp"] delay=100p
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 .ends encoder_cosim

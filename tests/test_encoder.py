@@ -32,20 +32,21 @@ def read_vectors():
     return expected, reset_falls
 
 
-def run_deck(directory):
+def run_deck(directory, build=ROOT / "build"):
+    """Run the vector deck in directory, with the encoder linked from build. Returns ngspice's exit code and log."""
     include = directory / "encoder.sp"
     include.write_text((ROOT / "spice" / "encoder.sp").read_text().replace("$ROOT", str(ROOT)))
 
     deck = (CASES / "encoder.sp").read_text()
-    deck = deck.replace("$ROOT/spice/encoder.sp", str(include)).replace("$ROOT", str(ROOT))
-    (directory / "deck.sp").write_text(deck)
+    deck = deck.replace("$ROOT/spice/encoder.sp", str(include)).replace("$ROOT/build", str(build))
+    (directory / "deck.sp").write_text(deck.replace("$ROOT", str(ROOT)))
 
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory,
                             capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    assert "d_cosim failed" not in log and "Cannot open" not in log, log[-3000:]
+    return result.returncode, result.stdout + result.stderr
 
+
+def codes(directory):
     table = np.loadtxt(directory / "encoder_codes.txt", skiprows=1)
     return table[:, 0], table[:, 1:6]
 
@@ -56,7 +57,10 @@ def test_codes_after_each_edge(tmp_path):
     expected, reset_falls = read_vectors()
     assert len(expected) == 51
 
-    time, bits = run_deck(tmp_path)
+    exit_code, log = run_deck(tmp_path)
+    assert exit_code == 0, log[-3000:]
+    assert not re.search(r"error|unable to open|cannot open|d_cosim failed|mismatched", log, re.I), log[-3000:]
+    time, bits = codes(tmp_path)
 
     # levels and codes
     failures = []
@@ -76,3 +80,15 @@ def test_codes_after_each_edge(tmp_path):
             after_edge = (when % PERIOD) < 1e-9
             after_reset = any(0 <= when - fall < 1e-9 for fall in reset_falls)
             assert after_edge or after_reset, (b, when)
+
+
+def test_a_missing_encoder_is_named(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    empty = tmp_path / "Empty" / "build"
+    empty.mkdir(parents=True)
+    run = tmp_path / "run"
+    run.mkdir()
+
+    exit_code, log = run_deck(run, build=empty)
+    assert exit_code != 0
+    assert f"error: {empty}/encoder.vvp is missing, make build/encoder.vvp builds it".lower() in log.lower(), log[-3000:]

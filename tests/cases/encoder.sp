@@ -32,6 +32,14 @@ xencoder clk rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + encoder_cosim
 
 .control
+* the encoder's compiled file, linked into the run folder under a lower-case name (spice/encoder.sp)
+* a run whose Icarus image is missing hangs at its end, so the deck stops before the run
+shell ln -sf "$ROOT/build/encoder.vvp" encoder.vvp
+let encoder_found = `find . -maxdepth 1 -name encoder.vvp -xtype f | wc -l`
+if encoder_found = 0
+  echo "error: $ROOT/build/encoder.vvp is missing, make build/encoder.vvp builds it"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 tran 50p 1040n
