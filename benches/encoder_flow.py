@@ -68,10 +68,11 @@ def main():
                  "report.log", environment)
     setup = {corner: figure(report, f"setup_slack_{corner}_ns") for corner in ("slow", "fast")}
     hold = {corner: figure(report, f"hold_slack_{corner}_ns") for corner in ("slow", "fast")}
+    therm = {name: figure(report, f"therm_{name}_slack_ns") for name in ("setup", "hold")}
     power = figure(report, "power_typical_w")
 
     # OpenSTA gives an infinite slack where no path is timed
-    for slack in (*setup.values(), *hold.values()):
+    for slack in (*setup.values(), *hold.values(), *therm.values()):
         if not -PERIOD_NS < slack < PERIOD_NS:
             raise FlowError(f"a worst slack of {slack} ns means that no path was timed, see {folder / 'report.log'}")
     if not power > 0:
@@ -83,6 +84,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    print(f"therm_setup_slack_ns = {therm['setup']:.4f}")
+    print(f"therm_hold_slack_ns = {therm['hold']:.4f}")
     print(f"route_violations = {int(violations)}")
     print(f"power_mw = {power * 1e3:.5f}")
 

@@ -13,12 +13,12 @@ module encoder (
     logic [4:0]  gray_registered;
     logic [4:0]  binary;
 
-    // thermometer bits of one gray bit
-    // comparator k (1 to 31) toggles gray bit b when k is an odd multiple of 2**b, so each
-    // corrected bit reaches one gray bit only
-    function automatic logic [30:0] gray_mask(input int position);
+    // rising thermometer bits of one gray bit
+    // gray bit b is high from comparator (4m + 1) * 2**b up to, not including, comparator
+    // (4m + 3) * 2**b, so each corrected bit reaches one gray bit only
+    function automatic logic [30:0] rise_mask(input int position);
         for (int k = 0; k < 31; k++) begin
-            gray_mask[k] = ((k + 1) >> position) % 2 == 1 && (k + 1) % (1 << position) == 0;
+            rise_mask[k] = (k + 1) % (4 << position) == (1 << position);
         end
     endfunction
 
@@ -30,8 +30,8 @@ module encoder (
 
     // thermometer to gray
     for (genvar b = 0; b < 5; b++) begin : weight
-        localparam logic [30:0] MASK = gray_mask(b);
-        assign gray[b] = ^(corrected & MASK);
+        localparam logic [30:0] MASK = rise_mask(b);
+        assign gray[b] = |(corrected & ~(corrected >> (2 << b)) & MASK);
     end
 
     // gray register

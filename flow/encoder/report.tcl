@@ -19,6 +19,18 @@ foreach corner {slow fast} {
     puts "hold_slack_${corner}_ns = [format %.4f [worst_slack -corner $corner -min]]"
 }
 
+# thermometer paths, worst of both corners
+# the report stops where no THERM path is timed
+report_checks -from [get_ports {THERM[*]}] -corner slow -path_delay max -format full_clock_expanded -digits 3
+report_checks -from [get_ports {THERM[*]}] -corner fast -path_delay min -format full_clock_expanded -digits 3
+foreach {delay name} {max setup min hold} {
+    set paths [find_timing_paths -from [get_ports {THERM[*]}] -path_delay $delay]
+    if {[llength $paths] == 0} {
+        error "no THERM path is timed for $name"
+    }
+    puts "therm_${name}_slack_ns = [format %.4f [get_property [lindex $paths 0] slack]]"
+}
+
 # power at typical
 # the THERM bits toggle in 0.61 of the periods on average over the sndr record, a sine 0.5 dB below
 # full scale at 29/64 of the sample rate, and RST_N stays high.
