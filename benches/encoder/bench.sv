@@ -190,6 +190,7 @@ module encoder_bench;
         period++;
     endtask
 
+    // codes still in the registers after the last period
     task automatic drain();
         repeat (LATENCY) begin
             check_registered();

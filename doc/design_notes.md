@@ -1043,3 +1043,108 @@ and trim from the trim bench's 10 seeds, encoder-flow), from `make model` at typ
 crossings` was not timed as a whole. Its parts, five crossings of slice_step, track_hold, two trim
 seeds and a 5-period converter run, and two wake runs, come to about 65 min of CPU by the figures
 above.
+
+## Unresolved comparator at the encoder
+
+A decision within microvolts of a threshold can still be unresolved when the encoder takes THERM. At
+slow the latest decision node of a 0.1 mV sweep crossed at 17.62 ns and the SR latch's output at 18.32
+ns, with LATCH falling at 17.5 ns and the code registered at 20 ns. The encoder then turned the
+corrected thermometer into a one-hot word and ORed it into binary, so one comparator still moving
+reached every code bit whose weight differed between its two neighbouring codes.
+
+The encoder bench now drives each THERM bit in turn unknown through the register edge, for every code.
+Each register bit whose input the unknown bit leaves unknown may capture either value on its own, so
+the bench captures every combination of them and requires a code within 1 LSB of the thermometer's.
+The case was run on the encoder as it stood
+(commit e504321, `signoff sim signoff/virta.toml encoder --corner typ`, 2026-12-22). encoder_bench
+failed with 1,335 wrong captures of 2,524, at every code from 1 to 31. With THERM16 or THERM17
+unknown at code 15, or THERM15 or THERM16 at code 16, all five register inputs were unknown and the
+captures took every code from 0 to 31. The bubble and reset cases still passed.
+
+The encoder now takes THERM on the CLK fall after the one that sampled it, 10 ns after the CLK rise
+that took it before, so the SR latch has more than 10 ns after LATCH to resolve. The three-input
+majority is kept, and the corrected thermometer is converted to a Gray code in which each corrected
+bit reaches one Gray bit only. The Gray code is registered on that fall, converted to binary and
+registered on the following CLK rise, which is CODE. RST_N clears both registers.
+
+| Edge | Time from the sampling edge | Action |
+|---|---|---|
+| CLK fall, period p | 0 | the track-and-hold samples |
+| LATCH rise, period p | 3.5 ns | the comparators decide |
+| CLK fall, period p + 1 | 20 ns | the Gray register takes THERM |
+| CLK rise, period p + 2 | 30 ns | CODE is registered |
+
+The latency from the sampling edge to the CODE register edge is therefore 30 ns, 1.5 periods, against
+10 ns before, and CODE is read 10 ns after its edge. The converter and staircase benches, the model's
+bench and the encoder's vector test read each code two CLK rises after its sample, and the converter
+deck runs one period longer to reach its last code. therm_margin_ns is now the time from the latest
+THERM change of each period to the CLK fall that takes it.
+
+A one-hot word cannot keep one comparator to one bit, since the unknown bit leaves two one-hot bits
+unknown and with them every bit set in either neighbouring code. Gray bit b is high from comparator
+(4m + 1)·2^b up to comparator (4m + 3)·2^b, so it was first written as the XOR of the corrected bits
+at the odd multiples of 2^b and then as the OR of those windows. Both pass the bench. The stock flow
+gave 0.161 mW for the XOR form and 0.114 mW for the window form at the typical Liberty, and the window
+form was kept.
+
+The bench also keeps every THERM bit unknown from LATCH's rise until 5 ns after the next CLK rise, so
+a register that took THERM on that rise would capture it unresolved. Three altered encoders were run
+through the bench in a scratch copy to check that it sees them. A Gray register on the CLK rise failed
+900 codes, a binary conversion that took the Gray bits as binary failed 1,792 codes and 940 captures,
+and a Gray register without reset failed the reset test once, at the CLK rise that comes before the
+first fall after a release. The planted fault tests/faults/bubble_two_taps.patch, refreshed for the
+new RTL, failed 622 codes and 58 captures.
+
+| Run at typ, 2026-12-22 | Commit | Figures | CPU |
+|---|---|---|---|
+| `signoff sim signoff/virta.toml encoder` | 3f1f184 | 900 codes, 564 with a bubble, 1,114 captures, no failure, no unknown output | 0.95 s of Icarus |
+| `signoff sim signoff/virta.toml staircase` | 4fb7802 | codes 0 0 1 2 … 31 31, code_errors 0 | 530 s of ngspice, 9.0 min of wall time |
+| `signoff sim benches/crossings/crossings.toml converter_short`, in /tmp/CapCheck/Fixed | 4fb7802 | code_errors 0, therm_margin_ns 14.43, power_mw 1.819 | 139 s of ngspice |
+| the same, in a clone under a temporary CapitalCheck folder | 3f1f184 | code_errors 0, therm_margin_ns 14.43, power_mw 1.819 | 153 s of ngspice |
+
+The runs at commit 4fb7802 had the XOR form of the Gray code, which gives the same code as the window
+form for every corrected thermometer without a bubble. In the 5-sample run at 4fb7802 each code
+equalled the count of THERM bits high at the CLK fall that took them, for every sample. Its fourth
+held sample lay 1.2 mV above comparator 27's nominal threshold and was coded 26, within 1 LSB. The
+model on the same five samples, with the typical block run's hold gain and delay (1.0231 and −29 ps)
+and no offsets, gave 17, 19, 8, 27 and 2 against the transistors' 17, 19, 8, 26 and 2 (a scratch
+script outside the project). The model's agreement over the 64-sample record was not run again.
+
+## Encoder timing in the flow
+
+The flow's constraints give THERM its delays against the CLK fall. The latest THERM change that the
+converter bench measured at slow in the last sign-off run came 17.93 ns after the period's start, 7.93
+ns after the fall, which is its maximum input delay. No decision moves THERM before LATCH rises at
+13.5 ns, 3.5 ns after the fall, which is its minimum. The routed encoder gave the following
+(`signoff sim signoff/virta.toml encoder_flow --corner typ`, 2026-12-22, 72 s of CPU).
+
+| Figure | Value | Path |
+|---|---|---|
+| setup_slack_ns | 5.366 ns at slow | RST_N's recovery at the Gray register |
+| hold_slack_ns | 0.169 ns at fast | a CODE register to its output |
+| therm_setup_slack_ns | 10.903 ns | THERM25 to Gray bit 0, slow |
+| therm_hold_slack_ns | 3.407 ns | THERM16 to Gray bit 4, fast |
+| route_violations | 0 | |
+| power_mw, typical Liberty at 50 MHz | 0.114 mW | 0.102 mW for the encoder before |
+
+The encoder draws 0.012 mW more than before, with five more registers. With the converter's 1.84 mW at
+typ, the macro's typical power is about 1.95 mW, above the plan's 1.9 mW.
+
+## Paths with capital letters
+
+The decks named the encoder's compiled file as `$ROOT/build/encoder.vvp` in the d_cosim model's
+sim_args, a vector of strings, which ngspice lowercases. A clone at /tmp/CapCheck/virta therefore
+looked for /tmp/capcheck/virta/build/encoder.vvp ("Unable to open input file"), and
+tests/test_encoder.py failed there with 46 of 50 codes wrong (2026-12-22, commit 8a286f5). The scalar
+input_file of the test's d_source kept its case. A run whose Icarus image is missing went on without
+it, and in 7 of 8 runs of the vector deck ngspice then hung at its end.
+
+Each deck that holds the encoder (converter.sp, staircase.sp and the vector test's deck) now links
+build/encoder.vvp into its run folder from its control block before the run, and sim_args names the
+link, encoder.vvp, which has no capital letter. ngspice loads the Icarus image at the analysis's first
+step, after the control block's shell commands, and signoff fills in $ROOT inside control blocks as
+well. If the link's target is not a file, the deck prints "error: … is missing, make build/encoder.vvp
+builds it" and quits with exit code 1 before the run, which a unit test checks. The encoder test and
+the 5-sample converter run then passed in a clone at /tmp/CapCheck/Fixed. .ci/run repeats both from a
+clone under a fresh temporary folder named CapitalCheck, beside the sign-off, and fails when either
+does. That part of .ci/run, run alone on 2026-12-22, passed in 180 s of wall time and 176 s of CPU.
