@@ -8,8 +8,8 @@ virta converter, 64-sample coherent record at 29/64 of fs
 .param first_index=0 samples=64
 .param first_sample={3*period + 10.05n}
 .param phase={360*(0.1/(2*3.14159265358979) + fin*first_index*period - fin*first_sample)}
-* the last code is registered at the CLK rise after its sample and read 10 ns later
-.param stop={(samples + 3)*period + 12n}
+* the last code is registered at the second CLK rise after its sample and read 10 ns later
+.param stop={(samples + 4)*period + 12n}
 
 * input through 50 ohm
 vinp inp_source 0 sin(0.15 {amplitude/2} {fin} 0 0 {phase})
@@ -28,6 +28,14 @@ rinn inn_source inn 50
 .meas tran reference_current avg i(vrefp) from={3*period} to={(samples + 3)*period}
 
 .control
+* the encoder's compiled file, linked into the run folder under a lower-case name (spice/encoder.sp)
+* a run whose Icarus image is missing hangs at its end, so the deck stops before the run
+shell ln -sf "$ROOT/build/encoder.vvp" encoder.vvp
+let encoder_found = `find . -maxdepth 1 -name encoder.vvp -xtype f | wc -l`
+if encoder_found = 0
+  echo "error: $ROOT/build/encoder.vvp is missing, make build/encoder.vvp builds it"
+  quit 1
+end
 * the encoder's XSPICE devices cut trtol to 1 for the whole circuit, so the default is restored
 set xtrtol=7
 run
