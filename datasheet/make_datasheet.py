@@ -161,6 +161,7 @@ def main():
         results=results_table(rows, pending),
         power_typ=at(figures, "converter", "typ", "power_mw", 3),
         encoder_power=at(figures, "encoder_flow", "typ", "power_mw", 2),
+        power_macro=macro_power(figures),
         setup=at(figures, "encoder_flow", "typ", "setup_slack_ns", 3),
         hold=at(figures, "encoder_flow", "typ", "hold_slack_ns", 3),
         margin_slow=at(figures, "converter", "slow", "therm_margin_ns", 3),
@@ -171,6 +172,11 @@ def main():
         agreement=agreement_table(figures),
     )
     (ROOT / "doc/datasheet.md").write_text(text)
+
+
+def macro_power(figures):
+    parts = [figures.get(("converter", "typ", "power_mw")), figures.get(("encoder_flow", "typ", "power_mw"))]
+    return "not run" if None in parts else f"{sum(parts):.3g}"
 
 
 def sweep_table(sweep):
@@ -249,8 +255,8 @@ TEMPLATE = """<!-- written by datasheet/make_datasheet.py (make datasheet); edit
 
 virta is a 5-bit, 50 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 at 1.2 V, for
 the current-sense path of a motor-control microcontroller. A bootstrapped track-and-hold drives 31
-comparators against taps of one resistor ladder, and an encoder corrects bubbles and registers the
-code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
+comparators against taps of one resistor ladder, and an encoder corrects bubbles, registers the
+thermometer as a Gray code and gives the registered binary code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
 production at room temperature and held by the host.
 
 Figures below name their source (model, schematic or extracted slice) and their run. The results
@@ -284,21 +290,24 @@ it past the kit's 1.65 V.
 | CLK | input | sample clock, tracking while high |
 | WAKE | input | preamplifier wake |
 | LATCH | input | comparator decision |
-| RST_N | input | active-low reset of the output register |
+| RST_N | input | active-low reset of the encoder's registers |
 | TRIMk_0 to TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
-| CODE0 to CODE4 | output | output code, registered on CLK rising |
+| CODE0 to CODE4 | output | output code, registered on CLK rising, 1.5 periods after its sample |
 
 ## Timing
 
-All three clocks come from the host with edges of about 100 ps. The code of the sample taken at a
-CLK fall is registered at the next CLK rise.
+All three clocks come from the host with edges of about 100 ps. The encoder takes the thermometer
+of the sample taken at a CLK fall on the next CLK fall, one period later, and registers its code on
+the CLK rise after that. The latency from the sampling edge to the edge that registers CODE is
+30 ns, 1.5 periods, and CODE changes only after CLK rises.
 
 | Signal | Rises | Falls | Purpose |
 |---|---|---|---|
 | CLK | 0 ns | 10 ns | track while high, sample at the fall |
 | WAKE | 8 ns | 16.5 ns | preamplifier tails at full current |
 | LATCH | 13.5 ns | 17.5 ns | comparators decide at the rise |
-| CODE | 20 ns, after CLK rises | | registered code |
+| THERM, inside the macro | | 30 ns, at the next CLK fall | taken by the encoder as a Gray code |
+| CODE | 40 ns, at the second CLK rise | | registered binary code of the sample taken at 10 ns |
 
 The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timing. The required wake
 lead is {lead}, the largest of the three corners below. At each corner it is the shortest lead at which
@@ -312,7 +321,7 @@ Shorter leads also pass at some corners, but not at every lead above them.
 ![Tail currents against the WAKE edge at slow](wake_transient.png)
 
 WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
-at slow came {margin_slow} ns before the CLK rise that registers it, and the routed encoder meets setup
+at slow came {margin_slow} ns before the CLK fall that takes it, and the routed encoder meets setup
 with {setup} ns and hold with {hold} ns of slack at the slow and fast Liberty corners with a 5 %
 derate.
 
@@ -341,6 +350,8 @@ A comparator that never fires is given code 15, and one that always fires code 0
 |---|---|---|
 | analog blocks and reference, converter bench at 50 MS/s | {power_typ} mW | extracted slice, whole converter |
 | encoder, stock flow's power report at 50 MHz | {encoder_power} mW | routed encoder, typical Liberty |
+
+| macro, both together | {power_macro} mW | sum of the two |
 
 The power row of the specification is judged on the converter bench, which holds the encoder as an
 ideal logic model, so the encoder's share is added here from the flow.
