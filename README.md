@@ -29,8 +29,10 @@ is the datasheet.
 Comparator k compares HOLDP against TAP k and HOLDN against TAP 32−k, so that its threshold is the
 differential input (2k − 32)/32 × 0.3 V. The track-and-hold tracks while CLK is high and samples on
 its falling edge. The preamplifier tails run at full current while WAKE is high, and the
-preamplifier's outputs are shorted while CLK is high. The StrongARM latches decide on LATCH, and the
-encoder registers the bubble-corrected code on the next CLK rising edge. Each slice's trim units
+preamplifier's outputs are shorted while CLK is high. The StrongARM latches decide on LATCH. The encoder
+takes the thermometer on the next CLK fall, one period after the sample, as a bubble-corrected Gray
+code, and registers the binary code on the CLK rise after that, so CODE follows its sampling edge
+by 30 ns, 1.5 periods. Each slice's trim units
 feed its preamplifier's outputs at all times, steered to one side or the other by the trim bits.
 
 | Cell | Source | Contents |
@@ -42,7 +44,7 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 | clock_buffer | xschem/clock_buffer.sch | inverter chain for one bench clock |
 | comparator_array | spice/comparator_array.sp | 31 slices on their taps, with wire loads |
 | flash_adc | spice/flash_adc.sp | the macro: all blocks, wire loads and the encoder |
-| encoder | rtl/encoder.sv | majority bubble correction, thermometer to binary, output register |
+| encoder | rtl/encoder.sv | majority bubble correction, thermometer to Gray, Gray register on CLK falling, Gray to binary, output register on CLK rising |
 | model | model/flash_adc_model.sv | real-number model of the macro, with rtl/encoder.sv for its codes |
 
 ## Ports
@@ -56,9 +58,9 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 | CLK | input | 50 MHz sample clock, tracking while high |
 | WAKE | input | preamplifier wake, high from 8 ns to 16.5 ns of each period |
 | LATCH | input | comparator decision, high from 13.5 ns to 17.5 ns of each period |
-| RST_N | input | active-low reset of the output register |
+| RST_N | input | active-low reset of the encoder's registers |
 | TRIMk_0..TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
-| CODE0..CODE4 | output | output code, registered on CLK rising |
+| CODE0..CODE4 | output | output code, registered on CLK rising 30 ns after its sampling edge |
 
 ## Results
 
