@@ -31,24 +31,24 @@ set devices {
     MCROSS_N    nmos 5    1    4 preamp_n       preamp_p       VSS
     MCROSS_P    nmos 5    1    4 preamp_p       preamp_n       VSS
     MEQUAL      nmos 10   0.13 2 preamp_n       clock_buffered preamp_p
-    MLATCH_TAIL pmos 4    0.13 1 latch_tail     latch_bar      VDD
-    MLATCH_N    pmos 4    0.5  2 stack_p        preamp_n       latch_tail
-    MLATCH_P    pmos 4    0.5  2 stack_n        preamp_p       latch_tail
-    MREGEN_PP   pmos 1    0.26 1 decide_p       decide_n       stack_p
-    MREGEN_PN   pmos 1    0.26 1 decide_n       decide_p       stack_n
-    MREGEN_NP   nmos 1    0.5  1 decide_p       decide_n       VSS
-    MREGEN_NN   nmos 1    0.5  1 decide_n       decide_p       VSS
+    MLATCH_TAIL pmos 4    0.13 2 latch_tail     latch_bar      VDD
+    MLATCH_N    pmos 4    0.36 2 stack_p        preamp_n       latch_tail
+    MLATCH_P    pmos 4    0.36 2 stack_n        preamp_p       latch_tail
+    MREGEN_PP   pmos 3    0.13 1 decide_p       decide_n       stack_p
+    MREGEN_PN   pmos 3    0.13 1 decide_n       decide_p       stack_n
+    MREGEN_NP   nmos 3    0.3  1 decide_p       decide_n       VSS
+    MREGEN_NN   nmos 3    0.3  1 decide_n       decide_p       VSS
     MRESET0     nmos 0.5  0.13 1 decide_p       latch_bar      VSS
     MRESET1     nmos 0.5  0.13 1 decide_n       latch_bar      VSS
     MRESET2     nmos 0.5  0.13 1 stack_p        latch_bar      VSS
     MRESET3     nmos 0.5  0.13 1 stack_n        latch_bar      VSS
-    MNOR0_PA    pmos 2    0.13 1 nor_out        decide_n       VDD
+    MNOR0_PA    pmos 1    0.13 1 nor_out        decide_n       VDD
     MNOR0_PB    pmos 2    0.13 1 OUT            OUTB           nor_out
-    MNOR0_NA    nmos 1    0.13 1 OUT            decide_n       VSS
+    MNOR0_NA    nmos 0.5  0.13 1 OUT            decide_n       VSS
     MNOR0_NB    nmos 1    0.13 1 OUT            OUTB           VSS
-    MNOR1_PA    pmos 2    0.13 1 nor_outb       decide_p       VDD
+    MNOR1_PA    pmos 1    0.13 1 nor_outb       decide_p       VDD
     MNOR1_PB    pmos 2    0.13 1 OUTB           OUT            nor_outb
-    MNOR1_NA    nmos 1    0.13 1 OUTB           decide_p       VSS
+    MNOR1_NA    nmos 0.5  0.13 1 OUTB           decide_p       VSS
     MNOR1_NB    nmos 1    0.13 1 OUTB           OUT            VSS
     MSTEER_N0   pmos 0.5  0.13 1 preamp_n       TRIM0          unit0
     MSTEER_N1   pmos 0.5  0.13 1 preamp_n       TRIM1          unit1
@@ -212,14 +212,13 @@ set groups [list \
     clock_pmos  pmos none  [list [plain_row MCLK1P MCLK2P]] \
     clock_nmos  nmos none  [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
-    latch_pmos  pmos right [list [concat [plain_row MNOR1_PA MNOR1_PB MREGEN_PP] \
-        [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PB MNOR0_PA]] \
-        [plain_row MLATCH_TAIL]] \
+    latch_pmos  pmos right [list [concat MLATCH_TAIL [plain_row MNOR1_PB MNOR1_PA MREGEN_PP] \
+        [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PA MNOR0_PB] MLATCH_TAIL]] \
     wake_pmos   pmos none  [list [plain_row MWAKE1P MWAKE2P]] \
     wake_nmos   nmos none  [list [plain_row MWAKE2N MWAKE1N]] \
     latch_inverter_p pmos none [list [plain_row MLATCH1P]] \
-    latch_nmos  nmos right [list [plain_row MNOR1_NA MNOR1_NB MRESET2 MRESET0 MREGEN_NP \
-                                            MREGEN_NN MRESET1 MRESET3 MNOR0_NB MNOR0_NA]] \
+    latch_nmos  nmos right [list [plain_row MRESET2 MNOR1_NB MNOR1_NA MRESET0 MREGEN_NP \
+                                            MREGEN_NN MRESET1 MNOR0_NA MNOR0_NB MRESET3]] \
     latch_inverter_n nmos all [list [plain_row MLATCH1N]] \
     inverters_n nmos none  [list [plain_row MTRIM0N MTRIM1N]] \
     steer       pmos right [list [plain_row MTRIM0P MTRIM1P MSTEER_N0 MSTEER_N1 MSTEER_N2 MSTEER_N3 \
@@ -248,7 +247,6 @@ set bands {
     up   {{loads 0}}
     up   {{loads 1}}
     up   {{latch_pmos 0}}
-    down {{latch_pmos 1}}
     up   {{latch_inverter_p 0} {latch_nmos 0} {latch_inverter_n 0}}
     up   {{inverters_n 0} {steer 0} {inverters_p 0}}
     down {{trim 0}}
@@ -290,20 +288,19 @@ set isolation 1
 # offsets, and the rest well clear of both.
 set trunks {
     clock_buffered axis     0
-    latch_tail  axis        0
-    latch_bar   axis        0
+    latch_bar   axis       -9.6
     source_a    axis       -0.6
     source_b    axis        0.6
-    decide_p:L  axis       -0.6
-    decide_n:R  axis        0.6
-    stack_p:L   axis       -1.2
-    stack_n:R   axis        1.2
-    decide_n:L  axis       -1.8
-    decide_p:R  axis        1.8
-    OUTB:L      axis       -2.4
-    OUT:R       axis        2.4
-    OUT:L       axis       -3.0
-    OUTB:R      axis        3.0
+    decide_n:L  axis       -0.9
+    decide_p:R  axis        0.9
+    stack_p:L   axis       -1.75
+    stack_n:R   axis        1.75
+    decide_p:L  axis       -2.6
+    decide_n:R  axis        2.6
+    OUTB:L      axis       -4.2
+    OUT:R       axis        4.2
+    OUT:L       axis       -4.85
+    OUTB:R      axis        4.85
     INP         axis       -1.2
     REFP        axis        1.2
     INN         axis       -1.8

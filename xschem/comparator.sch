@@ -486,11 +486,25 @@ C {lab_pin.sym} 2020 2020 0 0 {name=l169 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 2020 2080 0 0 {name=l170 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1980 2050 0 0 {name=l171 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
-T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low. The 4u/0.5u pair in two fingers and the longer cross pairs bring its offset at fast to about 1.6 mV at the input, and larger devices would cost 0.05 to 0.1 mW more in the nodes that swing each decision} -60 2570 0 0 0.3 0.3 {}
+T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low, sized for a regeneration time constant of about 0.17 ns at slow on the drawn slice, where the decision nodes' wiring is still half their load} -60 2570 0 0 0.3 0.3 {}
+T {two 2u fingers at the ends of the
+StrongARM row, so that no row lies
+between its PMOS and NMOS halves;
+in triode, 11 mV across at slow} -40 2760 0 0 0.2 0.2 {}
+T {0.36u rather than 0.5u, for 8.6 uA
+into each stack at slow where 0.5u
+gave 4 uA, and less gate on the
+preamplifier outputs; 1.44 um2,
+1.8 mV of VT sigma} 160 2760 0 0 0.2 0.2 {}
+T {shortest PMOS, the most gm for its
+gate area with 0.6 V left at slow;
+145 uS at 7.4 uA, gm/ID 20; 0.39 um2,
+3.5 mV of VT sigma against 4.4 mV
+at 1u/0.26u} 560 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -500,7 +514,7 @@ C {lab_pin.sym} 20 2730 0 0 {name=l194 sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} -20 2700 0 0 {name=l195 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 20 2700 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MLATCH_N
-l=0.5u
+l=0.36u
 w=4u
 ng=2
 m=1
@@ -512,7 +526,7 @@ C {lab_pin.sym} 220 2730 0 0 {name=l198 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 180 2700 0 0 {name=l199 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 220 2700 0 0 {name=l200 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=MLATCH_P
-l=0.5u
+l=0.36u
 w=4u
 ng=2
 m=1
@@ -524,8 +538,8 @@ C {lab_pin.sym} 420 2730 0 0 {name=l202 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 380 2700 0 0 {name=l203 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 420 2700 0 0 {name=l204 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2700 0 0 {name=MREGEN_PP
-l=0.26u
-w=1u
+l=0.13u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -536,8 +550,8 @@ C {lab_pin.sym} 620 2730 0 0 {name=l206 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 580 2700 0 0 {name=l207 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 620 2700 0 0 {name=l208 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MREGEN_PN
-l=0.26u
-w=1u
+l=0.13u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -548,8 +562,8 @@ C {lab_pin.sym} 820 2730 0 0 {name=l210 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 780 2700 0 0 {name=l211 sig_type=std_logic lab=decide_p}
 C {lab_pin.sym} 820 2700 0 0 {name=l212 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MREGEN_NP
-l=0.5u
-w=1u
+l=0.3u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -560,8 +574,8 @@ C {lab_pin.sym} 620 2930 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 2900 0 0 {name=l215 sig_type=std_logic lab=decide_n}
 C {lab_pin.sym} 620 2900 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MREGEN_NN
-l=0.5u
-w=1u
+l=0.3u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -619,10 +633,26 @@ C {lab_pin.sym} 1620 2870 0 0 {name=l233 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 1620 2930 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2900 0 0 {name=l235 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 1620 2900 0 0 {name=l236 sig_type=std_logic lab=VSS}
-T {NOR latch holds the decision through the StrongARM reset, twice the minimum so that THERM settles 1.5 ns before the registering CLK rise at slow} -60 3170 0 0 0.3 0.3 {}
+T {0.3u, where VT at -40 C is 0.42 V
+against 0.53 V at 0.13u, with a
+third of 0.5u's gate per width;
+130 uS at 5.5 uA at slow; 0.9 um2,
+4.1 mV of VT sigma against 5.5 mV
+at 1u/0.5u} 560 2960 0 0 0.2 0.2 {}
+T {minimum width, the least drain on
+the nodes that they clear while
+LATCH is low} 960 2960 0 0 0.2 0.2 {}
+T {NOR latch holds the decision through the StrongARM reset until the encoder takes THERM on the next CLK fall} -60 3170 0 0 0.3 0.3 {}
+T {input devices at half their
+former width, since THERM is taken
+12.5 ns after LATCH falls; each
+decision node carries 3 fF less} 1200 3280 0 0 0.2 0.2 {}
+T {cross pair kept at 2u and 1u,
+for the SR latch's own time
+constant of 0.43 ns at slow} 1200 3480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MNOR0_PA
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -646,7 +676,7 @@ C {lab_pin.sym} 180 3300 0 0 {name=l243 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 3300 0 0 {name=l244 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MNOR0_NA
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -670,7 +700,7 @@ C {lab_pin.sym} 180 3500 0 0 {name=l251 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 3500 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MNOR1_PA
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -694,7 +724,7 @@ C {lab_pin.sym} 980 3300 0 0 {name=l259 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 3300 0 0 {name=l260 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3500 0 0 {name=MNOR1_NA
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
