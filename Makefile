@@ -132,3 +132,25 @@ results: venv
 
 clean:
 	rm -rf build
+
+.PHONY: regeneration latch-sweep
+
+# StrongARM regeneration of slice 16 at one corner
+regeneration: all venv
+	signoff sim signoff/virta.toml regeneration --corner $(CORNER)
+
+# LATCH sweep
+# slice_step at every corner and the short converter run at typ, each with LATCH from 13.5 ns to 16 ns;
+# each signoff sim empties its folder, so every log is copied out before the next
+LATCH_SWEEP_RUN := build/signoff/latch_sweep.sim
+
+latch-sweep: all venv
+	@mkdir -p build/latch_sweep
+	for corner in typ slow fast; do \
+		signoff sim benches/sweeps/latch_sweep.toml latch_gain --corner $$corner || exit 1; \
+		cp $(LATCH_SWEEP_RUN).latch_gain/spec/latch_gain/$$corner/command.log build/latch_sweep/gain_$$corner.txt; \
+	done
+	signoff sim benches/sweeps/latch_sweep.toml latch_power --corner typ
+	cp $(LATCH_SWEEP_RUN).latch_power/spec/latch_power/typ/command.log build/latch_sweep/power_typ.txt
+	$(PYTHON) benches/sweeps/latch_sweep.py table --folder build/latch_sweep > build/latch_sweep/table.md
+	@cat build/latch_sweep/table.md

@@ -14,9 +14,10 @@ ibias ibias 0 10u
 * clocks through 50 ohm with 100 ps edges
 * CLK starts high, since the operating point failed at slow with the hold nodes floating
 vclk clk_source 0 pulse({vdd} 0 10n 100p 100p 9.9n {period})
-* WAKE rises 5.5 ns before LATCH at 13.5 ns and falls 3 ns after it
-vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p 8.4n {period})
-vlatch latch_source 0 pulse(0 {vdd} 13.5n 100p 100p 3.9n {period})
+* WAKE rises at 8 ns, 5.5 ns before LATCH at its default of 13.5 ns, and falls 3 ns after LATCH rises
+.param latch_at=13.5n
+vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p {latch_at-5.1n} {period})
+vlatch latch_source 0 pulse(0 {vdd} {latch_at} 100p 100p 3.9n {period})
 vreset reset_source 0 pwl(0 0 15n 0 15.1n {vdd})
 rclk clk_source clk 50
 rwake wake_source wake 50

@@ -1,6 +1,7 @@
 virta slice step, slices 1, 16 and 31 deciding 0.25 LSB past threshold after a full-scale opposite sample
 
 .param lsb=18.75m delta={lsb/4} full=0.3
+.param latch_at=13.5n
 .param threshold1={-15*lsb} threshold16=0 threshold31={15*lsb}
 
 * supply, bias and taps
@@ -13,9 +14,11 @@ vtap31 tap31 0 290.625m
 
 * clocks through 50 ohm with 100 ps edges
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-* WAKE rises 5.5 ns before LATCH at 13.5 ns and falls 3 ns after it
-vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p 8.4n 20n)
-vlatch latch_source 0 pulse(0 {vdd} 13.5n 100p 100p 3.9n 20n)
+* WAKE rises at 8 ns, 5.5 ns before LATCH at its default of 13.5 ns, and falls 3 ns after LATCH rises
+vwake wake_source 0 pulse(0 {vdd} 8n 100p 100p {latch_at-5.1n} 20n)
+vlatch latch_source 0 pulse(0 {vdd} {latch_at} 100p 100p 3.9n 20n)
+* LATCH's time as a node voltage, since the control block reads no parameter
+vlatch_at latch_at 0 {latch_at}
 rclk clk_source clk 50
 rwake wake_source wake 50
 rlatch latch_source latch 50
@@ -58,24 +61,25 @@ xl31 out31 vdd encoder_load
 xlb31 outb31 vdd encoder_load
 
 .control
-save v(vdd) v(out1) v(out16) v(out31)
+save v(vdd) v(latch_at) v(out1) v(out16) v(out31)
 + v(xs1.preamp_p) v(xs1.preamp_n) v(xs16.preamp_p) v(xs16.preamp_n) v(xs31.preamp_p) v(xs31.preamp_n)
 tran 0.5n 195n
 let half = v(vdd)[0]/2
+let latch_at = v(latch_at)[0]
 let wrong_decisions = 0
 let preamp_min_mv = 1e3
 let preamp_gain_mv = 1e3
 
-* decision n is read over the last nanosecond before decision n+1, whose LATCH rises at 33.5 ns + 20 ns*n
+* decision n is read over the last nanosecond before decision n+1, whose LATCH rises at latch_at + 20 ns*(n+1)
 foreach k 1 16 31
   let output = v(out{$k})
   let preamp = v(xs{$k}.preamp_p) - v(xs{$k}.preamp_n)
   foreach n 1 2 5 6
-    let window = (time ge 32.4n + 20n*$n)*(time le 33.4n + 20n*$n)
+    let window = (time ge latch_at + 18.9n + 20n*$n)*(time le latch_at + 19.9n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) lt half)
   end
   foreach n 0 3 4 7 8
-    let window = (time ge 32.4n + 20n*$n)*(time le 33.4n + 20n*$n)
+    let window = (time ge latch_at + 18.9n + 20n*$n)*(time le latch_at + 19.9n + 20n*$n)
     let wrong_decisions = wrong_decisions + (mean(output*window)/mean(window) gt half)
   end
 
@@ -84,7 +88,7 @@ foreach k 1 16 31
 * samples is also kept, which is the output for 4.69 mV about the threshold at its code
   let pair = 0
   foreach n 1 3 5 7
-    let at = 13.55n + 20n*$n
+    let at = latch_at + 0.05n + 20n*$n
     let early = vecmax(time*(time le at))
     let late = vecmin(time + (time le at))
     let before = mean(preamp*(time eq early))/mean(time eq early)
