@@ -213,7 +213,7 @@ set groups [list \
     clock_nmos  nmos none  [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
     latch_pmos  pmos right [list [concat MLATCH_TAIL [plain_row MNOR1_PB MNOR1_PA MREGEN_PP] \
-        [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PA MNOR0_PB] MLATCH_TAIL]] \
+        [with_dummies [list MLATCH_N MLATCH_P MLATCH_N MLATCH_P]] [plain_row MREGEN_PN MNOR0_PA MNOR0_PB] MLATCH_TAIL]] \
     wake_pmos   pmos none  [list [plain_row MWAKE1P MWAKE2P]] \
     wake_nmos   nmos none  [list [plain_row MWAKE2N MWAKE1N]] \
     latch_inverter_p pmos none [list [plain_row MLATCH1P]] \
