@@ -191,13 +191,14 @@ proc mirrored_row {middle pairs} {
     return [with_dummies [concat $left $middle $right]]
 }
 
+# The pair's fingers alternate rather than sit as ABBA. In a row whose right half is flipped,
+# each finger then faces its partner's across the axis, so that the two drains' wiring is the
+# same; ABBA gave each drain its own radius and about 5 mV of offset at fast.
 proc interdigitated_row {a b} {
     set count [fingers_of $a]
     if {[fingers_of $b] != $count} {error "pair: $a and $b differ in finger count"}
-    if {$count % 2} {
-        return [with_dummies [repeat_list $count [list $a $b]]]
-    }
-    return [with_dummies [repeat_list [expr {$count / 2}] [list $a $b $b $a]]]
+    need_even pair $count
+    return [with_dummies [repeat_list $count [list $a $b]]]
 }
 
 # groups: name, well, mirrored fingers, rows
@@ -213,7 +214,7 @@ set groups [list \
     clock_nmos  nmos none  [list [plain_row MCLK2N MCLK1N]] \
     loads       nmos none  [load_rows MLOAD_N MCROSS_N MCROSS_P MLOAD_P MEQUAL] \
     latch_pmos  pmos right [list [concat MLATCH_TAIL [plain_row MNOR1_PB MNOR1_PA MREGEN_PP] \
-        [with_dummies [list MLATCH_N MLATCH_P MLATCH_N MLATCH_P]] [plain_row MREGEN_PN MNOR0_PA MNOR0_PB] MLATCH_TAIL]] \
+        [interdigitated_row MLATCH_N MLATCH_P] [plain_row MREGEN_PN MNOR0_PA MNOR0_PB] MLATCH_TAIL]] \
     wake_pmos   pmos none  [list [plain_row MWAKE1P MWAKE2P]] \
     wake_nmos   nmos none  [list [plain_row MWAKE2N MWAKE1N]] \
     latch_inverter_p pmos none [list [plain_row MLATCH1P]] \
