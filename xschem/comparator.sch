@@ -489,18 +489,18 @@ C {lab_pin.sym} 2020 2050 0 0 {name=l172 sig_type=std_logic lab=VDD}
 T {PMOS-input StrongARM, outputs and stack nodes reset low while LATCH is low, sized for a regeneration time constant of about 0.17 ns at slow on the drawn slice, where the decision nodes' wiring is still half their load} -60 2570 0 0 0.3 0.3 {}
 T {two 2u fingers at the ends of the
 StrongARM row, so that no row lies
-between its PMOS and NMOS halves;
-in triode, 11 mV across at slow} -40 2760 0 0 0.2 0.2 {}
+between its PMOS and NMOS halves.
+In triode, 11 mV across at slow} -40 2760 0 0 0.2 0.2 {}
 T {0.36u rather than 0.5u, for 8.6 uA
 into each stack at slow where 0.5u
 gave 4 uA, and less gate on the
-preamplifier outputs; 1.44 um2,
+preamplifier outputs. 1.44 um2,
 1.8 mV of VT sigma} 160 2760 0 0 0.2 0.2 {}
-T {shortest PMOS, the most gm for its
-gate area with 0.6 V left at slow;
-145 uS at 7.4 uA, gm/ID 20; 0.39 um2,
-3.5 mV of VT sigma against 4.4 mV
-at 1u/0.26u} 560 2760 0 0 0.2 0.2 {}
+T {shortest PMOS, with the most gm for
+its gate area in the 0.6 V left at
+slow, 145 uS at 7.4 uA and gm/ID 20.
+0.39 um2, 3.5 mV of VT sigma against
+4.3 mV at 1u/0.26u} 560 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MLATCH_TAIL
 l=0.13u
 w=4u
@@ -634,19 +634,20 @@ C {lab_pin.sym} 1620 2930 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 2900 0 0 {name=l235 sig_type=std_logic lab=latch_bar}
 C {lab_pin.sym} 1620 2900 0 0 {name=l236 sig_type=std_logic lab=VSS}
 T {0.3u, where VT at -40 C is 0.42 V
-against 0.53 V at 0.13u, with a
-third of 0.5u's gate per width;
-130 uS at 5.5 uA at slow; 0.9 um2,
-4.1 mV of VT sigma against 5.5 mV
-at 1u/0.5u} 560 2960 0 0 0.2 0.2 {}
+against 0.53 V at 0.13u, with under
+half the gate capacitance per width
+of 0.5u. 130 uS at 5.5 uA at slow.
+0.9 um2, 4.1 mV of VT sigma against
+5.5 mV at 1u/0.5u} 560 2960 0 0 0.2 0.2 {}
 T {minimum width, the least drain on
 the nodes that they clear while
 LATCH is low} 960 2960 0 0 0.2 0.2 {}
 T {NOR latch holds the decision through the StrongARM reset until the encoder takes THERM on the next CLK fall} -60 3170 0 0 0.3 0.3 {}
 T {input devices at half their
 former width, since THERM is taken
-12.5 ns after LATCH falls; each
-decision node carries 3 fF less} 1200 3280 0 0 0.2 0.2 {}
+12.5 ns after LATCH falls, so that
+each decision node carries about
+3 fF less} 1200 3280 0 0 0.2 0.2 {}
 T {cross pair kept at 2u and 1u,
 for the SR latch's own time
 constant of 0.43 ns at slow} 1200 3480 0 0 0.2 0.2 {}

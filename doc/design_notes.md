@@ -1043,3 +1043,271 @@ and trim from the trim bench's 10 seeds, encoder-flow), from `make model` at typ
 crossings` was not timed as a whole. Its parts, five crossings of slice_step, track_hold, two trim
 seeds and a 5-period converter run, and two wake runs, come to about 65 min of CPU by the figures
 above.
+
+## StrongARM regeneration
+
+The StrongARM regenerated too slowly at slow (review finding F3). Its regenerating pairs, MREGEN_NP
+and MREGEN_NN at 1/0.5 and MREGEN_PP and MREGEN_PN at 1/0.26, carried 3 to 4 uA at the balanced
+point at ss, 1.08 V and -40 C, and about half of each decision node's load was wiring. Inputs within
+about 0.2 mV of slice 16's threshold were still unresolved when LATCH fell.
+
+The regeneration bench (benches/regeneration.py, bench `regeneration`, `make regeneration CORNER=…`)
+holds slice 16 of the extracted slice at its own taps at trim code 8, with the bias cell from its
+schematic, in one ngspice session, and runs one period at a time. After every `reset` it gives the
+temperature again with `option temp=`, and it fails unless the log reports the analysis at that
+temperature and the supply at its value. The threshold is bisected to 20 nV on the sign of decide_p
+less decide_n as LATCH falls. Each run at 2 mV, 1 mV, 500, 200, 100, 50, 20, 10, 5 and 2 uV either
+side of the threshold is then timed from LATCH's rise through half the supply to the moment that
+decide_p and decide_n are half a supply apart. A straight line through the decision times against
+the logarithm of the input gives the regeneration time constant, and the band still unresolved when
+LATCH falls is the input at which that line reaches LATCH's width of 4.0 ns. The SR latch is timed
+alone, with LATCH, WAKE and CLK held low and OUT and OUTB released from a split about mid-supply.
+Its balance is bisected first, since only OUT carries the encoder's 20 fF wire, and the same fit
+about the balance gives its own time constant. The row unresolved_band holds the band to 10 uV at
+slow.
+
+| Figure | slow, before | slow, after | typ, before | typ, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|
+| regeneration time constant | 0.430 ns | 0.166 ns | 0.239 ns | 0.076 ns | 0.194 ns | 0.057 ns |
+| decision at 1 mV | 3.30 ns | 1.97 ns | 1.91 ns | 0.84 ns | 1.62 ns | 0.60 ns |
+| decision at 10 uV | unresolved | 2.74 ns | 3.01 ns | 1.19 ns | 2.52 ns | 0.86 ns |
+| decision at 2 uV | unresolved | 3.01 ns | 3.39 ns | 1.31 ns | 2.82 ns | 0.95 ns |
+| unresolved band, half-width | 195 uV | 0.005 uV | 0.16 uV | under 1e-9 uV | 0.005 uV | under 1e-9 uV |
+| SR latch time constant | 0.559 ns | 0.430 ns | 0.130 ns | 0.107 ns | 0.071 ns | 0.060 ns |
+| slice 16's threshold at code 8 | -0.47 mV | -1.04 mV | 0.83 mV | -1.34 mV | 2.59 mV | -1.67 mV |
+| bench CPU | 162 s | 150 s | 154 s | 174 s | 149 s | 145 s |
+
+Before is the drawn slice of the clean-clone CI run, after is the slice as now drawn, both from
+`signoff sim signoff/virta.toml regeneration --corner C` on 2026-12-22, one ngspice process a run.
+Every level down to 2 uV decided, and decided the right way, at every corner after the change. The
+band below the smallest level is the fitted line carried on, and the fit's largest residual was 4 ps
+at slow. A threshold run wanders by about 0.1 mV on the decision nodes from one step to the next,
+about 1 uV at the input, so levels much under 2 uV would measure ngspice's tolerance rather than the
+circuit.
+
+The band would still pass for a StrongARM whose decision nodes part quickly but whose SR latch never
+follows them, and for one that decides quickly the wrong way. The SR latch's own time constant and
+slice_step's decisions cover the first, and the bench fails if any level decides against its sign.
+
+### Sizing
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| MREGEN_NP, MREGEN_NN | 1/0.5 | 3/0.3 | at ss and -40 C a VT of 0.42 V against 0.38 V at 0.5 um and 0.53 V at 0.13 um, with 40 % of 0.5 um's gate capacitance per width, for 130 uS at slow |
+| MREGEN_PP, MREGEN_PN | 1/0.26 | 3/0.13 | the most gm for the gate area in the 0.6 V left to them at slow, 145 uS |
+| MLATCH_N, MLATCH_P | 4/0.5, 2 fingers | 4/0.36, 2 fingers | 8.6 uA into each stack at slow against 4 uA, and less gate on the preamplifier outputs |
+| MLATCH_TAIL | 4/0.13 | 4/0.13, 2 fingers | drawn at the ends of the StrongARM row (below) |
+| MNOR0_PA, MNOR1_PA | 2/0.13 | 1/0.13 | THERM is taken 12.5 ns after LATCH falls, so the decision nodes carry less |
+| MNOR0_NA, MNOR1_NA | 1/0.13 | 0.5/0.13 | the same |
+| MNOR0_PB, MNOR1_PB, MNOR0_NB, MNOR1_NB | 2/0.13, 1/0.13 | kept | the SR latch's own regeneration |
+| MRESET0 to MRESET3 | 0.5/0.13 | kept | the least drain on the nodes they clear |
+
+The first cut shortened the NMOS pair to 0.13 um and made the StrongARM slower (section below).
+Wider pairs alone gave little, since the wiring was half the load: at 3/0.26 and 3/0.5 the extracted
+slice gave 0.275 ns, and the same netlist with the decision nodes' wiring capacitance removed gave
+0.140 ns. Twice the width again (4/0.13 and 4/0.3) gave 0.168 ns against 0.172 ns at the same
+drawing, and two fingers a device gave 0.196 ns, so one finger of 3 um was kept. These were scratch
+runs of the bench's first levels on 2026-12-22.
+
+The operating points below are read on a run at the threshold, where the decision nodes' common mode
+first reaches 97 % of its plateau, 1.58, 0.58 and 0.37 ns after LATCH's rise at slow, typ and fast
+(2.29, 1.00 and 0.72 ns before). Currents are per device, overdrive is |VGS| less |VT|, and each
+device is saturated where |VDS| exceeds VDsat.
+
+| Device | Corner | Current | gm/ID | Overdrive | Region |
+|---|---|---|---|---|---|
+| MREGEN_PP, MREGEN_PN | slow | 7.3 uA | 19.7 /V | 56 mV | moderate inversion, saturated |
+| | typ | 33 uA | 9.7 /V | 169 mV | strong inversion, saturated |
+| | fast | 76 uA | 6.5 /V | 279 mV | strong inversion, saturated |
+| MREGEN_NP, MREGEN_NN | slow | 5.5 uA | 23.5 /V | 27 mV | moderate inversion, saturated |
+| | typ | 30 uA | 11.6 /V | 127 mV | moderate inversion, saturated |
+| | fast | 71 uA | 6.9 /V | 244 mV | strong inversion, saturated |
+| MLATCH_N, MLATCH_P | slow | 8.6 uA | 7.3 /V | 178 mV | strong inversion, triode, 51 mV across |
+| | typ | 37 uA | 3.1 /V | 398 mV | strong inversion, triode, 110 mV across |
+| | fast | 81 uA | 1.7 /V | 641 mV | strong inversion, triode, 178 mV across |
+| MLATCH_TAIL | slow | 17.6 uA | 1.6 /V | 539 mV | triode, 11 mV across |
+| | typ | 75 uA | 1.0 /V | 764 mV | triode, 38 mV across |
+| | fast | 164 uA | 0.7 /V | 1000 mV | triode, 65 mV across |
+
+Before, at slow, the PMOS pair carried 3.95 uA at a gm/ID of 12.4 and 136 mV of overdrive and the
+NMOS pair 2.69 uA at 18.6 and 66 mV, for 49 and 50 uS against 145 and 130 uS now.
+
+### Offset
+
+A shorter regenerating device has more threshold mismatch, and its share at the input is that
+mismatch times the sensitivity of the slice's threshold to it. `benches/regeneration.py
+--sensitivity` shifts the threshold of one device of each pair by 10 mV through its delvto, finds
+the slice's threshold again, and multiplies the sensitivity by the pair's sigma from the kit's
+low-voltage mismatch library, 3.9 mV um (NMOS) and 2.2 mV um (PMOS) over the square root of each
+device's gate area, added for the two devices. The current-factor mismatch is left out.
+
+| Pair | Pair's VT sigma, before and after | Input share, slow, before and after | typ | fast |
+|---|---|---|---|---|
+| MLATCH_N, MLATCH_P | 2.20, 2.59 mV | 0.60, 0.71 mV | 0.76, 0.90 mV | 0.89, 1.05 mV |
+| MREGEN_PP, MREGEN_PN | 6.10, 4.98 mV | 0.42, 0.24 mV | 1.39, 0.62 mV | 2.84, 1.18 mV |
+| MREGEN_NP, MREGEN_NN | 7.80, 5.81 mV | 0.20, 0.14 mV | 1.10, 0.56 mV | 2.93, 1.32 mV |
+| StrongARM, root sum of squares | | 0.75, 0.76 mV | 1.93, 1.23 mV | 4.17, 2.06 mV |
+
+The wider regenerating pairs have less mismatch than the old ones although they are shorter, and the
+faster regeneration refers it to the input through about the same gain at slow and through a larger
+one at typ and fast, so the StrongARM's share falls to a half at fast, where the offset closure had
+found it the largest single group. The shorter input pair adds 0.1 mV at slow. The runs took 316 s,
+324 s and 306 s of CPU at slow, typ and fast after the change, and 293 s to 330 s before.
+
+### Unresolved THERM at the encoder's edge
+
+The encoder takes THERM on the CLK fall one period after sampling, 30 ns, which is 12.5 ns after
+LATCH falls. An input within the band leaves the decision nodes apart by its share of the band times
+half a supply when LATCH falls. Taking the SR latch's starting split as that same share, the SR
+latch is still unresolved at the encoder's edge for inputs within the band times exp(-12.5 ns /
+tau_SR) of the threshold. The bench prints that half-width and the share of conversions that it
+gives with inputs spread evenly over the 0.6 V range and 31 thresholds.
+
+| | slow, before | slow, after | typ, after | fast, after |
+|---|---|---|---|---|
+| half-width unresolved at LATCH's fall | 195 uV | 5.0 nV | 1e-21 V | 1e-29 V |
+| half-width unresolved at the encoder's edge | 4.2e-14 V | 1.3e-21 V | 4e-72 V | 9e-120 V |
+| share of conversions, inputs spread evenly | 4.4e-12 | 1.4e-19 | 4e-70 | 9e-118 |
+| at 50 MS/s | once in 76 min | once in 4,600 years | under 1e-60 a second | under 1e-100 a second |
+| a DC input at one threshold with 0.1 mV of noise, a conversion | 3.4e-10, once a minute | 1.1e-17, once in 60 years | | |
+
+The assumptions are these. The SR latch takes the StrongARM's split one for one. The fitted line
+holds below 2 uV, where the circuit's own noise in fact sets the input. The bench's slice 16 without
+mismatch stands for all 31 slices. A half-supply split counts as resolved, and the encoder's
+register is given no time of its own to resolve. The noise case takes the held input as still, with
+a Gaussian spread of 0.1 mV, about the hold capacitors' kT/C, which puts 4,000 per volt of input at
+the threshold. With the encoder's Gray code an unresolved comparator moves the code by one LSB at
+most. Before the change, with THERM taken on the CLK rise 2.5 ns after LATCH fell, the same
+reckoning gives 2.2 uV at the edge and 2.3e-4 of conversions.
+
+## StrongARM drawing
+
+The StrongARM's tail had a row of its own between the StrongARM's PMOS row and its NMOS row, so that
+every trunk of the decision nodes crossed it and its two channels. MLATCH_TAIL is now two fingers of
+2 um at the ends of the PMOS row, latch_tail has no trunk, and latch_bar, which the tail's fingers
+now take from the PMOS row's gate channel, runs on a trunk 9.6 um left of the axis. On the axis it
+lay between decide_p's and decide_n's trunks over their whole height and added 3.7 fF to each. The
+decision nodes' halves sit 0.9 um and 2.6 um from the axis and the stack nodes 1.75 um, with OUT and
+OUTB between the preamplifier's two trunks on each side, so that neighbouring trunks are 0.85 um
+apart instead of 0.6 um. The NOR latch's input devices were moved towards the regenerating devices
+in both rows, and the stack nodes' reset switches to the NMOS row's ends.
+
+The StrongARM pair's fingers now alternate (MLATCH_N, MLATCH_P, MLATCH_N, MLATCH_P between dummies)
+instead of MLATCH_N, MLATCH_P, MLATCH_P, MLATCH_N. With the right half of the row flipped, each
+finger now faces its partner's across the axis (section on the StrongARM pair's drains).
+
+Wiring from `signoff extract` (the sum of the extracted capacitors on each net), and the slice's
+size from the drawing:
+
+| Figure | Before | After |
+|---|---|---|
+| slice | 90.7 um by 125.7 um, 11,405 um2 | 90.7 um by 118.8 um, 10,774 um2 |
+| preamp_n, preamp_p | 89.5, 90.9 fF | 87.2, 88.2 fF |
+| decide_p, decide_n | 23.8, 23.5 fF | 16.5, 16.6 fF |
+| stack_p, stack_n | 14.5, 15.1 fF | 12.0, 12.2 fF |
+| OUT, OUTB | 22.9, 22.9 fF | 13.9, 14.0 fF |
+| latch_bar, latch_tail | 12.7, 6.8 fF | 20.8, 10.7 fF |
+
+`make layout` (here `make netlists layout-gds` and `signoff run signoff/comparator.toml -j 1`, so as
+to run one process, 2026-12-22) gave no DRC error, an LVS match of 86 devices and 16 ports, the
+planted input-quad gate swap caught by LVS, and slice_step with every decision right at typ, slow
+and fast (preamp_gain_mv 11.86, 11.54 and 10.39, preamp_min_mv 8.60, 7.84 and 7.49). It took 110 s
+of CPU, DRC 45 s and slice_step 107 s of wall time for its three corners. The planted trim polarity
+fault's context was refreshed for the NOR latch's new sizes and applies with `patch -p1 --dry-run`
+without fuzz, as does the gate swap. doc/comparator_layout.png is redrawn (`make layout-png`).
+
+## StrongARM pair's drains
+
+With the new StrongARM drawn, slice 16's threshold at code 8 without mismatch was 3.64 mV at fast
+against 2.59 mV before, and 1.04 mV at typ against 0.83 mV. Averaging every extracted capacitance on
+the StrongARM's nets with its mirror image moved the threshold at fast to -1.14 mV, and averaging
+only the stack nodes' moved it to -0.95 mV. The pair was drawn MLATCH_N, MLATCH_P, MLATCH_P,
+MLATCH_N, which is symmetric about the axis for each device on its own, not for the partners:
+stack_p's drains sat 2.44 um from the axis on both sides and stack_n's 1.06 um, so the two stack
+nodes had different wiring (latch_tail coupled 2.46 fF to stack_n and 1.12 fF to stack_p) and an
+offset of about 5 mV at fast, divided by the preamplifier's small gain there. The alternating order
+puts stack_p's drains at 1.06 um on the left and 2.44 um on the right and stack_n's the other way,
+mirror images of each other. Slice 16's threshold at code 8 is now -1.04, -1.34 and -1.67 mV at
+slow, typ and fast, so without its code's unit the slice's systematic offset is about 0, -0.1 and
+-0.3 mV (scratch runs of the bench's threshold, 2026-12-22). The alternating order gives up the
+pair's common centroid, so a linear gradient across it now acts through one finger pitch of 1.4 um
+between the two devices' centroids. No gradient figure for the kit was at hand to size that term.
+The drawing before this change, and the StrongARM before this work, carried the same asymmetry.
+
+## Regenerating NMOS at 0.13 um
+
+The first cut shortened MREGEN_NP and MREGEN_NN to 0.13 um for more gm, and the StrongARM became
+slower: at 1/0.13 no input of 1 mV decided within LATCH's 4 ns at slow, and at 2/0.13 a 1 mV input
+took 3.8 ns against 3.3 ns. At ss and -40 C the NMOS threshold is 0.53 V at 0.13 um against 0.38 V
+at 0.5 um, so the balanced point rose, the PMOS pair lost its overdrive and both pairs carried less
+current (1.2 uA in the NMOS pair at 2/0.13). 0.3 um, with 0.42 V, gave the most gm for its gate
+(scratch runs of the bench's first levels and a threshold deck of single devices, 2026-12-22).
+
+## Long wrdata lists in libngspice
+
+A wrdata command with 42 vectors of device figures wrote names such as `@n.xslice.x95.nsg13_lv_pm`
+followed by garbage and stopped with "no such vector". The regeneration bench writes six vectors at
+a time.
+
+## Slice rows with the faster StrongARM
+
+| Run | Command | Corner | Result | CPU |
+|---|---|---|---|---|
+| wake | `signoff sim signoff/virta.toml wake --corner slow` | slow | settle_ns 0.221 (limit 4), VBP step 2.99 mV, as before | 645 s |
+| slice_step | `signoff sim signoff/virta.toml slice_step --corner C` | typ, slow, fast | no wrong decision, preamp_gain_mv 11.86, 11.53 and 10.39 against 11.74, 11.34 and 10.29 before | 17 s, 13 s, 13 s |
+| trim, 10 seeds | `make mc CORNER=slow SEEDS=10` with `-j 1` | slow | sigma 3.14 mV against 2.86 mV, mean offset 1.32 mV against 0.50 mV, range 4.91 sigma against 5.40, carry step 0.061 of its mean against 0.089, worst residual 1.17 mV against 1.27 mV | 747 s |
+| trim, 10 seeds | `make mc CORNER=fast SEEDS=10` with `-j 1` | fast | sigma 3.70 mV against 5.73 mV, mean offset 2.22 mV against 3.75 mV, range 5.63 sigma against 3.65, carry step 0.056 of its mean against 0.069 | 656 s |
+| converter, 5 samples | `signoff sim benches/crossings/crossings.toml converter_short --corner typ` | typ | power_mw 1.8181 against 1.8188 before, no code error, therm_margin_ns 5.20 against 4.43 | 164 s |
+
+All were run on 2026-12-22 with the StrongARM as now drawn, the mismatch runs by `signoff sim
+signoff/virta.toml trim --samples 10 -j 1` and `benches/mismatch_summary.py` as `make mc` does, so
+as to run one process. The wake run made before the pair's fingers were reordered, which moves no
+device of the tails or the bias line. The before figures are the clean-clone CI run's. The trim
+bench still searches at the corner's temperature (its log reports -40 C throughout at slow), so only
+its offsets and sigma are read here, and its units at 1.2 V and 27 C are not judged. A sigma from 10
+seeds is known to about 24 %, and a redrawn slice reorders the draws, but the fall at fast is larger
+than that and agrees with the StrongARM's share above.
+
+## LATCH sweep
+
+`make latch-sweep` moves LATCH from 13.5 ns to 16 ns in steps of 0.5 ns through the latch_at
+parameter that benches/slice_step.sp and benches/converter_fixture.sp now take. WAKE still rises at
+8 ns and falls 3 ns after LATCH rises. At the default of 13.5 ns the figures are unchanged:
+slice_step at typ gave the same figures to nine digits with the parameter and without it, and
+converter_short at typ on the StrongARM before gave 1.81878 mW, 4.4537 mV of hold drift and 4.4273
+ns of THERM margin with either fixture. The target runs slice_step on the extracted slice at each
+corner, then the short converter run of 5 samples at typ, the deck of converter_short, with LATCH
+moved (benches/sweeps/latch_sweep.toml), and writes the table to build/latch_sweep/table.md. The
+last power column adds the routed encoder's 0.10 mW from the flow's report, which the converter's
+d_cosim model does not draw.
+
+| LATCH | preamp_gain_mv, typ | slow | fast | wrong decisions, all corners | power_mw, typ | with the encoder | code errors, typ |
+|---|---|---|---|---|---|---|---|
+| 13.5 ns | 11.86 | 11.53 | 10.39 | 0 | 1.818 | 1.918 | 0 |
+| 14.0 ns | 13.45 | 13.46 | 11.77 | 0 | 1.849 | 1.949 | 0 |
+| 14.5 ns | 14.94 | 15.36 | 13.08 | 0 | 1.888 | 1.988 | 0 |
+| 15.0 ns | 16.38 | 17.17 | 14.31 | 0 | 1.925 | 2.025 | 0 |
+| 15.5 ns | 17.75 | 18.88 | 15.49 | 0 | 1.958 | 2.058 | 0 |
+| 16.0 ns | 19.07 | 20.39 | 16.62 | 0 | 2.000 | 2.100 | 0 |
+
+The run of 2026-12-22 took 8 min 52 s of wall time and 1,043 s of CPU, with two processes at a time:
+84 s, 98 s and 87 s of ngspice for slice_step at typ, slow and fast, and 762 s for the six converter
+runs.
+
+Each nanosecond of LATCH costs 0.073 mW at typ. preamp_gain_mv reaches the 14.8 mV of the row
+preamp_at_latch at every corner only from 15.5 ns, where the macro would draw 2.06 mW with its
+encoder, over the 2 mW limit. At 13.5 ns it already draws 1.92 mW by this run, or 1.94 mW from the
+whole record's 1.84 mW, over the plan's 1.9 mW, so no later LATCH fits and LATCH stays at 13.5 ns.
+The gated trim is what could pay for a later LATCH, about 0.09 mW or a little over a nanosecond.
+
+The StrongARM no longer sets a ceiling near 16 ns. CLK's rise at 20 ns closes the equaliser and
+shorts the StrongARM's inputs, so every decision that counts must end before it. At slow every input
+more than 10 uV from the threshold now decides within 2.74 ns of LATCH's rise (section on the
+StrongARM's regeneration), which puts the ceiling at about 17.2 ns, against about 15.9 ns with the
+4.1 ns of the StrongARM before. The sweep was not carried past 16 ns, and every decision of
+slice_step was right at every swept LATCH and corner.
+
+Typical power at 13.5 ns in the short run was 1.8188 mW with the StrongARM before and 1.8181 mW with
+the faster one (`signoff sim benches/crossings/crossings.toml converter_short --corner typ`), so the
+faster StrongARM costs no power that this run can see. Its larger regenerating devices are paid for
+by the decision nodes' shorter wiring and the NOR latch's smaller inputs.
