@@ -219,11 +219,7 @@ class RegenerationSlice:
             self.session.command(f"alter {path}[delvto]={value:.6e}")
         for vector in saves:
             self.session.command(f"save {vector}")
-        printed = self.session.command("run")
-        found = [float(match[1]) for line in printed
-                 if (match := re.search(rf"Doing analysis at TEMP = ({deck.NUMBER})", line))]
-        if not found or any(abs(value - self.temp) > 0.01 for value in found):
-            raise RuntimeError(f"the run was made at {found or 'an unreported temperature'}, not {self.temp} C")
+        deck.check_temperature(self.session.command("run"), self.temp)
         table = self.folder / "waves.txt"
         names = ["v(vdd)", "v(latch)", "v(xslice.decide_p)", "v(xslice.decide_n)", "v(out)", "v(outb)"]
         table.unlink(missing_ok=True)
