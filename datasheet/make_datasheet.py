@@ -162,6 +162,11 @@ def main():
         power_typ=at(figures, "converter", "typ", "power_mw", 3),
         encoder_power=at(figures, "encoder_flow", "typ", "power_mw", 2),
         power_macro=macro_power(figures),
+        tau_slow=at(figures, "regeneration", "slow", "regeneration_tau_ns", 3),
+        sr_tau_slow=at(figures, "regeneration", "slow", "sr_latch_tau_ns", 3),
+        band_slow=at(figures, "regeneration", "slow", "unresolved_band_uv", 2),
+        share_slow=at(figures, "regeneration", "slow", "unresolved_share_at_encoder", 2),
+        rate_slow=unresolved_rate(figures),
         setup=at(figures, "encoder_flow", "typ", "setup_slack_ns", 3),
         hold=at(figures, "encoder_flow", "typ", "hold_slack_ns", 3),
         margin_slow=at(figures, "converter", "slow", "therm_margin_ns", 3),
@@ -177,6 +182,16 @@ def main():
 def macro_power(figures):
     parts = [figures.get(("converter", "typ", "power_mw")), figures.get(("encoder_flow", "typ", "power_mw"))]
     return "not run" if None in parts else f"{sum(parts):.3g}"
+
+
+def unresolved_rate(figures):
+    share = figures.get(("regeneration", "slow", "unresolved_share_at_encoder"))
+    if share is None:
+        return "not run"
+    if share <= 0:
+        return "none in the fitted range"
+    years = 1 / (share * 50e6) / (365.25 * 24 * 3600)
+    return f"about once in {years:.2g} years" if years >= 1 else f"about once in {years * 365.25 * 24:.2g} hours"
 
 
 def sweep_table(sweep):
@@ -313,7 +328,9 @@ The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timin
 lead is {lead}, the largest of the three corners below. At each corner it is the shortest lead at which
 the threshold of slice 1 moves by less than 1 mV from its value at 5.5 ns with full-scale inputs of
 alternating sign, there and at every longer lead. The sweep (`make wake-lead`, extracted slice, steps
-of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21 and is recorded in the design notes.
+of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21, on the slice drawn before its
+StrongARM was made faster, and is recorded in the design notes. It has not been run on the present
+slice.
 Shorter leads also pass at some corners, but not at every lead above them.
 
 {sweep}
@@ -324,6 +341,18 @@ WAKE must stay high until the decision is made, 3 ns after LATCH rises. The late
 at slow came {margin_slow} ns before the CLK fall that takes it, and the routed encoder meets setup
 with {setup} ns and hold with {hold} ns of slack at the slow and fast Liberty corners with a 5 %
 derate.
+
+## Decisions near a threshold
+
+Each comparator's StrongARM regenerates with a time constant of {tau_slow} ns at slow, and its SR
+latch with {sr_tau_slow} ns, from slice 16 of the extracted slice in the regeneration bench. Every
+input more than 10 uV from its threshold decides before LATCH falls, and the band still unresolved
+then is {band_slow} uV either side, extrapolated from decision times measured down to 2 uV. The
+encoder takes THERM 12.5 ns after LATCH falls. With inputs spread evenly over the range, the share
+of conversions in which a THERM output is still unresolved at that edge is {share_slow} at slow,
+{rate_slow} at 50 MS/s. The share takes the SR latch to start from the StrongARM's split and uses
+slice 16 without mismatch for all 31 slices. An unresolved comparator reaches one Gray bit only, so
+such a conversion stays within 1 LSB of its code.
 
 ## Trim procedure
 
