@@ -811,32 +811,37 @@ slice gave preamp_min_mv of 8.54, 7.72 and 7.48 mV at typ, slow and fast (`make 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once beyond the three corners, on the final slice
-with the comparator extracted: ss at 1.08 V and 105 C and ff at 1.08 V and 105 C (the hot crossings),
-ff at 1.32 V and -40 C, and typical transistors with the resistors, capacitors and HBTs at wcs and at
-bcs (benches/crossings/crossings.toml). The trim bench ran two seeds, and the converter five periods
-in one piece. The run of 2026-12-21 with LATCH at 13.5 ns gave the figures below. It shared the
-machine with a CI run, and two runs that timed out under that load were repeated alone with `signoff
-sim benches/crossings/crossings.toml`: track_hold at tt with the passives at bcs and wake at ss, 1.08 V
-and 105 C.
+`make crossings` runs each block's shortest bench once beyond the three corners, on the slice as now
+drawn with the comparator extracted: ss at 1.08 V and 105 C and ff at 1.08 V and 105 C (the hot
+crossings), ff at 1.32 V and -40 C, and typical transistors with the resistors, capacitors and HBTs
+at wcs and at bcs (benches/crossings/crossings.toml). The trim bench ran two seeds, and the converter
+five periods in one piece. The run of 2026-12-22 (merge of the faster StrongARM, the encoder that
+takes THERM on the next CLK fall and the trim search at 27 C, 18 min 12 s of wall time and 46 min of
+CPU) gave the figures below.
 
 | Figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ff 1.32 V -40 C | tt, passives wcs | tt, passives bcs |
 |---|---|---|---|---|---|
 | slice_step wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| slice_step preamp_min_mv | 7.24 | 7.05 | 9.93 | 8.50 | 8.57 |
+| slice_step preamp_gain_mv | 9.39 | 9.79 | 14.17 | 11.80 | 11.91 |
+| slice_step preamp_min_mv | 7.26 | 7.08 | 9.99 | 8.56 | 8.62 |
 | track_hold thd_dbc | -59.6 | -65.0 | -56.3 | -58.6 | -58.5 |
-| trim residual_mv, worst of 2 seeds | 2.15 | 1.62 | 0.92 | 0.65 | 0.63 |
-| trim unit at use and at search, mV | 1.33, 1.31 | 1.42, 1.41 | 1.14, 1.15 | 1.20, 1.20 | 1.20, 1.20 |
+| trim residual_mv, worst of 2 seeds | 1.17 | 0.86 | 0.96 | 1.45 | 1.43 |
+| trim unit at use and at 1.2 V and 27 C, mV | 1.32, 1.14 | 1.42, 1.26 | 1.13, 1.26 | 1.19, 1.19 | 1.19, 1.19 |
 | converter code_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
-| converter therm_margin_ns | 3.56 | 4.22 | 5.30 | 4.18 | 4.38 |
-| converter hold_drift_mv | 5.13 | 3.96 | 3.30 | 6.98 | 2.83 |
-| converter power_mw | 1.48 | 1.69 | 2.32 | 1.82 | 1.82 |
-| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.14 ns, 3.85 mV | not run | not run | not run |
+| converter decision_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
+| converter therm_margin_ns, to the CLK fall | 14.13 | 15.32 | 15.74 | 15.24 | 15.23 |
+| converter hold_drift_mv | 5.15 | 4.03 | 3.30 | 7.00 | 2.85 |
+| converter power_mw | 1.48 | 1.68 | 2.31 | 1.82 | 1.82 |
+| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.14 ns, 3.86 mV | not run | not run | not run |
 
-Every code was right and every slice decided right. preamp_min_mv misses 14.8 mV at every crossing,
-as it does at the corners (section on the wiring of the drawn slice). The same run with LATCH at
-15 ns had given a THERM margin of only 0.86 ns at ss, 1.08 V and 105 C, which the later LATCH and
-the faster latch mended (section on THERM margin at slow).
+Every code and every decision was right, and every residual lies within 1.5 mV with the codes found
+at 1.2 V and 27 C. preamp_gain_mv misses 14.8 mV at every crossing, most at the hot ones at 1.08 V,
+as preamp_at_latch does at the corners (section on the LATCH sweep). hold_drift misses 1.9 mV at
+every crossing, as at the corners. The table of the run of 2026-12-21 that stood here had the trim
+search at the crossing's own temperature (section on the trim search's temperature), the StrongARM
+before it was made faster, and the THERM margin to the CLK rise, so its figures were dropped. The
+unit at search now differs from the unit at use by up to 14 % at the crossings, where it differed by
+under 2 % before, since both ran at the same temperature then.
 
 ## Short converter runs
 
