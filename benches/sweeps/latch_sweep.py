@@ -17,7 +17,7 @@ LATCHES = (13.5, 14.0, 14.5, 15.0, 15.5, 16.0)
 SAMPLES = 5
 WORKERS = 2
 # the routed encoder's power at 50 MHz from the flow's report, which the converter's d_cosim model lacks
-ENCODER_MW = 0.10
+ENCODER_MW = 0.114
 POWER_TARGET_MW = 1.9
 GAIN_FIGURES = ("wrong_decisions", "preamp_min_mv", "preamp_gain_mv")
 CORNERS = ("typ", "slow", "fast")

@@ -1463,26 +1463,28 @@ converter_short at typ on the StrongARM before gave 1.81878 mW, 4.4537 mV of hol
 ns of THERM margin with either fixture. The target runs slice_step on the extracted slice at each
 corner, then the short converter run of 5 samples at typ, the deck of converter_short, with LATCH
 moved (benches/sweeps/latch_sweep.toml), and writes the table to build/latch_sweep/table.md. The
-last power column adds the routed encoder's 0.10 mW from the flow's report, which the converter's
-d_cosim model does not draw.
+last power column adds the routed encoder's 0.114 mW from the flow's report on the encoder that
+takes THERM on the next CLK fall, which the converter's d_cosim model does not draw.
 
 | LATCH | preamp_gain_mv, typ | slow | fast | wrong decisions, all corners | power_mw, typ | with the encoder | code errors, typ |
 |---|---|---|---|---|---|---|---|
-| 13.5 ns | 11.86 | 11.53 | 10.39 | 0 | 1.818 | 1.918 | 0 |
-| 14.0 ns | 13.45 | 13.46 | 11.77 | 0 | 1.849 | 1.949 | 0 |
-| 14.5 ns | 14.94 | 15.36 | 13.08 | 0 | 1.888 | 1.988 | 0 |
-| 15.0 ns | 16.38 | 17.17 | 14.31 | 0 | 1.925 | 2.025 | 0 |
-| 15.5 ns | 17.75 | 18.88 | 15.49 | 0 | 1.958 | 2.058 | 0 |
-| 16.0 ns | 19.07 | 20.39 | 16.62 | 0 | 2.000 | 2.100 | 0 |
+| 13.5 ns | 11.86 | 11.53 | 10.39 | 0 | 1.818 | 1.932 | 0 |
+| 14.0 ns | 13.45 | 13.46 | 11.77 | 0 | 1.849 | 1.963 | 0 |
+| 14.5 ns | 14.94 | 15.36 | 13.08 | 0 | 1.888 | 2.002 | 0 |
+| 15.0 ns | 16.38 | 17.17 | 14.31 | 0 | 1.925 | 2.039 | 0 |
+| 15.5 ns | 17.75 | 18.88 | 15.49 | 0 | 1.958 | 2.072 | 0 |
+| 16.0 ns | 19.07 | 20.39 | 16.62 | 0 | 2.000 | 2.114 | 0 |
 
 The run of 2026-12-22 took 8 min 52 s of wall time and 1,043 s of CPU, with two processes at a time:
 84 s, 98 s and 87 s of ngspice for slice_step at typ, slow and fast, and 762 s for the six converter
 runs.
 
 Each nanosecond of LATCH costs 0.073 mW at typ. preamp_gain_mv reaches the 14.8 mV of the row
-preamp_at_latch at every corner only from 15.5 ns, where the macro would draw 2.06 mW with its
-encoder, over the 2 mW limit. At 13.5 ns it already draws 1.92 mW by this run, or 1.94 mW from the
-whole record's 1.84 mW, over the plan's 1.9 mW, so no later LATCH fits and LATCH stays at 13.5 ns.
+preamp_at_latch at every corner only from 15.5 ns, where the macro would draw 2.07 mW with its
+encoder, over the 2 mW limit. At 13.5 ns it already draws 1.93 mW by this run, or about 1.95 mW from
+the whole record's 1.84 mW, over the plan's 1.9 mW, so no later LATCH fits and LATCH stays at 13.5 ns.
+The table's last power column was first written with the earlier encoder's 0.10 mW and has been
+raised by the new encoder's 0.014 mW, without a new run.
 The gated trim is what could pay for a later LATCH, about 0.09 mW or a little over a nanosecond.
 
 The StrongARM no longer sets a ceiling near 16 ns. CLK's rise at 20 ns closes the equaliser and
