@@ -31,11 +31,11 @@ def test_a_log_without_rows_fails(tmp_path):
 
 
 def test_table_gives_the_latest_latch_within_the_target(tmp_path):
-    # 1.74 mW at 13.5 ns rising 0.035 mW a ns puts 15 ns at 1.7925 + 0.10 and 15.5 ns at 1.81 + 0.10
-    write_logs(tmp_path, lambda latch: 1.74 + 0.035 * (latch - 13.5))
+    # 1.726 mW at 13.5 ns rising 0.035 mW a ns puts 15 ns at 1.7785 + 0.114 and 15.5 ns at 1.796 + 0.114
+    write_logs(tmp_path, lambda latch: 1.726 + 0.035 * (latch - 13.5))
     text = table(tmp_path)
     assert text.split("\n")[-1].endswith("15 ns")
-    assert "| 13.5 ns | 23.50 | 23.50 | 23.50 | 0 | 1.740 | 1.840 | 0 |" in text
+    assert "| 13.5 ns | 23.50 | 23.50 | 23.50 | 0 | 1.726 | 1.840 | 0 |" in text
     write_logs(tmp_path, lambda latch: 2.0 - 0.1 * (latch - 13.5))
     assert table(tmp_path).split("\n")[-1].endswith("16 ns")
 
