@@ -112,7 +112,7 @@ step at slow was 2.99 mV. Every code was right at the crossings of run C (design
 encoder's power at 50 MHz was 0.10 mW in the flow's report. The required wake lead is 4.0 ns, from
 a sweep run once outside CI and recorded in the design notes.
 
-The drawn slice measures 90.7 µm by 123.7 µm. doc/datasheet.md holds the ports, timing, trim
+The drawn slice measures 90.7 µm by 118.8 µm. doc/datasheet.md holds the ports, timing, trim
 procedure, power and results at every corner, with these plots and the transfer curve.
 
 ![Model and transistor spectra](doc/spectra.png)
@@ -129,7 +129,7 @@ is a bootstrapped switch onto capacitors and the preamplifiers run open loop. It
 block, since every bias current is mirrored from the 10 uA that the host drives into IBIAS. The one
 positive-feedback element outside the StrongARM, the preamplifier's cross-coupled load, is shorted by
 the equaliser while CLK is high in every period, so no state of it survives into the next decision.
-The StrongARM and its SR latch are reset by LATCH. Every bench starts its clocks in the tracking phase,
+The StrongARM is reset while LATCH is low, and its SR latch takes a new state at every decision. Every bench starts its clocks in the tracking phase,
 and the converter's operating point is solved from there.
 
 ## Setup
@@ -172,6 +172,8 @@ notes. `make sim` is the longest that a user will meet.
 | dac-sweep CORNER=… | the thresholds of slice 1 at all 16 trim codes on two seeds, with the smallest step and whether the DAC is monotonic | 6 min |
 | wake-lead CORNER=… | the wake-lead sweep of slice 1 with full-scale inputs of alternating sign, and the required lead | 9 to 11 min |
 | wake-plot | doc/wake_transient.png from the transient that `make wake-lead CORNER=slow` saved | seconds |
+| regeneration CORNER=… | slice 16's StrongARM time constant, the band still unresolved when LATCH falls, the SR latch's time constant and the share of unresolved outputs at the encoder's edge | about 3 min |
+| latch-sweep | preamp_gain_mv at every corner and typical power with LATCH from 13.5 ns to 16 ns, into build/latch_sweep/table.md | 18 min, 9 min of wall time |
 | crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | not timed as a whole, about 65 min by its parts |
 | encoder-flow | the encoder through the stock OpenROAD flow, into build/encoder_flow | 1 to 2 min |
 | results RUN=… | copies the figures of the last whole `signoff run` into doc/results, naming the run | seconds |
