@@ -191,7 +191,9 @@ def unresolved_rate(figures):
     if share <= 0:
         return "none in the fitted range"
     years = 1 / (share * 50e6) / (365.25 * 24 * 3600)
-    return f"about once in {years:.2g} years" if years >= 1 else f"about once in {years * 365.25 * 24:.2g} hours"
+    if years < 1:
+        return f"about once in {float(f'{years * 365.25 * 24:.2g}'):,.4g} hours"
+    return f"about once in {float(f'{years:.2g}'):,.0f} years"
 
 
 def sweep_table(sweep):
@@ -330,8 +332,7 @@ the threshold of slice 1 moves by less than 1 mV from its value at 5.5 ns with f
 alternating sign, there and at every longer lead. The sweep (`make wake-lead`, extracted slice, steps
 of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21, on the slice drawn before its
 StrongARM was made faster, and is recorded in the design notes. It has not been run on the present
-slice.
-Shorter leads also pass at some corners, but not at every lead above them.
+slice. Shorter leads also pass at some corners, but not at every lead above them.
 
 {sweep}
 
@@ -379,7 +380,6 @@ A comparator that never fires is given code 15, and one that always fires code 0
 |---|---|---|
 | analog blocks and reference, converter bench at 50 MS/s | {power_typ} mW | extracted slice, whole converter |
 | encoder, stock flow's power report at 50 MHz | {encoder_power} mW | routed encoder, typical Liberty |
-
 | macro, both together | {power_macro} mW | sum of the two |
 
 The power row of the specification is judged on the converter bench, which holds the encoder as an

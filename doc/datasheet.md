@@ -3,12 +3,12 @@
 
 virta is a 5-bit, 50 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 at 1.2 V, for
 the current-sense path of a motor-control microcontroller. A bootstrapped track-and-hold drives 31
-comparators against taps of one resistor ladder, and an encoder corrects bubbles and registers the
-code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
+comparators against taps of one resistor ladder, and an encoder corrects bubbles, registers the
+thermometer as a Gray code and gives the registered binary code. Each comparator has a power-gated preamplifier and a 4-bit trim DAC, whose codes are found in
 production at room temperature and held by the host.
 
 Figures below name their source (model, schematic or extracted slice) and their run. The results
-table comes from the clean-clone CI run of 2026-12-21 of commit 44006a3, collected 2026-12-21. The plots come from that run's converter and model benches at typ.
+table comes from the clean-clone CI run of 2026-12-22 of commit 1b898c7, collected 2026-12-22. The plots come from that run's converter and model benches at typ.
 
 ## Operating conditions
 
@@ -38,28 +38,32 @@ it past the kit's 1.65 V.
 | CLK | input | sample clock, tracking while high |
 | WAKE | input | preamplifier wake |
 | LATCH | input | comparator decision |
-| RST_N | input | active-low reset of the output register |
+| RST_N | input | active-low reset of the encoder's registers |
 | TRIMk_0 to TRIMk_3 | input | trim code of comparator k, k = 1 to 31 |
-| CODE0 to CODE4 | output | output code, registered on CLK rising |
+| CODE0 to CODE4 | output | output code, registered on CLK rising, 1.5 periods after its sample |
 
 ## Timing
 
-All three clocks come from the host with edges of about 100 ps. The code of the sample taken at a
-CLK fall is registered at the next CLK rise.
+All three clocks come from the host with edges of about 100 ps. The encoder takes the thermometer
+of the sample taken at a CLK fall on the next CLK fall, one period later, and registers its code on
+the CLK rise after that. The latency from the sampling edge to the edge that registers CODE is
+30 ns, 1.5 periods, and CODE changes only after CLK rises.
 
 | Signal | Rises | Falls | Purpose |
 |---|---|---|---|
 | CLK | 0 ns | 10 ns | track while high, sample at the fall |
 | WAKE | 8 ns | 16.5 ns | preamplifier tails at full current |
 | LATCH | 13.5 ns | 17.5 ns | comparators decide at the rise |
-| CODE | 20 ns, after CLK rises | | registered code |
+| THERM, inside the macro | | 30 ns, at the next CLK fall | taken by the encoder as a Gray code |
+| CODE | 40 ns, at the second CLK rise | | registered binary code of the sample taken at 10 ns |
 
 The wake lead is the time from WAKE rising to LATCH rising, 5.5 ns in this timing. The required wake
 lead is 4 ns, the largest of the three corners below. At each corner it is the shortest lead at which
 the threshold of slice 1 moves by less than 1 mV from its value at 5.5 ns with full-scale inputs of
 alternating sign, there and at every longer lead. The sweep (`make wake-lead`, extracted slice, steps
-of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21 and is recorded in the design notes.
-Shorter leads also pass at some corners, but not at every lead above them.
+of 0.25 ns, no mismatch) was run once outside CI on 2026-12-21, on the slice drawn before its
+StrongARM was made faster, and is recorded in the design notes. It has not been run on the present
+slice. Shorter leads also pass at some corners, but not at every lead above them.
 
 | Corner | Required lead | Shortest passing lead | CPU of the sweep |
 |---|---|---|---|
@@ -70,9 +74,21 @@ Shorter leads also pass at some corners, but not at every lead above them.
 ![Tail currents against the WAKE edge at slow](wake_transient.png)
 
 WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
-at slow came 2.07 ns before the CLK rise that registers it, and the routed encoder meets setup
-with 0.736 ns and hold with 0.159 ns of slack at the slow and fast Liberty corners with a 5 %
+at slow came 13.4 ns before the CLK fall that takes it, and the routed encoder meets setup
+with 5.37 ns and hold with 0.169 ns of slack at the slow and fast Liberty corners with a 5 %
 derate.
+
+## Decisions near a threshold
+
+Each comparator's StrongARM regenerates with a time constant of 0.166 ns at slow, and its SR
+latch with 0.43 ns, from slice 16 of the extracted slice in the regeneration bench. Every
+input more than 10 uV from its threshold decides before LATCH falls, and the band still unresolved
+then is 0.005 uV either side, extrapolated from decision times measured down to 2 uV. The
+encoder takes THERM 12.5 ns after LATCH falls. With inputs spread evenly over the range, the share
+of conversions in which a THERM output is still unresolved at that edge is 1.4e-19 at slow,
+about once in 4,600 years at 50 MS/s. The share takes the SR latch to start from the StrongARM's split and uses
+slice 16 without mismatch for all 31 slices. An unresolved comparator reaches one Gray bit only, so
+such a conversion stays within 1 LSB of its code.
 
 ## Trim procedure
 
@@ -93,23 +109,24 @@ A comparator that never fires is given code 15, and one that always fires code 0
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| offset sigma before trim, 10 seeds (mV) | 3.52 | 2.86 | 5.73 | extracted slice |
-| residual offset after trim, worst of 10 seeds (mV) | 1.31 | 1.27 | 2.13 | extracted slice |
-| trim unit at 1.2 V and 27 C, mean of 10 seeds (mV) | 1.2 | 1.01 | 1.41 | extracted slice |
-| trim unit at the corner, mean of 10 seeds (mV) | 1.2 | 1.03 | 1.39 | extracted slice |
-| best-fit INL before trim, worst of 10 instances (LSB) | 0.539 | 0.415 | 0.905 | model |
-| best-fit INL after trim, worst of 10 instances (LSB) | 0.106 | 0.0971 | 0.173 | model |
-| instances within 0.5 LSB before trim, of 200 (%) | 87 | 99.5 | 4 | model |
+| offset sigma before trim, 10 seeds (mV) | 3.1 | 3.14 | 3.7 | extracted slice |
+| residual offset after trim, worst of 10 seeds (mV) | 1.48 | 1.65 | 3.5 | extracted slice |
+| trim unit at 1.2 V and 27 C, mean of 10 seeds (mV) | 1.19 | 1.14 | 1.26 | extracted slice |
+| trim unit at the corner, mean of 10 seeds (mV) | 1.19 | 1.03 | 1.39 | extracted slice |
+| best-fit INL before trim, worst of 10 instances (LSB) | 0.518 | 0.543 | 0.333 | model |
+| best-fit INL after trim, worst of 10 instances (LSB) | 0.108 | 0.124 | 0.274 | model |
+| instances within 0.5 LSB before trim, of 200 (%) | 96.5 | 89.5 | 100 | model |
 | instances within 0.5 LSB after trim, of 200 (%) | 100 | 100 | 100 | model |
-| SFDR before trim, worst of 10 instances (dB) | 39.2 | 42.4 | 33.9 | model |
-| SFDR after trim, worst of 10 instances (dB) | 42.6 | 44.5 | 42 | model |
+| SFDR before trim, worst of 10 instances (dB) | 40.6 | 40.7 | 40.8 | model |
+| SFDR after trim, worst of 10 instances (dB) | 43 | 43.8 | 41.6 | model |
 
 ## Power
 
 | Part | typ | Source |
 |---|---|---|
-| analog blocks and reference, converter bench at 50 MS/s | 1.84 mW | extracted slice, whole converter |
-| encoder, stock flow's power report at 50 MHz | 0.1 mW | routed encoder, typical Liberty |
+| analog blocks and reference, converter bench at 50 MS/s | 1.83 mW | extracted slice, whole converter |
+| encoder, stock flow's power report at 50 MHz | 0.11 mW | routed encoder, typical Liberty |
+| macro, both together | 1.95 mW | sum of the two |
 
 The power row of the specification is judged on the converter bench, which holds the encoder as an
 ideal logic model, so the encoder's share is added here from the flow.
@@ -121,31 +138,35 @@ and on the routed encoder at the slow and fast Liberty corners, and are given un
 
 | Row | Limit | typ | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 31.2 | 31.35 | 31.07 | extracted slice | met |
-| model_agreement | ≤ 1.5 dB | 0.4049 | 0.3111 | 0.6756 | model against the extracted slice | met |
+| sndr | ≥ 28 dB | 31.49 | 31.15 | 31.25 | extracted slice | met |
+| model_agreement | ≤ 1.5 dB | 0.1176 | 0.2645 | 0.4958 | model against the extracted slice | met |
 | function | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
-| power | ≤ 2 mW | 1.841 |  |  | extracted slice | met |
+| power | ≤ 2 mW | 1.834 |  |  | extracted slice | met |
 | function_typ | ≤ 0 | 0 |  |  | extracted slice | met |
-| trimmed_inl | ≤ 0.5 LSB | 0.1061 | 0.0971 | 0.1733 | model | met |
-| residual_offset | ≤ 6 mV | 1.314 | 1.271 | 2.135 | extracted slice | met |
-| wake_time | ≤ 4 ns |  | 0.221 |  | extracted slice | met |
+| trimmed_inl | ≤ 0.5 LSB | 0.108 | 0.1242 | 0.274 | model | met |
+| residual_offset | ≤ 6 mV | 1.483 | 1.651 | 3.5 | extracted slice | met |
+| wake_time | ≤ 4 ns |  | 0.2209 |  | extracted slice | met |
 | track_hold_thd | ≤ -50 dBc | -58.55 | -59.02 | -62.51 | schematic | met |
 | encoder_bench | ≤ 0 | 0 |  |  | RTL in Icarus | met |
 | encoder_reset | ≤ 0 | 0 |  |  | RTL in Icarus | met |
-| encoder_setup_slack | ≥ 0 ns | 0.7355 |  |  | routed encoder | met |
-| encoder_hold_slack | ≥ 0 ns | 0.1594 |  |  | routed encoder | met |
+| encoder_setup_slack | ≥ 0 ns | 5.366 |  |  | routed encoder | met |
+| encoder_hold_slack | ≥ 0 ns | 0.1693 |  |  | routed encoder | met |
 | encoder_route_violations | ≤ 0 | 0 |  |  | routed encoder | met |
-| offset_sigma_untrimmed | none | 3.516 | 2.864 | 5.73 | extracted slice | stretch, gates nothing |
+| offset_sigma_untrimmed | none | 3.099 | 3.138 | 3.701 | extracted slice | stretch, gates nothing |
 | inl_yield | ≥ 95 % | 100 | 100 | 100 | model | stretch, gates nothing |
-| model_sfdr | ≥ 38 dB | 42.63 | 44.5 | 42 | model | stretch, gates nothing |
+| model_sfdr | ≥ 38 dB | 43.05 | 43.77 | 41.62 | model | stretch, gates nothing |
 | slice_step | ≤ 0 | 0 |  |  | extracted slice | met |
-| hold_drift | ≤ 1.9 mV | 5.601 | 9.764 | 6.321 | extracted slice | unmet, open in signoff/pending |
-| therm_margin | ≥ 1.5 ns | 3.904 | 2.071 | 4.424 | extracted slice | met |
-| preamp_at_latch | ≥ 14.8 mV | 8.538 | 7.747 | 7.466 | extracted slice | unmet, open in signoff/pending |
-| trim_unit_use | none | 1.198 | 1.03 | 1.393 | extracted slice | stretch, gates nothing |
-| trim_unit_search | none | 1.198 | 1.012 | 1.405 | extracted slice | stretch, gates nothing |
-| trim_carry_step | none | 1.961 | 1.883 | 2.133 | extracted slice | stretch, gates nothing |
-| trim_carry_spread | ≤ 0.1 | 0.1237 | 0.0891 | 0.06862 | extracted slice | unmet, open in signoff/pending |
+| hold_drift | ≤ 1.9 mV | 5.619 | 9.87 | 6.417 | extracted slice | unmet, open in signoff/pending |
+| therm_margin | ≥ 1.5 ns | 15.16 | 13.35 | 15.58 | extracted slice | met |
+| preamp_at_latch | ≥ 14.8 mV | 11.86 | 11.53 | 10.39 | extracted slice | unmet, open in signoff/pending |
+| trim_unit_use | none | 1.195 | 1.026 | 1.389 | extracted slice | stretch, gates nothing |
+| trim_unit_search | none | 1.195 | 1.145 | 1.264 | extracted slice | stretch, gates nothing |
+| trim_carry_step | none | 1.852 | 1.695 | 1.992 | extracted slice | stretch, gates nothing |
+| trim_carry_spread | ≤ 0.1 | 0.05825 | 0.06098 | 0.05619 | extracted slice | met |
+| decision_errors | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
+| end_level_errors | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
+| end_levels_judged | ≥ 31 | 31 | 31 | 31 | extracted slice | met |
+| unresolved_band | ≤ 10 uV |  | 0.005026 |  | extracted slice | met |
 
 ## Model
 
@@ -156,29 +177,29 @@ seeded slices for the mismatch, and one slice waking from standby.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| hold gain, track-and-hold driving the array | 1.023 | 1.043 | 0.998 |
-| sampling delay after the CLK edge's midpoint (ps) | -29 | 50.9 | -87.3 |
+| hold gain, track-and-hold driving the array | 1.023 | 1.043 | 0.9978 |
+| sampling delay after the CLK edge's midpoint (ps) | -30.2 | 50.5 | -87.2 |
 | wake delay of the tail to 95 % (ns) | 0.132 | 0.212 | 0.0948 |
 | standby share of the tail current | 0.0265 | 0.023 | 0.0324 |
-| offset sigma at 1.2 V and 27 C, 6 seeds (mV) | 3.36 | 2.7 | 5.06 |
-| offset sigma at the corner, 6 seeds (mV) | 3.36 | 2.51 | 5.75 |
-| unit finger sigma (%) | 3.76 | 2.58 | 2.03 |
-| trim unit at 1.2 V and 27 C (mV) | 1.226 | 1.031 | 1.434 |
-| trim unit at the corner (mV) | 1.226 | 1.042 | 1.419 |
+| offset sigma at 1.2 V and 27 C, 6 seeds (mV) | 2.96 | 3.16 | 2.7 |
+| offset sigma at the corner, 6 seeds (mV) | 2.96 | 3.33 | 2.2 |
+| unit finger sigma (%) | 1.97 | 2.05 | 1.96 |
+| trim unit at 1.2 V and 27 C (mV) | 1.198 | 1.146 | 1.268 |
+| trim unit at the corner (mV) | 1.198 | 1.028 | 1.393 |
 
 The converter bench runs the model on its own 64-sample record with parameters from its own block
 runs, and compares the two.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| SNDR of the transistors (dB) | 31.2 | 31.35 | 31.07 |
-| SNDR of the model on the same record (dB) | 31.6 | 31.66 | 31.74 |
+| SNDR of the transistors (dB) | 31.49 | 31.15 | 31.25 |
+| SNDR of the model on the same record (dB) | 31.37 | 31.42 | 31.74 |
 | ideal SNDR of the transistors' held samples (dB) | 31.1 | 31.18 | 31.61 |
-| codes that differ between model and transistors, of 64 | 4 | 9 | 10 |
-| hold gain, block run given to the model | 1.023 | 1.043 | 0.998 |
-| hold gain fitted to the record itself, diagnostic | 1.023 | 1.043 | 0.9978 |
-| sampling delay, block run given to the model (ps) | -28.98 | 50.85 | -87.29 |
-| sampling delay fitted to the record itself, diagnostic (ps) | -24.02 | 57.69 | -81.06 |
+| codes that differ between model and transistors, of 64 | 3 | 6 | 5 |
+| hold gain, block run given to the model | 1.023 | 1.043 | 0.9978 |
+| hold gain fitted to the record itself, diagnostic | 1.023 | 1.044 | 0.9977 |
+| sampling delay, block run given to the model (ps) | -30.19 | 50.52 | -87.17 |
+| sampling delay fitted to the record itself, diagnostic (ps) | -24.11 | 57.35 | -81.16 |
 
 ## Noise
 
