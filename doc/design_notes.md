@@ -352,11 +352,14 @@ target, and was cut back.
 `signoff sim signoff/virta.toml trim --corner C --samples 10 --schematic`, then
 `benches/mismatch_summary.py` as in `make mc`:
 
-| Corner | Sigma before trim | Mean unit at use | Mean unit at 1.2 V, 27 C | Range | Carry step sigma/mean | Worst residual | CPU |
-|---|---|---|---|---|---|---|---|
-| typ | 2.80 mV | 1.133 mV | 1.133 mV | 6.06 sigma | 0.069 | 1.27 mV | 1,485 s |
-| slow | 2.95 mV | 0.978 mV | 0.960 mV | 4.97 sigma | 0.081 | 0.95 mV | 1,557 s |
-| fast | 2.57 mV | 1.313 mV | 1.327 mV | 7.66 sigma | 0.065 | 1.55 mV | 1,071 s |
+| Corner | Sigma before trim | Mean unit at use | Range | Carry step sigma/mean | CPU |
+|---|---|---|---|---|---|
+| typ | 2.80 mV | 1.133 mV | 6.06 sigma | 0.069 | 1,485 s |
+| slow | 2.95 mV | 0.978 mV | 4.97 sigma | 0.081 | 1,557 s |
+| fast | 2.57 mV | 1.313 mV | 7.66 sigma | 0.065 | 1,071 s |
+
+This run's unit at 1.2 V and 27 C and its residuals were dropped, since its search ran at the
+corner's temperature (section on the trim search's temperature).
 
 The predicted sigma from the kit's coefficients and the sensitivities of the final slice (the method
 of the closure table) is 2.94, 2.87 and 3.32 mV at typ, slow and fast, with the loads 2.4, 2.4 and 2.3 mV, the quad 1.5 mV and the StrongARM 0.9, 0.5 and 1.9 mV (scratch run, 2026-12-21). The trim units' share at code 8 is about 0.1 mV. The trim bench now runs one period for each
@@ -364,22 +367,26 @@ decision with the SR latch reset by an initial condition. A scratch run with the
 from its operating point moved a seed's offset by 0.25 mV, because the latch's state changes the load
 on the StrongARM's outputs, so every run now starts from the same state.
 
-On the extracted final slice the clean-clone CI run of 2026-12-21 gave the figures below (10 seeds a
-corner, LATCH at 13.5 ns, range as 15 mean units at use over sigma).
+On the extracted slice, with the faster StrongARM and the search at 1.2 V and 27 C, the clean-clone
+CI run of commit 1b898c7 on 2026-12-22 gave the figures below (10 seeds a corner, LATCH at 13.5 ns,
+range as 15 mean units at use over sigma).
 
 | Corner | Sigma before trim | Mean offset | Mean unit at use | Mean unit at 1.2 V, 27 C | Range | Carry step, mean and sigma/mean | Worst residual |
 |---|---|---|---|---|---|---|---|
-| typ | 3.52 mV | 1.68 mV | 1.198 mV | 1.198 mV | 5.11 sigma | 1.72 mV, 0.124 | 1.31 mV |
-| slow | 2.86 mV | 0.50 mV | 1.030 mV | 1.012 mV | 5.40 sigma | 1.67 mV, 0.089 | 1.27 mV |
-| fast | 5.73 mV | 3.75 mV | 1.393 mV | 1.405 mV | 3.65 sigma | 1.90 mV, 0.069 | 2.13 mV |
+| typ | 3.10 mV | 1.50 mV | 1.195 mV | 1.195 mV | 5.78 sigma | 1.72 mV, 0.058 | 1.48 mV |
+| slow | 3.14 mV | 1.32 mV | 1.026 mV | 1.145 mV | 4.91 sigma | 1.57 mV, 0.061 | 1.65 mV |
+| fast | 3.70 mV | 2.22 mV | 1.389 mV | 1.264 mV | 5.63 sigma | 1.85 mV, 0.056 | 3.50 mV |
 
-Sigma at fast is over the plan's 3.5 mV and its range under 4.5 sigma. The drawn wiring lowered the
-preamplifier's gain at LATCH, so the StrongARM's offset, largest at fast, counts for more at the
-input, and the mean offset at fast carries 3.75 mV of the layout's asymmetry. Every seed still
-trimmed to 2.13 mV or better. The carry step is short of two units by 28 % at typ, 19 % at slow and
-32 % at fast, which is more than the schematic's 6 to 9 %, and its spread at typ misses the row
-trim_carry_spread (listed in signoff/pending). Its cause is given under the carry step on the drawn
-slice below.
+Sigma at fast is over the plan's 3.5 mV, within the 24 % that 10 seeds resolve, and the range covers
+at least 4.5 sigma at every corner. The StrongARM's interleaved pair took most of the layout's
+systematic offset out at fast (section on the StrongARM pair's drains). The carry step is still short
+of two units by 28 % at typ, 24 % at slow and 33 % at fast, for the cause given under the carry step
+on the drawn slice below, and its spread now meets the row trim_carry_spread at every corner.
+
+The run of 2026-12-21 on the slice before the faster StrongARM had given sigmas of 3.52, 2.86 and
+5.73 mV and worst residuals of 1.31, 1.27 and 2.13 mV. Its units at 1.2 V and 27 C (1.198, 1.012 and
+1.405 mV) and its residuals came from searches at the corner's own temperature, so they are not
+comparable with the table above.
 
 ## Integrated gain at LATCH
 
@@ -409,24 +416,39 @@ open unless the unit is made to follow the input pair's gm.
 
 ## Residual budget
 
-The budget is worked from the units and sigma measured above, at 2.5 sigma of correction.
+The codes are found at 1.2 V and 27 C and used at the corner, so the residual at use is the search's
+own quantisation plus two moves between the conditions: the unit's, which scales the correction, and
+the offset's own. The budget below is worked at 2.5 sigma of correction from the clean-clone CI run of
+commit 1b898c7 (table above). The offset's move is measured from the same run. For each seed the
+correction that its code gives at 1.2 V and 27 C, (2c - 15) times the unit there, is taken from its
+offset at use, and the spread of that difference over the 10 seeds is 0.58 mV at typ, where the two
+conditions are the same and only the quantisation and the DAC's steps act, 1.06 mV at slow and 1.90
+mV at fast. Taking typ's part out in quadrature leaves an offset move of 0.89 mV at slow and 1.81 mV
+at fast for one sigma.
 
 | Term | slow | fast |
 |---|---|---|
-| correction at 2.5 sigma | 7.38 mV | 6.43 mV |
-| its drift from search to use, from the unit ratio (+1.9 %, -1.1 %) | 0.14 mV | 0.07 mV |
-| half step at use, with the search's test input 1 mV above the tap | 1.02 mV | 1.64 mV |
-| carry's mismatch, 2.5 sigma of the carry step's spread over a half step | 0.20 mV | 0.21 mV |
-| latch drift, the StrongARM's share (above) times the change of gain between search and use | 0.1 mV | 0.5 mV |
-| common-mode shift, slice 1's pair gm differing by 1.5 % and the held common mode moving 25 mV (slow) and 13 mV (fast) | 0.7 mV | 0.4 mV |
-| sum | 2.2 mV | 2.8 mV |
+| correction at 2.5 sigma of the offset at use | 7.85 mV | 9.25 mV |
+| its move from search to use, from the unit ratio (-10.4 %, +9.9 %) | 0.82 mV | 0.92 mV |
+| search quantisation at use, the test input 1 mV above the tap against a step of 2.29 mV and 2.53 mV at search | 1.16 mV | 1.68 mV |
+| carry's mismatch, 2.5 sigma of the carry step's spread over a half step | 0.12 mV | 0.13 mV |
+| the offset's own move, 2.5 sigma | 2.2 mV | 4.5 mV |
+| sum, every term at its worst | 4.3 mV | 7.2 mV |
+| root sum of squares | 2.6 mV | 4.9 mV |
 
-Both sums are well inside 6 mV and the plan's 4.6 mV. The unit at fast now moves by about 1 % from
-1.2 V and 27 C to 1.32 V and 105 C, against the first circuit's rise from 1.2 to 1.7 mV, because
-the long 0.6/4.2 fingers keep their current ratio to the tail at every corner, and the worst
-residuals of the 10 seeds (above) agree. The half step at fast is set by the search's test input of
-1 mV against a unit of about 1.2 mV at the search condition, which leaves the residual between
--1.4 mV and +1 mV.
+At slow the sum is inside the plan's 4.6 mV. At fast the offset's own move between 27 C and 1.32 V
+and 105 C sets the budget. Taken at its worst with every other term the sum passes the 6 mV of the
+row, and the root sum of squares is 4.9 mV against the plan's 4.6 mV. The worst of the 10 seeds was
+3.50 mV at fast (sample 4, whose offset moved by about -3 mV between the conditions), so the row is
+met, but with less margin than its budget asks. The model bench, whose instances draw the offset at
+each condition with the sigmas and correlation of six seeded slices (0.93 at fast), gave a worst
+residual of 5.45 mV over its 10 instances at fast and 2.31 mV at slow, against the trim bench's 3.50
+and 1.65 mV. At slow the two agree within review finding R10's 1 mV.
+
+The earlier budget had put the offset's move at 0.9 mV at fast, from the StrongARM's share and a
+common-mode shift, and the units' move at 1 %. Both came from the trim runs whose search ran at the
+corner's temperature, so neither move was in them, and that budget was dropped. The offset's move at
+fast was not traced to a device group. A smaller sigma at fast would shrink it in proportion.
 
 ## Trim DAC matching and sweeps
 
@@ -913,16 +935,26 @@ track-and-hold, since its test levels are held still, and the transfer curves ar
 from a ramp in steps of 1/16 LSB. The 200 instances come from one fixed seed, and the first 10 give
 the worst-of-10 figures.
 
-At slow (`make model CORNER=slow`, 2026-12-21, with bisection to 20 uV and a ramp in steps of
-1/32 LSB) the bench gave a hold gain of 1.043 and a sampling delay of 51 ps, an offset sigma of
-2.70 mV at 1.2 V and 27 C and 2.51 mV at the corner with a correlation of 0.998, a unit of 1.032 mV
-and 1.043 mV, a finger sigma of 2.5 %, a wake delay of 0.21 ns and a standby share of 0.023. Trimmed
-INL was 0.092 LSB (0.401 LSB before trim), all 200 instances were within 0.5 LSB (99.5 % before
-trim), and SFDR was 44.5 dB. The model's worst residual over its 10 instances was 1.61 mV, against the
-trim bench's 1.27 mV at slow, within the 1 mV that review finding R10 asks. The run took 892 s of CPU,
-694 s of it in the block runs, and 5.3 min of wall time with up to five processes at once. With the
-present settings the run at typ (`make model CORNER=typ`) took 563 s of CPU, 439 s of it in the block
-runs, and gave 0.106 LSB.
+In the clean-clone CI run of commit 1b898c7 (2026-12-22) the bench gave the figures below, with the
+slice runs at 1.2 V and 27 C checked against the temperature that ngspice reported.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| hold gain and sampling delay | 1.0232, -30 ps | 1.0434, 51 ps | 0.9978, -87 ps |
+| offset sigma at 1.2 V and 27 C, at the corner, and their correlation | 2.96, 2.96 mV, 1 | 3.16, 3.33 mV, 0.996 | 2.70, 2.20 mV, 0.928 |
+| unit at 1.2 V and 27 C and at the corner | 1.198, 1.198 mV | 1.146, 1.028 mV | 1.268, 1.393 mV |
+| unit finger sigma | 1.97 % | 2.05 % | 1.96 % |
+| wake delay and standby share | 0.13 ns, 0.027 | 0.21 ns, 0.023 | 0.09 ns, 0.032 |
+| trimmed INL, worst of 10, and before trim | 0.108, 0.518 LSB | 0.124, 0.543 LSB | 0.274, 0.333 LSB |
+| instances within 0.5 LSB after and before trim, of 200 | 100 %, 96.5 % | 100 %, 89.5 % | 100 %, 100 % |
+| SFDR after trim, worst of 10 | 43.0 dB | 43.8 dB | 41.6 dB |
+| worst residual of 10 instances | 1.66 mV | 2.31 mV | 5.45 mV |
+| CPU, and of it the block runs | 462 s, 353 s | 633 s, 534 s | 604 s, 505 s |
+
+At fast the trim does little for the INL, since the offset's move between 27 C and the corner is
+about as large as the offset at use (section on the residual budget). The figures of the run of
+2026-12-21 that stood here (trimmed INL of 0.092 LSB at slow and 0.106 LSB at typ among them) had
+the slice runs at the corner's temperature where 27 C was meant, and were dropped.
 
 The standby share is 0.023 to 0.027, not the eighth of the first plan, since the drawn slice's
 standby devices are 0.2 um wide against the tails' 2 x 4.3 um. The superposition weights of slice 1 at
@@ -971,18 +1003,21 @@ The converter bench runs the model on its own 64-sample record, with parameters 
 it makes side by side with the record: the track-and-hold driving the comparator array as above,
 slices 1, 16 and 31 at trim code 8 for the thresholds, and the waking slice. The hold gain and delay
 fitted to the converter's own held samples are printed beside them and are not given to the model.
-The first clean-clone CI run with the model (commit 182fdf7) gave:
+The clean-clone CI run of commit 1b898c7 on 2026-12-22, with the faster StrongARM and the encoder
+that takes THERM on the next CLK fall, gave:
 
 | Corner | Transistors | Model | Gap | Codes that differ | Hold gain, block run and record | Sampling delay, block run and record |
 |---|---|---|---|---|---|---|
-| typ | 31.20 dB | 31.60 dB | 0.40 dB | 4 of 64 | 1.0231, 1.0231 | -29 ps, -24 ps |
-| slow | 31.35 dB | 31.66 dB | 0.31 dB | 9 of 64 | 1.0430, 1.0433 | 51 ps, 58 ps |
-| fast | 31.07 dB | 31.74 dB | 0.68 dB | 10 of 64 | 0.9980, 0.9978 | -87 ps, -81 ps |
+| typ | 31.49 dB | 31.37 dB | 0.12 dB | 3 of 64 | 1.0232, 1.0232 | -30 ps, -24 ps |
+| slow | 31.15 dB | 31.42 dB | 0.26 dB | 6 of 64 | 1.0434, 1.0436 | 51 ps, 57 ps |
+| fast | 31.25 dB | 31.74 dB | 0.50 dB | 5 of 64 | 0.9978, 0.9977 | -87 ps, -81 ps |
 
-The model stays above the transistors at every corner. Its thresholds are those of slices 1, 16 and 31
-in a bench of their own, so the hold-phase drift that each code brings in the whole converter (section
-on hold-phase drift) reaches the model only through the fitted gain. At typ the block runs added 270 s
-of CPU to the converter bench and no wall time, since they finish before the record's two pieces.
+The model sits above the transistors at slow and fast and below them at typ. Its thresholds are
+those of slices 1, 16 and 31 in a bench of their own, so the hold-phase drift that each code brings
+in the whole converter (section on hold-phase drift) reaches the model only through the fitted gain.
+The first clean-clone CI run with the model (commit 182fdf7, the StrongARM before) gave gaps of 0.40,
+0.31 and 0.68 dB. At typ the block runs add about 270 s of CPU to the converter bench and no wall
+time, since they finish before the record's two pieces.
 
 ## Encoder bench and flow
 
@@ -1008,53 +1043,48 @@ sine record, was 0.102 mW.
 ## Sign-off time
 
 Each bench prints its CPU time: the decks through ngspice's `rusage` (its total analysis time), the
-converter as ngspice_cpu_s, and the trim and model benches as bench_cpu_s, since ngspice runs in their
-own processes. The table is from the clean-clone CI run of commit 44006a3 on 2026-12-21, which had the
-machine to itself. Wall times are from the run folders' file times. Each bench's `minutes` is at least
-twice its longest run's CPU time or, for the converter, whose two pieces run side by side, twice its
-wall time of an unloaded run.
+converter as ngspice_cpu_s, and the trim, model and regeneration benches as bench_cpu_s, since ngspice
+runs in their own processes. The table is from the clean-clone CI run of commit 1b898c7 on 2026-12-22,
+which had the machine's 8 cores to itself. Wall times are from the run folders' file times.
 
 | Bench | Runs | CPU of one run | CPU in all | Wall time of one run | minutes |
 |---|---|---|---|---|---|
-| converter, with the model's block runs | 3 corners | 1,728 s typ, 1,800 s slow, 1,790 s fast | 5,318 s | 20.5 to 21.1 min | 26 |
-| model | 3 corners | 629 s typ, 885 s slow, 856 s fast | 2,370 s | 11.6 to 16.5 min | 30 |
-| staircase | typ | 1,252 s | 1,252 s | 21.1 min | 36 |
-| wake | slow | 652 s | 652 s | 10.9 min | 26 |
-| trim | 10 seeds at each corner | 72 s to 102 s | 2,653 s | up to 3.5 min | 4 |
-| track_hold | 3 corners | 50 s to 60 s | 164 s | | 3 |
-| slice_step | 3 corners | 13 s to 18 s | 47 s | | 1 |
-| encoder | once | 0.4 s of Icarus | 0.4 s | | 1 |
-| encoder_flow | once | 79 s | 79 s | 1.3 min | 4 |
-| slice_step of signoff/comparator.toml | 3 corners | 26 s to 32 s | 89 s | | 2 |
+| converter, with the model's block runs | 3 corners | 1,387 s typ, 1,397 s slow, 1,373 s fast | 4,157 s | 16.9 to 17.4 min | 32 |
+| model | 3 corners | 462 s typ, 633 s slow, 604 s fast | 1,699 s | 8.9 to 12.0 min | 30 |
+| staircase | typ | 995 s | 995 s | 16.8 min | 36 |
+| wake | slow | 607 s | 607 s | 10.1 min | 26 |
+| trim | 10 seeds at each corner | 59 s to 76 s | 1,979 s | up to 2.5 min | 4 |
+| end_levels | 3 corners | 104 s to 107 s | 319 s | 1.9 min | 6 |
+| regeneration | slow | 140 s | 140 s | 2.3 min | 8 |
+| track_hold | 3 corners | 37 s to 38 s | 113 s | | 3 |
+| slice_step | 3 corners | 11 s to 12 s | 35 s | | 1 |
+| encoder | once | 0.6 s of Icarus | 0.6 s | | 1 |
+| encoder_flow | once | 59 s | 59 s | 1.0 min | 4 |
 
-The three planted faults of signoff/virta.toml took 648 s of wall time, most of it the trim polarity
-fault's three model runs, and the comparator's DRC, LVS and extraction 10 s. The whole `.ci/run` took
-45 min 38 s of wall time and 233 min 55 s of CPU on 8 cores, against the plan's 30 min and 150 min, and
-each converter record took 29 to 30 min of CPU against its 25 min. The model bench (about 40 min of
-CPU with its fault) and the converter's block runs (about 14 min) are what the model added. On 2 cores
-the run would take about 117 min of CPU time on each, at the edge of CI's 120 minutes. The targets of
-review finding E3 are therefore missed, and the converter's record and the model bench's slice runs
-are the first to cut.
+The specification's part of `signoff run signoff/virta.toml` took 1,685 s and its three planted faults
+675 s, of which the trim polarity fault's three model runs took 674 s, the bootstrap fault 82 s and the
+bubble fault 2 s, side by side. The comparator's configuration, with DRC, LVS, extraction and its
+slice_step, took about 30 s, and the clone under a folder with capital letters ran its encoder test and
+a 5-sample converter run beside the sign-off. The whole `.ci/run` took 40 min 16 s of wall time and
+199 min 17 s of CPU, against the plan's 30 min and 150 min. Each converter record took 23 min of CPU,
+inside its 25 min. On 2 cores the run would take about 100 min, inside CI's 120 minutes. The run of
+commit 44006a3 on 2026-12-21 had taken 45 min 38 s and 234 min, and the run of 7766ee2 on a faster
+machine 38 min 17 s and 177 min.
 
-The clean-clone CI run of commit 7766ee2 on the same date, whose changes since the table's run are in
-documents and the datasheet's generator, gave every row figure equal to it and took 38 min 17 s of
-wall time and 177 min 12 s of CPU. The machine ran faster in it: the converter took 1,243 s to 1,292 s,
-the model bench 426 s to 583 s, the staircase 900 s, the wake bench 611 s and a trim seed up to 68 s.
-Its records met 25 min, while the whole run still missed 30 min and 150 min.
-
-The trim seeds are the closest to their minutes. While the converter's and the model's block runs
-shared the machine, a seed of about 100 s of CPU took up to 3.5 min of wall time against its 4 min
-(typ samples 1 to 3), and in the run before it, with more processes at once, one seed did not finish
-(section on sign-off runs that timed out).
+The run starts its benches in the order of the locked rows, so the records, the staircase and the
+model benches took the cores first, and the wake bench started only 18 minutes in, when they had
+finished, and set the end of the specification's part at 28 minutes. The faults then added 11 minutes.
+Two changes would bring the run inside 30 minutes. Starting the wake bench with the records would end
+the specification's part near 18 minutes, but the order of the locked rows is the specification
+owner's to change. The trim polarity fault reruns the model bench at every corner, and the model's
+block runs are 350 s to 530 s of its 460 s to 630 s, so fewer seeded slices or a coarser bisection in
+them would take the faults from 11 minutes to about 5. The converter's record, at 17 minutes of wall
+time, would then set the run, at about 25 minutes.
 
 The CPU times of the make targets in the README come from this run (sim and model at one corner, mc
-and trim from the trim bench's 10 seeds, encoder-flow), from `make model` at typ and slow, from
-`make wake-lead` at each corner (section on the wake lead), and from one run each of `make test`
-(6.6 s), `make all` with its netlists, layout and extraction removed (3.1 s), `make layout` (127 s) and `make dac-sweep CORNER=typ`
-(359 s) on the same date. `make
-crossings` was not timed as a whole. Its parts, five crossings of slice_step, track_hold, two trim
-seeds and a 5-period converter run, and two wake runs, come to about 65 min of CPU by the figures
-above.
+and trim from the trim bench's 10 seeds, encoder-flow, regeneration), from `make mc CORNER=typ
+SEEDS=10` (627 s of CPU), `make latch-sweep` (1,043 s) and `make crossings` (46 min of CPU, 18 min of
+wall time) on the same date, and from the runs of 2026-12-21 named in the sections above for the rest.
 
 ## Trim search ran at the corner's temperature
 
