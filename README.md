@@ -64,53 +64,65 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-21 of commit 44006a3 (run A, `.ci/run`,
-whose `signoff run signoff/virta.toml` ended SIGNOFF OPEN), except where the Run column names
+The figures come from the clean-clone CI run of 2026-12-22 of commit 1b898c7 (run A, `.ci/run`,
+whose `signoff run` ended SIGNOFF OPEN on both configurations), except where the Run column names
 another. Benches that hold the comparator simulate its extracted slice, with the bias cell and the
 rest of the converter from their schematics, and the Source column says which. Model figures come from
 the model bench at the same corner, whose parameters come from block runs of the extracted slice and
-the schematic track-and-hold. Trim figures are the worst of 10 mismatch seeds at each corner, and model
-figures the worst of 10 model instances. The encoder's rows are judged once, on the RTL and on the
-routed encoder at the slow and fast Liberty corners. Run C is `make crossings` of the same date and
-circuit.
+the schematic track-and-hold. Trim figures are the worst of 10 mismatch seeds at each corner, with the
+codes found at 1.2 V and 27 C, and model figures the worst of 10 model instances. The encoder's rows
+are judged once, on the RTL and on the routed encoder at the slow and fast Liberty corners. Run C is
+`make crossings` of the same date and circuit. Rows marked as the project's own hold figures that the
+plan and its review ask for beyond the specification.
 
 | Row | Limit | typ | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 31.20 dB | 31.35 dB | 31.07 dB | extracted slice | A |
-| model_agreement, SNDR gap to the model | ≤ 1.5 dB | 0.40 dB | 0.31 dB | 0.68 dB | model and extracted slice | A |
+| sndr | ≥ 28 dB | 31.49 dB | 31.15 dB | 31.25 dB | extracted slice | A |
+| model_agreement, SNDR gap to the model | ≤ 1.5 dB | 0.12 dB | 0.26 dB | 0.50 dB | model and extracted slice | A |
 | function, code errors in the record | 0 | 0 | 0 | 0 | extracted slice | A |
-| power | ≤ 2 mW at typ | 1.84 mW | 1.45 mW, not judged | 2.53 mW, not judged | extracted slice | A |
+| power | ≤ 2 mW at typ | 1.83 mW, 1.95 mW with the encoder's 0.114 mW | 1.45 mW, not judged | 2.49 mW, not judged | extracted slice, and the routed encoder | A |
 | function_typ, staircase code errors | 0 at typ | 0 | not run | not run | extracted slice | A |
-| trimmed_inl, best-fit INL after trim | ≤ 0.5 LSB | 0.106 LSB | 0.097 LSB | 0.173 LSB | model | A |
-| residual_offset, after trim | ≤ 6 mV | 1.31 mV | 1.27 mV | 2.13 mV | extracted slice | A |
+| trimmed_inl, best-fit INL after trim | ≤ 0.5 LSB | 0.108 LSB | 0.124 LSB | 0.274 LSB | model | A |
+| residual_offset, after trim | ≤ 6 mV | 1.48 mV | 1.65 mV | 3.50 mV | extracted slice | A |
 | wake_time | ≤ 4 ns at slow | not run | 0.22 ns | not run | extracted slice | A |
-| track_hold_thd | ≤ −50 dBc | −58.5 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
-| encoder_bench, failures with bubbles | 0 | 0, one run | | | RTL in Icarus | A |
+| track_hold_thd | ≤ −50 dBc | −58.6 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| encoder_bench, failures with bubbles and unresolved bits | 0 | 0, one run | | | RTL in Icarus | A |
 | encoder_reset, unknown outputs | 0 | 0, one run | | | RTL in Icarus | A |
-| encoder_setup_slack | ≥ 0 ns | 0.736 ns at slow Liberty | | | routed encoder | A |
-| encoder_hold_slack | ≥ 0 ns | 0.159 ns at fast Liberty | | | routed encoder | A |
+| encoder_setup_slack | ≥ 0 ns | 5.37 ns at slow Liberty | | | routed encoder | A |
+| encoder_hold_slack | ≥ 0 ns | 0.169 ns at fast Liberty | | | routed encoder | A |
 | encoder_route_violations | 0 | 0 | | | routed encoder | A |
-| slice_step, wrong decisions | 0 | 0 | 0 | 0 | extracted slice | A |
-| therm_margin | ≥ 1.5 ns | 3.90 ns | 2.07 ns | 4.42 ns | extracted slice | A |
-| preamp_at_latch | ≥ 14.8 mV | 8.54 mV | 7.75 mV | 7.47 mV | extracted slice | A, unmet |
-| hold_drift | ≤ 1.9 mV | 5.60 mV | 9.76 mV | 6.32 mV | extracted slice | A, unmet |
-| trim_carry_spread | ≤ 0.1 | 0.124 | 0.089 | 0.069 | extracted slice | A, unmet at typ |
+| decision_errors, own | 0 | 0 | 0 | 0 | extracted slice | A |
+| end_level_errors, own | 0 | 0 | 0 | 0 | extracted slice | A |
+| end_levels_judged, own | 31 | 31 | 31 | 31 | extracted slice | A |
+| unresolved_band, own | ≤ 10 µV at slow | | 0.005 µV | | extracted slice | A |
+| slice_step, own, wrong decisions | 0 | 0 | 0 | 0 | extracted slice | A |
+| therm_margin, own, to the CLK fall that takes THERM | ≥ 1.5 ns | 15.16 ns | 13.35 ns | 15.58 ns | extracted slice | A |
+| trim_carry_spread, own | ≤ 0.1 | 0.058 | 0.061 | 0.056 | extracted slice | A |
+| preamp_at_latch, own, on preamp_gain_mv | ≥ 14.8 mV | 11.86 mV | 11.53 mV | 10.39 mV | extracted slice | A, unmet |
+| hold_drift, own | ≤ 1.9 mV | 5.62 mV | 9.87 mV | 6.42 mV | extracted slice | A, unmet |
 | inl_yield, stretch | ≥ 95 % of 200 | 100 % | 100 % | 100 % | model | A |
-| model_sfdr, stretch, 4096 points | ≥ 38 dB | 42.6 dB | 44.5 dB | 42.0 dB | model | A |
-| offset_sigma_untrimmed, stretch | none | 3.52 mV | 2.86 mV | 5.73 mV | extracted slice | A |
-| trim_unit_use, stretch | none | 1.198 mV | 1.030 mV | 1.393 mV | extracted slice | A |
-| trim_unit_search, stretch | none | 1.198 mV | 1.012 mV | 1.405 mV | extracted slice | A |
+| model_sfdr, stretch, 4096 points | ≥ 38 dB | 43.0 dB | 43.8 dB | 41.6 dB | model | A |
+| offset_sigma_untrimmed, stretch | none | 3.10 mV | 3.14 mV | 3.70 mV | extracted slice | A |
+| trim_unit_use, stretch | none | 1.195 mV | 1.026 mV | 1.389 mV | extracted slice | A |
+| trim_unit_search, stretch, at 1.2 V and 27 C | none | 1.195 mV | 1.145 mV | 1.264 mV | extracted slice | A |
 | comparator DRC and LVS | clean | clean | | | drawn slice | A |
 
-Before trim, at code 8, the model's best-fit INL was 0.54, 0.42 and 0.91 LSB at typ, slow and fast
-(worst of 10 instances), and 87 %, 99.5 % and 4 % of the 200 instances were within 0.5 LSB. The
+Before trim, at code 8, the model's best-fit INL was 0.52, 0.54 and 0.33 LSB at typ, slow and fast
+(worst of 10 instances), and 96.5 %, 89.5 % and 100 % of the 200 instances were within 0.5 LSB. The
 converter bench also prints diagnostics. The ideal SNDR of the held samples was 31.10 dB at typ,
-31.18 dB at slow and 31.61 dB at fast. The hold gain fitted to the held samples was 1.023, 1.043 and
-0.998, and the sampling delay after the nominal edge −24 ps, 58 ps and −81 ps, while the block runs
-that the model takes gave 1.023, 1.043 and 0.998 with −29 ps, 51 ps and −87 ps. The wake bench's VBP
-step at slow was 2.99 mV. Every code was right at the crossings of run C (design notes). The routed
-encoder's power at 50 MHz was 0.10 mW in the flow's report. The required wake lead is 4.0 ns, from
-a sweep run once outside CI and recorded in the design notes.
+31.18 dB at slow and 31.61 dB at fast. The hold gain fitted to the held samples was 1.023, 1.044 and
+0.998, and the sampling delay after the nominal edge −24 ps, 57 ps and −81 ps, while the block runs
+that the model takes gave 1.023, 1.043 and 0.998 with −30 ps, 51 ps and −87 ps. The wake bench's VBP
+step at slow was 2.99 mV. The StrongARM's regeneration time constant was 0.166 ns at slow, and its SR
+latch's 0.43 ns. Every code and decision was right at the crossings of run C (design notes). The
+routed encoder's power at 50 MHz was 0.114 mW in the flow's report, so the macro draws about
+1.95 mW at typ, within the 2 mW limit and above the plan's 1.9 mW. The required wake lead is 4.0 ns,
+from a sweep run once outside CI on the slice before its StrongARM was made faster, and recorded in
+the design notes.
+
+The trim codes were found at 27 C for the first time in this run. The figures that the README gave
+before it came from searches that ran at the corner's own temperature, since a `reset` reloaded the
+corner's `.temp`, and were replaced.
 
 The drawn slice measures 90.7 µm by 118.8 µm. doc/datasheet.md holds the ports, timing, trim
 procedure, power and results at every corner, with these plots and the transfer curve.
@@ -151,7 +163,9 @@ make test
 ```
 
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+configuration in `signoff/` and prints `signoff/pending`. Beside the sign-off it runs the encoder's
+test and a 5-sample converter run from a clone under a folder named CapitalCheck, since ngspice
+lowercases some paths, and fails if either does.
 
 ## Make targets
 
@@ -161,11 +175,11 @@ notes. `make sim` is the longest that a user will meet.
 | Target | Action | CPU |
 |---|---|---|
 | all | netlists from the schematics, the encoder for d_cosim, the model for Icarus and the comparator's extracted netlist, into build/ | about 3 s |
-| sim CORNER=… | the converter bench at one corner, with the model on the same record | 28 to 30 min |
-| model CORNER=… | the model bench at one corner: block runs, production search on 200 model instances, INL, yield and SFDR before and after trim | 9 to 15 min |
-| mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner | about 15 min for 10 seeds |
+| sim CORNER=… | the converter bench at one corner, with the model on the same record | about 23 min |
+| model CORNER=… | the model bench at one corner: block runs, production search on 200 model instances, INL, yield and SFDR before and after trim | 8 to 11 min |
+| mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner | about 11 min for 10 seeds |
 | trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv | as mc |
-| test | the Python tests of the measurements, the trim search, the model and the encoder | 7 s |
+| test | the Python tests of the measurements, the decisions, the temperature check, the trim search, the model, the encoder and the sweeps | 8 s |
 | layout-gds | the comparator slice's layout, build/layout/comparator.gds, from layout/comparator.tcl | seconds |
 | layout | the layout, then `signoff run signoff/comparator.toml` (DRC, LVS, extraction, slice_step) | 2 min |
 | extract | build/extracted/comparator.merged.spice, the extracted slice with its parallel fingers joined, which the benches simulate | seconds |
@@ -174,7 +188,7 @@ notes. `make sim` is the longest that a user will meet.
 | wake-plot | doc/wake_transient.png from the transient that `make wake-lead CORNER=slow` saved | seconds |
 | regeneration CORNER=… | slice 16's StrongARM time constant, the band still unresolved when LATCH falls, the SR latch's time constant and the share of unresolved outputs at the encoder's edge | about 3 min |
 | latch-sweep | preamp_gain_mv at every corner and typical power with LATCH from 13.5 ns to 16 ns, into build/latch_sweep/table.md | 18 min, 9 min of wall time |
-| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | not timed as a whole, about 65 min by its parts |
+| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | 46 min, 18 min of wall time |
 | encoder-flow | the encoder through the stock OpenROAD flow, into build/encoder_flow | 1 to 2 min |
 | results RUN=… | copies the figures of the last whole `signoff run` into doc/results, naming the run | seconds |
 | datasheet | doc/datasheet.md and its plots, from doc/results, `make sim` and `make model` at typ (run first if missing) | seconds, or the model's time |
