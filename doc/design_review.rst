@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification, the plan and
 the kit. They worked concrete cases through it by hand and reported the faults they could show. A
 second reading of the plan added cases S1 and S2, and the first converter on transistors and the
-revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below). Each row gives the
+revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below), and so were the
+drawn slice, the model and the encoder (rows F1 to F9) and the plan revised for them (rows G1 to G6).
+Each row gives the
 failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where
 that test is not met, the row says so, and the row is listed in ``signoff/pending``.
 
@@ -24,8 +26,9 @@ that test is not met, the row says so, and the row is listed in ``signoff/pendin
      - The preamplifier outputs are shorted while CLK is high. The budget is the integrated gain at
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
      - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
-       on the extracted slice. ``preamp_at_latch`` is met on the schematic and unmet on the extracted
-       slice (8.54, 7.75 and 7.47 mV against 14.8 mV, LATCH at 13.5 ns), and stays in ``signoff/pending``. The
+       on the extracted slice. ``preamp_at_latch``, now on ``preamp_gain_mv`` (G2), is unmet on the
+       extracted slice (11.86, 11.53 and 10.39 mV against 14.8 mV, LATCH at 13.5 ns, CI run of
+       1b898c7), and stays in ``signoff/pending``. The
        converter's ``sndr`` and ``function`` rows at every corner, and the crossings table in the
        design notes.
    * - R2
@@ -147,9 +150,10 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Fifteen equal unit devices of 0.6 um by 4.2 um in one symmetric row.
      - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps of the schematic and of the
-       extracted slice in the design notes. On the extracted slice the row is met at slow and fast and
-       missed at typ (0.124), and stays in ``signoff/pending``. The cause, the units' coupling to the
-       outputs, and six attempts are in the design notes.
+       extracted slice in the design notes. On the extracted slice with the faster StrongARM the row is
+       met at every corner (0.058, 0.061 and 0.056, CI run of 1b898c7). The carry is still 24 to 33 %
+       short of two units, from the units' coupling to the outputs, with six attempts in the design
+       notes.
    * - D4
      - The model's hold gain and delay would come from a track-and-hold run without the
        comparators' kickback.
@@ -193,7 +197,9 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - The residual budget is worked at slow and fast from the units measured at search and use.
      - Stretch rows ``trim_unit_search`` and ``trim_unit_use``, row ``residual_offset`` at fast, and
-       the budget in the design notes.
+       the budget in the design notes. With the search at 27 C (F1) the unit moves by -10 % at slow
+       and +10 % at fast, and the offset's own move sets the budget at fast: 4.9 mV by root sum of
+       squares, 3.50 mV for the worst seed (CI run of 1b898c7).
    * - E2
      - A later LATCH spends the power margin that the offset closure needs.
      - serious
@@ -206,21 +212,136 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
        with the record in pieces side by side.
-     - The CPU table of the whole CI run in the design notes. With the model and the converter's
-       block runs for it, the run took 45.6 minutes of wall time and 234 minutes of CPU, and each
-       record 29 to 30 minutes of CPU. A later run of the same rows on a faster machine took 38.3
-       and 177 minutes, with records of 20.7 to 21.5 minutes. The targets for the whole run are
-       missed in both, and are recorded there as open.
+     - The CPU table of the whole CI run in the design notes. The CI run of 1b898c7 took 40.3
+       minutes of wall time and 199 minutes of CPU, and each record 23 minutes of CPU. The record
+       meets its 25 minutes. The targets for the whole run are missed, and the notes say what would
+       bring it inside 30 minutes.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
      - moderate
      - The range is stated in sigma at every corner.
-     - ``make mc`` prints the range in sigma at its corner. On the extracted slice the range is 5.1,
-       5.4 and 3.7 sigma at typ, slow and fast (design notes).
+     - ``make mc`` prints the range in sigma at its corner. On the extracted slice the range is 5.8,
+       4.9 and 5.6 sigma at typ, slow and fast (CI run of 1b898c7, design notes).
    * - E5
      - Nothing checked the time left to the encoder when LATCH moves later.
      - moderate
-     - The converter prints the latest thermometer change before the CLK rise that registers it.
-     - Row ``therm_margin`` at every corner, and 3.56 ns at ss, 1.08 V and 105 C in the crossings
-       run of the design notes. The encoder flow gives THERM the input delay measured at slow, and
-       rows ``encoder_setup_slack`` and ``encoder_hold_slack`` judge it.
+     - The converter prints the latest thermometer change before the CLK fall that takes it (F3).
+     - Row ``therm_margin`` at every corner (13.35 ns at slow in the CI run of 1b898c7), and 14.13 ns
+       at ss, 1.08 V and 105 C in the crossings run of the design notes. The encoder flow gives THERM
+       the input delay measured at slow, and rows ``encoder_setup_slack`` and ``encoder_hold_slack``
+       judge it.
+
+The drawn slice, the model and the encoder, with their sign-off figures, and then the plan revised
+for them, were reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The trim search sent ``option temp=27`` and then ``reset``, which reloads the corner's
+       ``.temp``, so every search ran at the corner's temperature (all 83 analyses of slow sample 1 at
+       -40 C) and no code was found at 27 C.
+     - serious
+     - The slice runs give the temperature after every reset, and each run fails when a temperature
+       that ngspice reports differs from the one asked for, or none is reported.
+     - tests/test_deck.py, and rows ``residual_offset`` and ``trimmed_inl`` at every corner with
+       codes found at 27 C, met with 1.48, 1.65 and 3.50 mV and 0.108, 0.124 and 0.274 LSB at typ,
+       slow and fast (CI run of 1b898c7, whose trim logs report the search at 27 C).
+   * - F2
+     - code_errors allows 1 LSB, so a comparator stuck at 0 passes it: replayed records with
+       comparator 16 stuck gave 0 code errors and 29.4 to 30.1 dB.
+     - serious
+     - The converter prints decision_errors, each THERM decision where the encoder takes it against a
+       held sample more than half an LSB from that comparator's threshold.
+     - Row ``decision_errors`` at every corner, 0 at each in the CI run of 1b898c7, and
+       tests/test_decisions.py with a stuck, a stuck end and a late comparator.
+   * - F3
+     - An input within microvolts of a threshold reached the register unresolved, and the one-hot OR
+       tree turned one moving comparator into a code of 0 or 31 at mid-scale.
+     - serious
+     - The encoder takes THERM on the next CLK fall in Gray code and registers the binary code on the
+       CLK rise after it, and the StrongARM's regenerating devices are sized for a faster time
+       constant at slow.
+     - Row ``encoder_bench`` with the unresolved-bit case, which the encoder before failed with
+       codes of 0 and 31 at the 15/16 boundary. Row ``unresolved_band`` at slow on the extracted
+       slice, 0.005 uV with a time constant of 0.166 ns against 0.43 ns before, and the share of
+       unresolved outputs at the encoder's edge in the datasheet (CI run of 1b898c7).
+   * - F4
+     - The trim DAC is not gated with the tail, as the specification asks.
+     - serious, specification
+     - Not built yet. The gated form, a drain switch beside each unit with antiphase dummies on VBP,
+       is the next step.
+     - Listed in ``signoff/pending`` as ``ungated_trim``.
+   * - F5
+     - The drawing halves the preamplifier's output at LATCH through about 90 fF of wiring on each
+       output, and makes the carry step 28 % short.
+     - moderate
+     - Not built yet. The slice is to be redrawn with rows of shared diffusion. The StrongARM's
+       drawing was changed with its devices (F3), which took 2 to 3 fF off each preamplifier output.
+     - Row ``preamp_at_latch``, listed in ``signoff/pending``, and row ``trim_carry_spread``, now met
+       at every corner.
+   * - F6
+     - The model's linear track-and-hold misses the kickback's bend at the ends of the range.
+     - moderate
+     - Not built yet. The model is to take the held input as a function of the input.
+     - None yet. Listed in ``signoff/pending`` as ``model_held_function``.
+   * - F7
+     - No comparator noise figure.
+     - moderate
+     - Not built yet.
+     - None yet. The datasheet gives only the calculated kT/C noise. Listed in ``signoff/pending``
+       as ``comparator_noise``.
+   * - F8
+     - The power row leaves out the encoder, so the macro draws about 1.94 mW, not 1.84 mW.
+     - moderate
+     - The README and the datasheet give the routed encoder's power beside the row, and LATCH moves
+       only within 1.9 mW for the macro.
+     - Row ``power`` with the flow's figure beside it, 1.83 mW and 0.114 mW, 1.95 mW for the macro
+       and above the plan's 1.9 mW (CI run of 1b898c7), and the LATCH sweep in the design notes.
+   * - F9
+     - ngspice lowercases the encoder's path, so a clone whose path holds a capital letter cannot
+       convert.
+     - moderate
+     - The decks link the encoder's compiled file into their run folder under a lower-case name,
+       and stop with a clear error when it is missing.
+     - .ci/run runs the encoder test and a short converter run from a clone whose path holds capital
+       letters.
+   * - G1
+     - LATCH has a ceiling near 16 ns, and power allows little of it.
+     - serious
+     - The ceiling is stated, and the gain comes first from less output capacitance.
+     - The LATCH sweep with power and preamp_gain_mv at every corner, in the design notes. 14.8 mV
+       is reached at every corner only from 15.5 ns, at 2.07 mW for the macro, so LATCH stays at
+       13.5 ns. With the faster StrongARM the ceiling is about 17.2 ns.
+   * - G2
+     - preamp_at_latch measured the trim's shift as well as the gain.
+     - serious
+     - The row holds preamp_gain_mv, the output for 4.69 mV about each slice's own threshold.
+     - Row ``preamp_at_latch``, unmet and listed in ``signoff/pending``.
+   * - G3
+     - A 3 mV guard flags good converters and misses the end comparators.
+     - serious
+     - decision_errors uses half an LSB, and a short bench drives every comparator past both sides.
+     - Rows ``decision_errors``, ``end_level_errors`` and ``end_levels_judged`` at every corner, met
+       in the CI run of 1b898c7.
+   * - G4
+     - The gated trim, as first described, cannot avoid the kick on VBP.
+     - serious
+     - The drain-switch form with antiphase dummies, accepted on each slice's net charge.
+     - Not built yet, with F4.
+   * - G5
+     - Three thresholds cannot see a bend in the held function.
+     - serious
+     - The model's held function is to be checked at seven or more levels.
+     - Not built yet, with F6.
+   * - G6
+     - With THERM taken on CLK's fall, codes after a standby are stale.
+     - moderate
+     - The standby mode is to give CODE a valid flag.
+     - Not built yet. The standby mode is beyond the specification and follows it.
