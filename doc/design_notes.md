@@ -1244,6 +1244,11 @@ ns after the fall, which is its maximum input delay. No decision moves THERM bef
 | route_violations | 0 | |
 | power_mw, typical Liberty at 50 MHz | 0.114 mW | 0.102 mW for the encoder before |
 
+The clean-clone CI run of commit 1b898c7, with the faster StrongARM, measured the latest THERM change
+at slow 13.35 ns before the CLK fall that takes it, 16.65 ns from the period's start. The flow's
+maximum input delay of 7.93 ns is therefore 1.28 ns later than the present arrival, and was kept.
+The run gave the same slack, violations and power as the table.
+
 The encoder draws 0.012 mW more than before, with five more registers. With the converter's 1.84 mW at
 typ, the macro's typical power is about 1.95 mW, above the plan's 1.9 mW.
 
