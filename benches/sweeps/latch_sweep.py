@@ -41,7 +41,7 @@ def short_run(folder, latch, vdd):
     found = deck.measures(deck.run(deck.compose(deck.ROOT / "benches/converter.sp", folder, params), folder))
     if "supply_current" not in found or "reference_current" not in found:
         raise RuntimeError(f"the converter run with LATCH at {latch:g} ns measured no supply; see {folder}")
-    held, codes, _, margin = read_piece(folder, SAMPLES, vdd)
+    held, codes, _, margin, _ = read_piece(folder, SAMPLES, vdd)
     return {
         "power_mw": (-found["supply_current"] * vdd - found["reference_current"] * 0.3) * 1e3,
         "code_errors": code_errors(codes, held),
