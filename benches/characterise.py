@@ -87,10 +87,10 @@ def hold_run(folder):
     """Hold gain, sampling delay and offset of the track-and-hold driving the comparator array."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"settling": HOLD_SETTLING, "samples": HOLD_SAMPLES}
-    text = deck.run(deck.compose(deck.ROOT / "benches/hold_array.sp", folder, params), folder)
+    params = {"settling": HOLD_SETTLING, "samples": HOLD_SAMPLES, "amplitude": AMPLITUDE}
+    text = deck.run(deck.compose(deck.ROOT / "benches/track_hold.sp", folder, params), folder)
     deck.check_temperature(text, float(os.environ["SIGNOFF_TEMP"]))
-    waves = deck.raw(folder / "hold_array.raw")
+    waves = deck.raw(folder / "track_hold.raw")
     time = waves["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     latch = measure.crossings(time, waves["v(latch_buffered)"], vdd / 2, rising=True)

@@ -379,3 +379,27 @@ def judged_comparators(held, guard=LSB / 2):
     their ideal thresholds."""
     above, below = _sides(held, guard)
     return int(np.count_nonzero(above.any(axis=0) & below.any(axis=0)))
+
+
+
+def held_at(time, held, edges, offsets):
+    """The held value at each offset after each edge, one row an offset and one column an edge."""
+    time = _samples(time, "time")
+    held = _samples(held, "held")
+    edges = _samples(edges, "edges")
+    offsets = _samples(offsets, "offsets")
+    if time.size != held.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time and held must be equal in length, at least two long, with times in order")
+    if edges.min() + min(offsets.min(), 0) < time[0] or edges.max() + offsets.max() > time[-1]:
+        raise ValueError("the instants reach outside the waveform")
+    return np.array([np.interp(edges + offset, time, held) for offset in offsets])
+
+
+def decision_disagreements(held, decisions):
+    """For each row of held values (one an instant), the comparator decisions that disagree with
+    the ideal decisions of those values, with no guard about the thresholds."""
+    held = np.asarray(held, dtype=float)
+    if held.ndim != 2 or held.size == 0 or not np.all(np.isfinite(held)):
+        raise ValueError("held must be a finite table of one row an instant and one column a sample")
+    decisions, _ = _decisions(decisions, held[0])
+    return np.array([int(np.count_nonzero((row[:, None] > THRESHOLDS[None, :]) != decisions)) for row in held])

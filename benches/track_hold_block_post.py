@@ -20,13 +20,13 @@ HOLD_TO = 19.9e-9
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    time, columns = deck.columns(folder / "track_hold.dat")
+    time, columns = deck.columns(folder / "track_hold_block.dat")
     if len(columns) != 2:
-        raise ValueError(f"track_hold.dat holds {len(columns)} columns, not HOLDP and HOLDN")
+        raise ValueError(f"track_hold_block.dat holds {len(columns)} columns, not HOLDP and HOLDN")
     if not all(np.all(np.isfinite(column)) for column in (time, *columns)):
-        raise ValueError("track_hold.dat holds NaN or inf")
+        raise ValueError("track_hold_block.dat holds NaN or inf")
     if np.any(np.diff(time) < 0):
-        raise ValueError("track_hold.dat has times out of order")
+        raise ValueError("track_hold_block.dat has times out of order")
     difference = columns[0] - columns[1]
     starts = (SETTLING + np.arange(SAMPLES)) * PERIOD
     if starts[-1] + HOLD_TO > time[-1]:
