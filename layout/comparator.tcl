@@ -26,10 +26,10 @@ set devices {
     MDUMMY_B    pmos 0.7  7    1 dummy_b        VBP            VDD
     MLIFT_B     pmos 0.5  0.13 1 dummy_b        wake_bar       VDD
     MDROP_B     pmos 0.5  0.13 1 source_b       wake_buffered  dummy_b
-    MLOAD_N     nmos 5    1    4 preamp_n       preamp_n       VSS
-    MLOAD_P     nmos 5    1    4 preamp_p       preamp_p       VSS
-    MCROSS_N    nmos 5    1    4 preamp_n       preamp_p       VSS
-    MCROSS_P    nmos 5    1    4 preamp_p       preamp_n       VSS
+    MLOAD_N     nmos 10   0.5  4 preamp_n       preamp_n       VSS
+    MLOAD_P     nmos 10   0.5  4 preamp_p       preamp_p       VSS
+    MCROSS_N    nmos 10   0.5  4 preamp_n       preamp_p       VSS
+    MCROSS_P    nmos 10   0.5  4 preamp_p       preamp_n       VSS
     MEQUAL      nmos 10   0.13 2 preamp_n       clock_buffered preamp_p
     MLATCH_TAIL pmos 4    0.13 2 latch_tail     latch_bar      VDD
     MLATCH_N    pmos 4    0.36 2 stack_p        preamp_n       latch_tail
@@ -85,8 +85,8 @@ set devices {
 
 # MIM capacitors: name, width, length, top plate, bottom plate (um)
 set capacitors {
-    CNEUT_A     2.9  2.9  preamp_p INP
-    CNEUT_B     2.9  2.9  preamp_n INN
+    CNEUT_A     2.25 2.25 preamp_p INP
+    CNEUT_B     2.25 2.25 preamp_n INN
     CKICK_A     1.7  1.7  VBP      dummy_a
     CKICK_B     1.7  1.7  VBP      dummy_b
     CDECOUPLE   25.8 25.8 VBP      VDD

@@ -193,8 +193,8 @@ C {lab_pin.sym} 620 550 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {neutralising capacitors, each from a held input to the output opposite its device's drain, cancel the drain-gate charge that the outputs kick back into the hold lines} 800 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CNEUT_A
 model=cap_cmim
-w=2.9u
-l=2.9u
+w=2.25u
+l=2.25u
 m=1
 spiceprefix=X
 }
@@ -202,14 +202,14 @@ C {lab_pin.sym} 800 520 0 0 {name=lneut0a sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 800 580 0 0 {name=lneut0b sig_type=std_logic lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=CNEUT_B
 model=cap_cmim
-w=2.9u
-l=2.9u
+w=2.25u
+l=2.25u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 520 0 0 {name=lneut2a sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 1200 580 0 0 {name=lneut2b sig_type=std_logic lab=INN}
-T {2.9u square, 13 fF, about the drain-gate capacitance of a 28 um input device, none on the taps, which the 25 ohm ladder holds} 800 620 0 0 0.3 0.3 {}
+T {2.25u square, about 8 fF, a little under the input device's drain-gate charge, which bends the held lines least at every corner and leaves them about 2 % low by LATCH, none on the taps, which the 25 ohm ladder holds} 800 620 0 0 0.3 0.3 {}
 T {tails of 22 uA awake at 2.2 times the master, standby devices of 0.2u for 0.5 uA, wide drain switches, sized to hold the drawn converter under 2 mW at typical} -60 820 0 0 0.3 0.3 {}
 T {dummies with about a tail's gate area at 0.6 % of its current, drains swinging against the tail drains} -60 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MTAIL_A
@@ -375,10 +375,10 @@ spiceprefix=X
 C {lab_pin.sym} 1680 1100 0 0 {name=l107 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1680 1160 0 0 {name=l108 sig_type=std_logic lab=dummy_b}
 T {4.3 fF for the overlap charge the narrow dummy lacks} 1680 1170 0 0 0.3 0.3 {}
-T {loads and cross pair of equal size, four fingers of 1.25u/1u each for a common centroid, W/L of 5 holding VGS to 0.30 V at fast so the pair at 9 mV stays saturated} -60 1470 0 0 0.3 0.3 {}
+T {loads and cross pair of equal size, four fingers of 2.5u/0.5u each for a common centroid, W/L of 20 at the former gate area, so a fully steered output stays near 0.46 V at slow and an input device on a held line near 0 V stays out of triode} -60 1470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MLOAD_N
-l=1u
-w=5u
+l=0.5u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -389,8 +389,8 @@ C {lab_pin.sym} 20 1630 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1600 0 0 {name=l111 sig_type=std_logic lab=preamp_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MLOAD_P
-l=1u
-w=5u
+l=0.5u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -401,8 +401,8 @@ C {lab_pin.sym} 220 1630 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1600 0 0 {name=l115 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 220 1600 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MCROSS_N
-l=1u
-w=5u
+l=0.5u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -413,8 +413,8 @@ C {lab_pin.sym} 420 1630 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 1600 0 0 {name=l119 sig_type=std_logic lab=preamp_p}
 C {lab_pin.sym} 420 1600 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MCROSS_P
-l=1u
-w=5u
+l=0.5u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
