@@ -25,7 +25,8 @@ SOURCES = {
     "trimmed_inl": "model",
     "inl_yield": "model",
     "model_sfdr": "model",
-    "track_hold_thd": "schematic",
+    "track_hold_thd": "schematic track-and-hold driving the extracted slices",
+    "track_hold_block_thd": "schematic",
     "encoder_bench": "RTL in Icarus",
     "encoder_reset": "RTL in Icarus",
     "encoder_setup_slack": "routed encoder",
@@ -288,13 +289,18 @@ table comes from the {run}. The plots come from {plot_runs} at typ.
 | sample rate | | 50 | | MS/s |
 | differential full scale | | 0.6 | | V p-p |
 | input common mode | | 0.15 | | V |
-| input on either pin, absolute | 0 | | 0.33 | V |
+| input on either pin, absolute | 0 | | 0.3 | V |
 | REFP, REFN | | 0.3, 0 | | V |
+| REFP, REFN source impedance, each | | | 1 | ohm |
 | IBIAS, drawn from the macro | | 10 | | uA |
 
 One LSB is 18.75 mV. Comparator k trips at a differential input of (k - 16) LSB. The bootstrapped
-switch's gate reaches the input plus VDD, so an input above 0.33 V on either pin at 1.32 V would take
-it past the kit's 1.65 V.
+switch's gate reaches the input plus VDD. The kit's sg13_lv models rate every terminal pair at 1.6 V,
+so 0.33 V on a pin at 1.32 V takes the switch's gate past that rating.
+
+The ladder draws about 0.375 mA through about 800 ohm, so the source impedance of REFP and REFN sets
+the span of the thresholds. The figures below hold with each reference driven through 1 ohm or less,
+as in the converter bench. A higher impedance compresses the thresholds{reference_note}.
 
 ## Ports
 
@@ -390,6 +396,11 @@ ideal logic model, so the encoder's share is added here from the flow.
 A blank cell is a corner at which the row is not run. The encoder's rows are judged once, on the RTL
 and on the routed encoder at the slow and fast Liberty corners, and are given under typ.
 
+The converter bench's rows (sndr, model_agreement, function, power, hold_drift, therm_margin and
+decision_errors) come from its 64-sample record at -0.5 dBFS, 0.566 V p-p, not at the full scale of
+0.6 V p-p. track_hold_thd is taken at full scale. wake_time is timed on the tail current sources from
+the comparator array's own WAKE input, so it leaves out the delay of the macro's WAKE buffer.
+
 {results}
 
 ## Model
@@ -401,8 +412,8 @@ seeded slices for the mismatch, and one slice waking from standby.
 
 {model_table}
 
-The converter bench runs the model on its own 64-sample record with parameters from its own block
-runs, and compares the two.
+The converter bench runs the model on its own 64-sample record at -0.5 dBFS with parameters from its
+own block runs, and compares the two.
 
 {agreement}
 

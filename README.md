@@ -52,8 +52,8 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply and ground |
-| INP, INN | input | differential analog input, common mode 0.15 V |
-| REFP, REFN | input | references, 0.3 V and 0 V |
+| INP, INN | input | differential analog input, common mode 0.15 V, 0 to 0.3 V on either pin |
+| REFP, REFN | input | references, 0.3 V and 0 V, each driven through 1 Ω or less |
 | IBIAS | input | 10 µA bias current drawn from the macro |
 | CLK | input | 50 MHz sample clock, tracking while high |
 | WAKE | input | preamplifier wake, high from 8 ns to 16.5 ns of each period |
@@ -188,7 +188,7 @@ notes. `make sim` is the longest that a user will meet.
 | wake-plot | doc/wake_transient.png from the transient that `make wake-lead CORNER=slow` saved | seconds |
 | regeneration CORNER=… | slice 16's StrongARM time constant, the band still unresolved when LATCH falls, the SR latch's time constant and the share of unresolved outputs at the encoder's edge | about 3 min |
 | latch-sweep | preamp_gain_mv at every corner and typical power with LATCH from 13.5 ns to 16 ns, into build/latch_sweep/table.md | 18 min, 9 min of wall time |
-| crossings | each block's shortest bench at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | 46 min, 18 min of wall time |
+| crossings | each block's shortest bench, and the array-loaded track-and-hold record, at ss 1.08 V 105 C, ff 1.08 V 105 C, ff 1.32 V −40 C and typical transistors with the passives at either extreme, logs in build/crossings | about 201 min, 40 min of wall time |
 | encoder-flow | the encoder through the stock OpenROAD flow, into build/encoder_flow | 1 to 2 min |
 | results RUN=… | copies the figures of the last whole `signoff run` into doc/results, naming the run | seconds |
 | datasheet | doc/datasheet.md and its plots, from doc/results, `make sim` and `make model` at typ (run first if missing) | seconds, or the model's time |

@@ -668,19 +668,82 @@ drift at six levels, and the converter bench's hold_drift_mv judged the final sl
 | final slice, converter hold_drift_mv, 6 samples | 7.52 | 6.01 | 17.39 |
 | drawn final slice, whole record of the clean-clone CI run | 5.60 | 9.76 | 6.32 |
 
-The best figures are those of the final slice and its drawing. Two causes remain. The output swing of the 31
-preamplifiers is rail to rail within 2 ns of the sampling edge, since a slice far from its threshold
-steers its whole tail current to one output and its cross-coupled load pulls the other to ground.
-The neutralising capacitor then cancels only the overlap part of the input device's drain-gate
+The drawn final slice carried two causes. Within 2 ns of the sampling edge a slice far from its
+threshold steers its whole tail current to one output, and its cross-coupled load pulls the other to
+ground. The neutralising capacitor cancels only the overlap part of the input device's drain-gate
 capacitance, and the cancellation moves with the corner because the MIM capacitor and the MOS overlap
-do not track (without neutralisers the drift is 41 to 47 mV at every corner, with them it swings from
-+15 mV at slow to -9 mV at fast). At full scale, the conducting input device of every slice that
-fires sees its drain rise within 0.1 V of its source and enters triode, and its much larger
-drain-gate capacitance adds a kick that no fixed capacitor follows (-22 mV at fast with the wide quad).
-A clamp of the output swing by a MOS device was weighed and set aside, since its exponential law
-needs about 0.17 V of swing between off and full current and would cut the integrated gain. The
-kickback needs either a cascode, which the 0.23 V of headroom at slow does not allow, or a
-preamplifier whose outputs stay near their common mode, which is a change of architecture.
+do not track. At full scale the conducting input device on a held line near 0 V sat in triode, and
+its larger drain-gate capacitance and rising source added a kick that no fixed capacitor follows.
+The second cause is gone with the loads of the next section, and what remains is mostly a hold gain
+a little under unity (0.984 at typ in `make sim CORNER=typ` on 2026-12-22, 5.10 mV of drift), which
+bends nothing. A cascode is still ruled out by the 0.23 V of headroom at slow.
+
+## Held signal bent by the array's kickback
+
+The row track_hold_thd first loaded the track-and-hold with the array's input pairs held at fixed
+mid-scale bias, so no preamplifier output moved and no kickback reached the hold capacitors. That
+bench gave -58.6, -59.0 and -62.5 dBc. It now runs the 64-sample record at full scale through the
+macro's analog blocks with the extracted slices and takes the worst THD (harmonics 2 to 9) from 2 ns
+after the sampling edge to the LATCH rise, since a comparator near its threshold keeps integrating
+the held input until LATCH. On the slice as it was, this gave -41.13, -39.81 and -40.99 dBc at typ,
+slow and fast, worst at LATCH, while the held value 0.5 ns after the edge gave -66.3, -64.7 and
+-66.9 dBc (`signoff sim` of the track_hold bench under scratch configurations, 2026-12-22, commit
+f8be45f). The damage was done during hold.
+
+A scratch deck of the same blocks, stepped through 19 levels from -0.3 V to 0.3 V with a zero-volt
+source in each slice's held inputs, split the move of the held differential from 0.5 ns after the
+edge to LATCH into a gain and odd terms, and estimated the THD of a full-scale sine from that fit.
+Each run took about 400 s of CPU. The charge that each slice drew from the held lines depended on its
+own distance from the threshold over about ±0.2 V, as wide as the input pairs' linear range, so the
+sum over the 31 slices bends where the ladder ends. The bend at slow sat in the fifth-order term,
+the triode, and the third-order term and the gain followed the neutralising capacitance.
+
+| Variant, scratch deck | Gain, typ, slow, fast (%) | Odd bend at 0.3 V, typ, slow, fast (mV) | Estimated THD, typ, slow, fast (dBc) |
+|---|---|---|---|
+| slice as it was, loads 5/1, 2.9 um neutralisers | +3.3, +5.4, +1.2 | -8.9, -10.2, -9.5 | -41.5, -40.0, -41.4 |
+| neutralisers at 0.7 of their area | -1.0, +0.2, -2.2 | -5.8, -5.9, -7.4 | -44.8, -44.0, -43.4 |
+| neutralisers at 0.5 of their area | -3.9, -3.3, -4.4 | -4.0, -3.4, -6.1 | -47.8, -48.0, -45.0 |
+| neutralisers at 0.2 of their area | -8.4, -8.7, -7.9 | -1.5, -0.2, -4.3 | -55.5, -61.4, -48.1 |
+| loads 5/0.5 | +3.4, +5.7, +1.3 | -6.0, -9.3, -5.0 | -44.5, -40.7, -46.4 |
+| loads 5/0.5, neutralisers at 0.5 | -3.5, -3.1, -3.7 | -1.8, -2.5, -2.5 | -54.0, -50.1, -52.5 |
+| loads 10/0.5 (eight fingers of 1.25 um), neutralisers at 0.5 | -2.9, -2.7, -2.9 | +0.5, +0.6, +0.1 | -65.9, -66.6, -75.6 |
+| loads 10/0.5, neutralisers at 0.7 | -0.5, +0.5, -1.2 | -0.4, -0.9, -0.4 | -66.4, -58.4, -67.9 |
+
+Smaller neutralisers alone trade the bend for a gain of up to -9 %, and leave fast short. Loads of
+W/L 20 at the same gate area lower the fully steered output far enough to keep the input device out
+of triode, and with them the bend falls below a millivolt at every corner. Operating points of the
+extracted slice, with the tails awake and the equaliser open, for slice 16 balanced and for slice 1
+at +0.3 V, where pair B's input device conducts from INN at 0 V:
+
+| Corner | Loads | Balanced output | Steered output | Load at balance, I, gm/ID, VGS - VT | Input device on INN at 0 V, VSD, VSDsat, margin |
+|---|---|---|---|---|---|
+| typ | 5/1 | 0.369 V | 0.490 V | 13.1 uA, 13.0, 0.114 V | 0.066, 0.146, -0.080 V, triode |
+| slow | 5/1 | 0.440 V | 0.540 V | 12.6 uA, 15.8, 0.097 V | 0.060, 0.119, -0.059 V, triode |
+| fast | 5/1 | 0.292 V | 0.442 V | 13.4 uA, 10.4, 0.140 V | 0.061, 0.180, -0.119 V, triode |
+| typ | 10/0.5 | 0.313 V | 0.388 V | 13.1 uA, 19.6, 0.029 V | 0.152, 0.139, +0.014 V |
+| slow | 10/0.5 | 0.401 V | 0.462 V | 12.7 uA, 24.0, 0.030 V | 0.126, 0.113, +0.013 V |
+| fast | 10/0.5 | 0.217 V | 0.309 V | 13.3 uA, 15.9, 0.035 V | 0.167, 0.167, -0.001 V |
+
+The shorter load has a higher threshold, so the balanced output falls by only 40 to 75 mV, and the
+loads stay saturated with 0.06 V of margin at fast. The input device on a held line at 0 V now sits
+at the edge of saturation rather than 0.06 to 0.12 V inside triode. The loads' gate area is
+unchanged, so their mismatch is as before. Neutralisers of 2.25 um, 0.6 of the former area, were
+drawn, between the 0.5 and 0.7 of the table.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| track_hold thd_dbc, before | -41.13 | -39.81 | -40.99 | track_hold bench, f8be45f |
+| track_hold thd_dbc, attempt 1 (loads 10/0.5, 2.25 um neutralisers) | -61.14 | -59.73 | -63.11 | track_hold bench, drawn and extracted |
+| THD 0.5 ns after the edge, attempt 1 | -64.74 | -62.34 | -65.90 | the same |
+| largest move of the held differential to LATCH, full scale, attempt 1 | 6.26 mV | 4.36 mV | 8.13 mV | the same |
+| slice_step preamp_gain_mv, before and attempt 1 | 11.86, 11.61 | 11.53, 12.52 | 10.39, 10.17 | CI run of 1b898c7, `signoff sim` of slice_step |
+| trim_carry_spread, before and attempt 1 | 0.058, 0.091 | 0.061, 0.094 | 0.056, 0.082 | CI run of 1b898c7, `make mc` |
+
+The first attempt met the row at every corner, drawn and extracted with DRC and LVS clean and the
+slice's area unchanged. Each corner of the bench took 1,392 s to 1,429 s of ngspice CPU in two
+pieces side by side. The carry spread rose at every corner. The trim units and their wiring did not
+change, and the seeds draw the same at every corner, so a reordering of the extracted netlist's draws
+moves all three together, as the section on the carry step describes. It stays within its 0.1.
 
 ## Trim units' kick on VBP
 
@@ -844,33 +907,32 @@ slice gave preamp_min_mv of 8.54, 7.72 and 7.48 mV at typ, slow and fast (`make 
 drawn with the comparator extracted: ss at 1.08 V and 105 C and ff at 1.08 V and 105 C (the hot
 crossings), ff at 1.32 V and -40 C, and typical transistors with the resistors, capacitors and HBTs
 at wcs and at bcs (benches/crossings/crossings.toml). The trim bench ran two seeds, and the converter
-five periods in one piece. The run of 2026-12-22 (merge of the faster StrongARM, the encoder that
-takes THERM on the next CLK fall and the trim search at 27 C, 18 min 12 s of wall time and 46 min of
-CPU) gave the figures below.
+five periods in one piece. The track-and-hold's bench is the array-loaded record of track_hold_thd,
+whose crossings run as two chains beside the others. The run of 2026-12-22 on commit 09a8303 (loads
+of 10/0.5 and 2.25 um neutralisers) took 40 min 28 s of wall time and about 201 min of CPU, 132 min
+of it the track-and-hold's record, and gave the figures below.
 
 | Figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ff 1.32 V -40 C | tt, passives wcs | tt, passives bcs |
 |---|---|---|---|---|---|
 | slice_step wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| slice_step preamp_gain_mv | 9.39 | 9.79 | 14.17 | 11.80 | 11.91 |
-| slice_step preamp_min_mv | 7.26 | 7.08 | 9.99 | 8.56 | 8.62 |
-| track_hold thd_dbc | -59.6 | -65.0 | -56.3 | -58.6 | -58.5 |
-| trim residual_mv, worst of 2 seeds | 1.17 | 0.86 | 0.96 | 1.45 | 1.43 |
-| trim unit at use and at 1.2 V and 27 C, mV | 1.32, 1.14 | 1.42, 1.26 | 1.13, 1.26 | 1.19, 1.19 | 1.19, 1.19 |
+| slice_step preamp_gain_mv | 9.63 | 9.88 | 13.74 | 11.57 | 11.64 |
+| slice_step preamp_min_mv | 7.01 | 6.86 | 9.72 | 8.23 | 8.29 |
+| track_hold thd_dbc, array-loaded, worst from 2 ns to LATCH | -58.74 | -61.63 | -56.65 | -61.41 | -59.31 |
+| trim residual_mv, worst of 2 seeds | 2.47 | 1.03 | 1.28 | 1.22 | 1.22 |
+| trim unit at use and at 1.2 V and 27 C, mV | 1.30, 1.14 | 1.41, 1.26 | 1.13, 1.26 | 1.19, 1.19 | 1.19, 1.19 |
 | converter code_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
 | converter decision_errors, 5 periods | 0 | 0 | 0 | 0 | 0 |
-| converter therm_margin_ns, to the CLK fall | 14.13 | 15.32 | 15.74 | 15.24 | 15.23 |
-| converter hold_drift_mv | 5.15 | 4.03 | 3.30 | 7.00 | 2.85 |
-| converter power_mw | 1.48 | 1.68 | 2.31 | 1.82 | 1.82 |
-| wake settle_ns and VBP step | 0.22 ns, 3.76 mV | 0.14 ns, 3.86 mV | not run | not run | not run |
+| converter therm_margin_ns, to the CLK fall | 14.60 | 15.35 | 15.76 | 15.28 | 15.22 |
+| converter hold_drift_mv | 3.29 | 5.46 | 5.41 | 2.81 | 5.65 |
+| converter power_mw | 1.48 | 1.69 | 2.31 | 1.82 | 1.82 |
+| wake settle_ns and VBP step | 0.22 ns, 3.62 mV | 0.13 ns, 3.81 mV | not run | not run | not run |
 
-Every code and every decision was right, and every residual lies within 1.5 mV with the codes found
-at 1.2 V and 27 C. preamp_gain_mv misses 14.8 mV at every crossing, most at the hot ones at 1.08 V,
+Every code and every decision was right, every residual lies within 2.5 mV with the codes found at
+1.2 V and 27 C, and track_hold_thd holds -50 dBc with 6.7 dB to spare at the worst crossing, ff at
+1.32 V and -40 C. preamp_gain_mv misses 14.8 mV at every crossing, most at the hot ones at 1.08 V,
 as preamp_at_latch does at the corners (section on the LATCH sweep). hold_drift misses 1.9 mV at
-every crossing, as at the corners. The table of the run of 2026-12-21 that stood here had the trim
-search at the crossing's own temperature (section on the trim search's temperature), the StrongARM
-before it was made faster, and the THERM margin to the CLK rise, so its figures were dropped. The
-unit at search now differs from the unit at use by up to 14 % at the crossings, where it differed by
-under 2 % before, since both ran at the same temperature then.
+every crossing, as at the corners. The run before it, on the slice with 5/1 loads, had the
+track-and-hold on the fixed load of track_hold_block, and its table was replaced.
 
 ## Short converter runs
 
