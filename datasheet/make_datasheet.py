@@ -300,7 +300,10 @@ so 0.33 V on a pin at 1.32 V takes the switch's gate past that rating.
 
 The ladder draws about 0.375 mA through about 800 ohm, so the source impedance of REFP and REFN sets
 the span of the thresholds. The figures below hold with each reference driven through 1 ohm or less,
-as in the converter bench. A higher impedance compresses the thresholds{reference_note}.
+as in the converter bench. A higher impedance compresses the thresholds. With each reference
+driven through 10 ohm, the converter bench at slow with a full-scale input gave an SNDR of 30.50 dB,
+against 31.61 dB through 1 ohm (scratch runs of commit 09a8303 with the bench's reference resistors
+and level changed, 2026-12-22).
 
 ## Ports
 
