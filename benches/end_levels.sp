@@ -3,7 +3,9 @@ virta end levels, the held input beyond each end of the range in turn
 .include converter_fixture.sp
 
 * two settling periods, then four samples, the last taken by the encoder at the CLK fall after it
-.param period=20n level=0.295
+* the full scale, since the held lines settle about 2 % low by LATCH and 0.295 V left comparators 1
+* and 31 short of half an LSB at fast
+.param period=20n level=0.3
 .param stop={6*period + 12n}
 
 * input through 50 ohm

@@ -1199,8 +1199,8 @@ side by the record. Row decision_errors holds the count to 0 at every corner.
 
 The record's peaks lie only about 1.4 mV past comparators 1 and 31, so the record never judges them.
 The end-levels bench (benches/end_levels.sp with benches/end_levels_post.py) runs the whole converter
-on transistors from the converter's fixture with its held input alternating between +0.295 V and
--0.295 V differential, two settling periods and then four samples, and reads the decisions as the
+on transistors from the converter's fixture with its input alternating between +0.3 V and -0.3 V
+differential, two settling periods and then four samples, and reads the decisions as the
 converter bench does. Every comparator flips every period, so a stuck, inverted or late output fails.
 Rows end_level_errors (0) and end_levels_judged (31) hold it at every corner.
 
@@ -1209,8 +1209,11 @@ Rows end_level_errors (0) and end_levels_judged (31) hold it at every corner.
 | `signoff sim benches/crossings/crossings.toml converter_short --corner typ`, 5 samples | 0 | 24 | 0 | 130 s of ngspice |
 | `signoff sim signoff/virta.toml end_levels --corner typ` | 0 | 31 | not read | 107.6 s of analysis |
 
-The end levels held +299.48, -298.07, +299.46 and -298.00 mV, 16.8 mV past comparators 1 and 31.
-With the fast corner's hold gain of 0.998 the margin is about 13 mV. In the short record one decision
+With inputs of ±0.295 V and the first loads, the end levels held +299.48, -298.07, +299.46 and
+-298.00 mV, 16.8 mV past comparators 1 and 31. The loads of 10/0.5 and the smaller neutralisers leave
+the held lines about 2 % low by LATCH, and at fast ±0.295 V then held only 289.4 and -288.6 mV,
+8 mV past, inside the half-LSB guard, and end_levels_judged fell to 29 (clean-clone CI run of
+780df1c). The input is now ±0.3 V, the full scale, at every corner. In the short record one decision
 disagreed with the ideal, comparator 27 on a sample 1.19 mV above its threshold, inside the guard and
 not counted. Replaying the end levels' own waveforms gave 2 errors with THERM31 forced low and 2 with
 THERM1 forced high, and none with THERM31 delayed by up to 13 ns, since its latest change came 14.8 ns
