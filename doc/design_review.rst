@@ -6,6 +6,7 @@ the kit. They worked concrete cases through it by hand and reported the faults t
 second reading of the plan added cases S1 and S2, and the first converter on transistors and the
 revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below), and so were the
 drawn slice, the model and the encoder (rows F1 to F9) and the plan revised for them (rows G1 to G6).
+Later findings on a sign-off bench and the documents are rows H1 and H2.
 Each row gives the
 failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where
 that test is not met, the row says so, and the row is listed in ``signoff/pending``.
@@ -345,3 +346,15 @@ for them, were reviewed in the same way.
      - moderate
      - The standby mode is to give CODE a valid flag.
      - Not built yet. The standby mode is beyond the specification and follows it.
+   * - H1
+     - track_hold_thd held the array's inputs at fixed bias, hiding kickback that bent the held
+       lines to about -40 dBc.
+     - serious
+     - The bench drives the real array, and 10/0.5 loads with 8 fF neutralisers end the bend.
+     - Row ``track_hold_thd`` at every corner.
+   * - H2
+     - The datasheet allowed 0.33 V a pin, past the kit's 1.6 V, and omitted the references' drive,
+       the record's level and wake_time's timing point.
+     - moderate
+     - Each is stated where a reader looks.
+     - The datasheet and README.
