@@ -27,6 +27,7 @@ SOURCES = {
     "model_sfdr": "model",
     "track_hold_thd": "schematic track-and-hold driving the extracted slices",
     "track_hold_block_thd": "schematic",
+    "wake_time": "extracted slice, timed from the comparator array's own WAKE input",
     "encoder_bench": "RTL in Icarus",
     "encoder_reset": "RTL in Icarus",
     "encoder_setup_slack": "routed encoder",

@@ -6,7 +6,7 @@ the kit. They worked concrete cases through it by hand and reported the faults t
 second reading of the plan added cases S1 and S2, and the first converter on transistors and the
 revised plan were reviewed in the same way (rows D1 to D9 and E1 to E5 below), and so were the
 drawn slice, the model and the encoder (rows F1 to F9) and the plan revised for them (rows G1 to G6).
-Later findings on a sign-off bench and the documents are rows H1 and H2.
+Later findings on a sign-off bench and the documents are rows H1 to H3.
 Each row gives the
 failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where
 that test is not met, the row says so, and the row is listed in ``signoff/pending``.
@@ -28,8 +28,8 @@ that test is not met, the row says so, and the row is listed in ``signoff/pendin
        LATCH, 10 dB at slow, with 14 dB of static gain at every corner.
      - Bench ``slice_step``, row ``slice_step`` at typ and row ``preamp_at_latch`` at every corner,
        on the extracted slice. ``preamp_at_latch``, now on ``preamp_gain_mv`` (G2), is unmet on the
-       extracted slice (11.86, 11.53 and 10.39 mV against 14.8 mV, LATCH at 13.5 ns, CI run of
-       1b898c7), and stays in ``signoff/pending``. The
+       extracted slice (11.61, 12.52 and 10.17 mV against 14.8 mV, LATCH at 13.5 ns, CI run of
+       1908e4d), and stays in ``signoff/pending``. The
        converter's ``sndr`` and ``function`` rows at every corner, and the crossings table in the
        design notes.
    * - R2
@@ -151,8 +151,8 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Fifteen equal unit devices of 0.6 um by 4.2 um in one symmetric row.
      - Row ``trim_carry_spread`` at every corner, and the 16-code sweeps of the schematic and of the
-       extracted slice in the design notes. On the extracted slice with the faster StrongARM the row is
-       met at every corner (0.058, 0.061 and 0.056, CI run of 1b898c7). The carry is still 24 to 33 %
+       extracted slice in the design notes. On the extracted slice with the 10/0.5 loads the row is
+       met at every corner (0.091, 0.094 and 0.082, CI run of 1908e4d). The carry is still 12 to 18 %
        short of two units, from the units' coupling to the outputs, with six attempts in the design
        notes.
    * - D4
@@ -162,7 +162,7 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - The model takes them from the track-and-hold driving the real comparator array.
      - Row ``model_agreement`` at every corner, with ``model_hold_gain`` and
        ``model_sampling_delay_ps`` of the block run beside the converter's own fit. At typ the block
-       run gave 1.0231 and -29 ps against the record's 1.0231 and -24 ps.
+       run gave 0.9845 and -5.1 ps against the record's 0.9844 and -5.4 ps (CI run of 1908e4d).
    * - D5
      - The wake bench probed tail currents by schematic device names, which an extracted slice
        renumbers.
@@ -200,7 +200,8 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - Stretch rows ``trim_unit_search`` and ``trim_unit_use``, row ``residual_offset`` at fast, and
        the budget in the design notes. With the search at 27 C (F1) the unit moves by -10 % at slow
        and +10 % at fast, and the offset's own move sets the budget at fast: 4.9 mV by root sum of
-       squares, 3.50 mV for the worst seed (CI run of 1b898c7).
+       squares on the slice with 5/1 loads (CI run of 1b898c7), and 3.40 mV for the worst seed on the
+       present slice (CI run of 1908e4d).
    * - E2
      - A later LATCH spends the power margin that the offset closure needs.
      - serious
@@ -213,21 +214,21 @@ and the revised plan by one more reviewer. Their findings follow in the same for
      - serious
      - Targets of 25 minutes for a record at each corner and 150 minutes for the whole sign-off,
        with the record in pieces side by side.
-     - The CPU table of the whole CI run in the design notes. The CI run of 1b898c7 took 40.3
-       minutes of wall time and 199 minutes of CPU, and each record 23 minutes of CPU. The record
+     - The CPU table of the whole CI run in the design notes. The CI run of 1908e4d took 41.1
+       minutes of wall time and 246 minutes of CPU, and each record 21 minutes of CPU. The record
        meets its 25 minutes. The targets for the whole run are missed, and the notes say what would
        bring it inside 30 minutes.
    * - E4
      - With a 0.9 mV unit at slow, 3.5 mV of sigma gives a range of only 3.86 sigma.
      - moderate
      - The range is stated in sigma at every corner.
-     - ``make mc`` prints the range in sigma at its corner. On the extracted slice the range is 5.8,
-       4.9 and 5.6 sigma at typ, slow and fast (CI run of 1b898c7, design notes).
+     - ``make mc`` prints the range in sigma at its corner. On the extracted slice the range is 5.9,
+       4.7 and 5.6 sigma at typ, slow and fast (CI run of 1908e4d, design notes).
    * - E5
      - Nothing checked the time left to the encoder when LATCH moves later.
      - moderate
      - The converter prints the latest thermometer change before the CLK fall that takes it (F3).
-     - Row ``therm_margin`` at every corner (13.35 ns at slow in the CI run of 1b898c7), and 14.13 ns
+     - Row ``therm_margin`` at every corner (13.82 ns at slow in the CI run of 1908e4d), and 14.60 ns
        at ss, 1.08 V and 105 C in the crossings run of the design notes. The encoder flow gives THERM
        the input delay measured at slow, and rows ``encoder_setup_slack`` and ``encoder_hold_slack``
        judge it.
@@ -252,15 +253,15 @@ for them, were reviewed in the same way.
      - The slice runs give the temperature after every reset, and each run fails when a temperature
        that ngspice reports differs from the one asked for, or none is reported.
      - tests/test_deck.py, and rows ``residual_offset`` and ``trimmed_inl`` at every corner with
-       codes found at 27 C, met with 1.48, 1.65 and 3.50 mV and 0.108, 0.124 and 0.274 LSB at typ,
-       slow and fast (CI run of 1b898c7, whose trim logs report the search at 27 C).
+       codes found at 27 C, met with 1.25, 2.00 and 3.40 mV and 0.109, 0.172 and 0.204 LSB at typ,
+       slow and fast (CI run of 1908e4d, whose trim logs report the search at 27 C).
    * - F2
      - code_errors allows 1 LSB, so a comparator stuck at 0 passes it: replayed records with
        comparator 16 stuck gave 0 code errors and 29.4 to 30.1 dB.
      - serious
      - The converter prints decision_errors, each THERM decision where the encoder takes it against a
        held sample more than half an LSB from that comparator's threshold.
-     - Row ``decision_errors`` at every corner, 0 at each in the CI run of 1b898c7, and
+     - Row ``decision_errors`` at every corner, 0 at each in the CI run of 1908e4d, and
        tests/test_decisions.py with a stuck, a stuck end and a late comparator.
    * - F3
      - An input within microvolts of a threshold reached the register unresolved, and the one-hot OR
@@ -271,8 +272,8 @@ for them, were reviewed in the same way.
        constant at slow.
      - Row ``encoder_bench`` with the unresolved-bit case, which the encoder before failed with
        codes of 0 and 31 at the 15/16 boundary. Row ``unresolved_band`` at slow on the extracted
-       slice, 0.005 uV with a time constant of 0.166 ns against 0.43 ns before, and the share of
-       unresolved outputs at the encoder's edge in the datasheet (CI run of 1b898c7).
+       slice, 0.00035 uV with a time constant of 0.155 ns against 0.43 ns before, and the share of
+       unresolved outputs at the encoder's edge in the datasheet (CI run of 1908e4d).
    * - F4
      - The trim DAC is not gated with the tail, as the specification asks.
      - serious, specification
@@ -303,8 +304,8 @@ for them, were reviewed in the same way.
      - moderate
      - The README and the datasheet give the routed encoder's power beside the row, and LATCH moves
        only within 1.9 mW for the macro.
-     - Row ``power`` with the flow's figure beside it, 1.83 mW and 0.114 mW, 1.95 mW for the macro
-       and above the plan's 1.9 mW (CI run of 1b898c7), and the LATCH sweep in the design notes.
+     - Row ``power`` with the flow's figure beside it, 1.84 mW and 0.114 mW, 1.95 mW for the macro
+       and above the plan's 1.9 mW (CI run of 1908e4d), and the LATCH sweep in the design notes.
    * - F9
      - ngspice lowercases the encoder's path, so a clone whose path holds a capital letter cannot
        convert.
@@ -330,7 +331,7 @@ for them, were reviewed in the same way.
      - serious
      - decision_errors uses half an LSB, and a short bench drives every comparator past both sides.
      - Rows ``decision_errors``, ``end_level_errors`` and ``end_levels_judged`` at every corner, met
-       in the CI run of 1b898c7.
+       in the CI run of 1908e4d.
    * - G4
      - The gated trim, as first described, cannot avoid the kick on VBP.
      - serious
@@ -358,3 +359,8 @@ for them, were reviewed in the same way.
      - moderate
      - Each is stated where a reader looks.
      - The datasheet and README.
+   * - H3
+     - The shipped datasheet and the README's results still gave the former slice's words and figures.
+     - moderate
+     - Both are written again from the latest whole sign-off run.
+     - doc/results, the datasheet and the README's results table.

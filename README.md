@@ -64,28 +64,30 @@ feed its preamplifier's outputs at all times, steered to one side or the other b
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-22 of commit 1b898c7 (run A, `.ci/run`,
+The figures come from the clean-clone CI run of 2026-12-23 of commit 1908e4d (run A, `.ci/run`,
 whose `signoff run` ended SIGNOFF OPEN on both configurations), except where the Run column names
 another. Benches that hold the comparator simulate its extracted slice, with the bias cell and the
-rest of the converter from their schematics, and the Source column says which. Model figures come from
-the model bench at the same corner, whose parameters come from block runs of the extracted slice and
-the schematic track-and-hold. Trim figures are the worst of 10 mismatch seeds at each corner, with the
-codes found at 1.2 V and 27 C, and model figures the worst of 10 model instances. The encoder's rows
-are judged once, on the RTL and on the routed encoder at the slow and fast Liberty corners. Run C is
-`make crossings` of the same date and circuit. Rows marked as the project's own hold figures that the
-plan and its review ask for beyond the specification.
+rest of the converter from their schematics, and the Source column says which. The converter's rows
+(sndr, model_agreement, function, power, hold_drift, therm_margin and decision_errors) come from its
+64-sample record at −0.5 dBFS, 0.566 V p-p, and not at the 0.6 V p-p full scale. Model figures come
+from the model bench at the same corner, whose parameters come from block runs of the extracted slice
+and of the schematic track-and-hold driving the array. Trim figures are the worst of 10 mismatch seeds
+at each corner, with the codes found at 1.2 V and 27 C, and model figures the worst of 10 model
+instances. The encoder's rows are judged once, on the RTL and on the routed encoder at the slow and
+fast Liberty corners. Run C is `make crossings` of 2026-12-22 on the same circuit. Rows marked as the
+project's own hold figures that the plan and its review ask for beyond the specification.
 
 | Row | Limit | typ | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 31.49 dB | 31.15 dB | 31.25 dB | extracted slice | A |
-| model_agreement, SNDR gap to the model | ≤ 1.5 dB | 0.12 dB | 0.26 dB | 0.50 dB | model and extracted slice | A |
+| sndr, at −0.5 dBFS | ≥ 28 dB | 31.83 dB | 31.70 dB | 31.98 dB | extracted slice | A |
+| model_agreement, SNDR gap to the model at −0.5 dBFS | ≤ 1.5 dB | 0.19 dB | 0.00 dB | 0.11 dB | model and extracted slice | A |
 | function, code errors in the record | 0 | 0 | 0 | 0 | extracted slice | A |
-| power | ≤ 2 mW at typ | 1.83 mW, 1.95 mW with the encoder's 0.114 mW | 1.45 mW, not judged | 2.49 mW, not judged | extracted slice, and the routed encoder | A |
+| power | ≤ 2 mW at typ | 1.84 mW, 1.95 mW with the encoder's 0.114 mW | 1.45 mW, not judged | 2.50 mW, not judged | extracted slice, and the routed encoder | A |
 | function_typ, staircase code errors | 0 at typ | 0 | not run | not run | extracted slice | A |
-| trimmed_inl, best-fit INL after trim | ≤ 0.5 LSB | 0.108 LSB | 0.124 LSB | 0.274 LSB | model | A |
-| residual_offset, after trim | ≤ 6 mV | 1.48 mV | 1.65 mV | 3.50 mV | extracted slice | A |
-| wake_time | ≤ 4 ns at slow | not run | 0.22 ns | not run | extracted slice | A |
-| track_hold_thd | ≤ −50 dBc | −58.6 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| trimmed_inl, best-fit INL after trim | ≤ 0.5 LSB | 0.109 LSB | 0.172 LSB | 0.204 LSB | model | A |
+| residual_offset, after trim | ≤ 6 mV | 1.25 mV | 2.00 mV | 3.40 mV | extracted slice | A |
+| wake_time, timed from the comparator array's own WAKE input, without the macro's WAKE buffer | ≤ 4 ns at slow | not run | 0.22 ns | not run | extracted slice | A |
+| track_hold_thd, at full scale | ≤ −50 dBc | −61.1 dBc | −59.7 dBc | −63.1 dBc | schematic track-and-hold driving the extracted slices | A |
 | encoder_bench, failures with bubbles and unresolved bits | 0 | 0, one run | | | RTL in Icarus | A |
 | encoder_reset, unknown outputs | 0 | 0, one run | | | RTL in Icarus | A |
 | encoder_setup_slack | ≥ 0 ns | 5.37 ns at slow Liberty | | | routed encoder | A |
@@ -94,44 +96,33 @@ plan and its review ask for beyond the specification.
 | decision_errors, own | 0 | 0 | 0 | 0 | extracted slice | A |
 | end_level_errors, own | 0 | 0 | 0 | 0 | extracted slice | A |
 | end_levels_judged, own | 31 | 31 | 31 | 31 | extracted slice | A |
-| unresolved_band, own | ≤ 10 µV at slow | | 0.005 µV | | extracted slice | A |
+| unresolved_band, own | ≤ 10 µV at slow | | 0.00035 µV | | extracted slice | A |
 | slice_step, own, wrong decisions | 0 | 0 | 0 | 0 | extracted slice | A |
-| therm_margin, own, to the CLK fall that takes THERM | ≥ 1.5 ns | 15.16 ns | 13.35 ns | 15.58 ns | extracted slice | A |
-| trim_carry_spread, own | ≤ 0.1 | 0.058 | 0.061 | 0.056 | extracted slice | A |
-| preamp_at_latch, own, on preamp_gain_mv | ≥ 14.8 mV | 11.86 mV | 11.53 mV | 10.39 mV | extracted slice | A, unmet |
-| hold_drift, own | ≤ 1.9 mV | 5.62 mV | 9.87 mV | 6.42 mV | extracted slice | A, unmet |
+| track_hold_block_thd, own, on a fixed load at mid-scale | ≤ −50 dBc | −58.6 dBc | −59.0 dBc | −62.5 dBc | schematic | A |
+| therm_margin, own, to the CLK fall that takes THERM | ≥ 1.5 ns | 15.14 ns | 13.82 ns | 15.60 ns | extracted slice | A |
+| trim_carry_spread, own | ≤ 0.1 | 0.091 | 0.094 | 0.082 | extracted slice | A |
+| preamp_at_latch, own, on preamp_gain_mv | ≥ 14.8 mV | 11.61 mV | 12.52 mV | 10.17 mV | extracted slice | A, unmet |
+| hold_drift, own, at −0.5 dBFS | ≤ 1.9 mV | 5.10 mV | 3.14 mV | 6.84 mV | extracted slice | A, unmet |
 | inl_yield, stretch | ≥ 95 % of 200 | 100 % | 100 % | 100 % | model | A |
-| model_sfdr, stretch, 4096 points | ≥ 38 dB | 43.0 dB | 43.8 dB | 41.6 dB | model | A |
-| offset_sigma_untrimmed, stretch | none | 3.10 mV | 3.14 mV | 3.70 mV | extracted slice | A |
-| trim_unit_use, stretch | none | 1.195 mV | 1.026 mV | 1.389 mV | extracted slice | A |
-| trim_unit_search, stretch, at 1.2 V and 27 C | none | 1.195 mV | 1.145 mV | 1.264 mV | extracted slice | A |
+| model_sfdr, stretch, 4096 points | ≥ 38 dB | 43.1 dB | 42.1 dB | 41.6 dB | model | A |
+| offset_sigma_untrimmed, stretch | none | 3.02 mV | 3.28 mV | 3.68 mV | extracted slice | A |
+| trim_unit_use, stretch | none | 1.184 mV | 1.019 mV | 1.374 mV | extracted slice | A |
+| trim_unit_search, stretch, at 1.2 V and 27 C | none | 1.184 mV | 1.133 mV | 1.253 mV | extracted slice | A |
 | comparator DRC and LVS | clean | clean | | | drawn slice | A |
 
-Before trim, at code 8, the model's best-fit INL was 0.52, 0.54 and 0.33 LSB at typ, slow and fast
-(worst of 10 instances), and 96.5 %, 89.5 % and 100 % of the 200 instances were within 0.5 LSB. The
-converter bench also prints diagnostics. The ideal SNDR of the held samples was 31.10 dB at typ,
-31.18 dB at slow and 31.61 dB at fast. The hold gain fitted to the held samples was 1.023, 1.044 and
-0.998, and the sampling delay after the nominal edge −24 ps, 57 ps and −81 ps, while the block runs
-that the model takes gave 1.023, 1.043 and 0.998 with −30 ps, 51 ps and −87 ps. The wake bench's VBP
-step at slow was 2.99 mV. The StrongARM's regeneration time constant was 0.166 ns at slow, and its SR
-latch's 0.43 ns. Every code and decision was right at the crossings of run C (design notes). The
-routed encoder's power at 50 MHz was 0.114 mW in the flow's report, so the macro draws about
-1.95 mW at typ, within the 2 mW limit and above the plan's 1.9 mW. The required wake lead is 4.0 ns,
-from a sweep run once outside CI on the slice before its StrongARM was made faster, and recorded in
-the design notes.
-
-The trim codes were found at 27 C for the first time in this run. The figures that the README gave
-before it came from searches that ran at the corner's own temperature, since a `reset` reloaded the
-corner's `.temp`, and were replaced.
-
-The drawn slice measures 90.7 µm by 118.8 µm. doc/datasheet.md holds the ports, timing, trim
-procedure, power and results at every corner, with these plots and the transfer curve.
-
-![Model and transistor spectra](doc/spectra.png)
-
-![Comparator thresholds before and after trim](doc/offsets.png)
-
-![The drawn comparator slice](doc/comparator_layout.png)
+Before trim, at code 8, the model's best-fit INL was 0.58, 0.62 and 0.51 LSB at typ, slow and fast
+(worst of 10 instances), and 79 %, 61.5 % and 93 % of the 200 instances were within 0.5 LSB. The
+converter bench also prints diagnostics. The ideal SNDR of the held samples was 32.08 dB at typ,
+31.76 dB at slow and 32.13 dB at fast. The hold gain fitted to the held samples was 0.984, 0.993 and
+0.979, and the sampling delay after the nominal edge −5 ps, 81 ps and −63 ps, while the block runs of
+the track-and-hold driving the array that the model takes gave 0.985, 0.993 and 0.979 with −5 ps,
+80 ps and −62 ps. The array-loaded track-and-hold bench found its worst THD 2.0 to 2.25 ns after the
+sampling edge at each corner. The wake bench's VBP step at slow was 2.92 mV. The StrongARM's
+regeneration time constant was 0.155 ns at slow, and its SR latch's 0.43 ns. Every code and decision
+was right at the crossings of run C (design notes). The routed encoder's power at 50 MHz was
+0.114 mW in the flow's report, so the macro draws about 1.95 mW at typ, within the 2 mW limit and
+above the plan's 1.9 mW. The required wake lead is 4.0 ns, from a sweep run once outside CI on the
+slice before its StrongARM was made faster and its loads widened, and recorded in the design notes.
 
 ## Stability and start-up
 
@@ -175,7 +166,7 @@ notes. `make sim` is the longest that a user will meet.
 | Target | Action | CPU |
 |---|---|---|
 | all | netlists from the schematics, the encoder for d_cosim, the model for Icarus and the comparator's extracted netlist, into build/ | about 3 s |
-| sim CORNER=… | the converter bench at one corner, with the model on the same record | about 23 min |
+| sim CORNER=… | the converter bench at one corner, with the model on the same record | about 21 min |
 | model CORNER=… | the model bench at one corner: block runs, production search on 200 model instances, INL, yield and SFDR before and after trim | 8 to 11 min |
 | mc CORNER=… SEEDS=… | the trim bench's mismatch samples at one corner | about 11 min for 10 seeds |
 | trim CORNER=… SEEDS=… | the trim bench, with the trim codes written to build/trim/CORNER.csv | as mc |

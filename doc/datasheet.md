@@ -8,7 +8,7 @@ thermometer as a Gray code and gives the registered binary code. Each comparator
 production at room temperature and held by the host.
 
 Figures below name their source (model, schematic or extracted slice) and their run. The results
-table comes from the clean-clone CI run of 2026-12-22 of commit 1b898c7, collected 2026-12-22. The plots come from that run's converter and model benches at typ.
+table comes from the clean-clone CI run of 2026-12-23 of commit 1908e4d, collected 2026-12-23. The plots come from that run's converter and model benches at typ.
 
 ## Operating conditions
 
@@ -19,13 +19,21 @@ table comes from the clean-clone CI run of 2026-12-22 of commit 1b898c7, collect
 | sample rate | | 50 | | MS/s |
 | differential full scale | | 0.6 | | V p-p |
 | input common mode | | 0.15 | | V |
-| input on either pin, absolute | 0 | | 0.33 | V |
+| input on either pin, absolute | 0 | | 0.3 | V |
 | REFP, REFN | | 0.3, 0 | | V |
+| REFP, REFN source impedance, each | | | 1 | ohm |
 | IBIAS, drawn from the macro | | 10 | | uA |
 
 One LSB is 18.75 mV. Comparator k trips at a differential input of (k - 16) LSB. The bootstrapped
-switch's gate reaches the input plus VDD, so an input above 0.33 V on either pin at 1.32 V would take
-it past the kit's 1.65 V.
+switch's gate reaches the input plus VDD. The kit's sg13_lv models rate every terminal pair at 1.6 V,
+so 0.33 V on a pin at 1.32 V takes the switch's gate past that rating.
+
+The ladder draws about 0.375 mA through about 800 ohm, so the source impedance of REFP and REFN sets
+the span of the thresholds. The figures below hold with each reference driven through 1 ohm or less,
+as in the converter bench. A higher impedance compresses the thresholds. With each reference
+driven through 10 ohm, the converter bench at slow with a full-scale input gave an SNDR of 30.50 dB,
+against 31.61 dB through 1 ohm (scratch runs of commit 09a8303 with the bench's reference resistors
+and level changed, 2026-12-22).
 
 ## Ports
 
@@ -74,19 +82,19 @@ slice. Shorter leads also pass at some corners, but not at every lead above them
 ![Tail currents against the WAKE edge at slow](wake_transient.png)
 
 WAKE must stay high until the decision is made, 3 ns after LATCH rises. The latest thermometer change
-at slow came 13.4 ns before the CLK fall that takes it, and the routed encoder meets setup
+at slow came 13.8 ns before the CLK fall that takes it, and the routed encoder meets setup
 with 5.37 ns and hold with 0.169 ns of slack at the slow and fast Liberty corners with a 5 %
 derate.
 
 ## Decisions near a threshold
 
-Each comparator's StrongARM regenerates with a time constant of 0.166 ns at slow, and its SR
+Each comparator's StrongARM regenerates with a time constant of 0.155 ns at slow, and its SR
 latch with 0.43 ns, from slice 16 of the extracted slice in the regeneration bench. Every
 input more than 10 uV from its threshold decides before LATCH falls, and the band still unresolved
-then is 0.005 uV either side, extrapolated from decision times measured down to 2 uV. The
+then is 0.00035 uV either side, extrapolated from decision times measured down to 2 uV. The
 encoder takes THERM 12.5 ns after LATCH falls. With inputs spread evenly over the range, the share
-of conversions in which a THERM output is still unresolved at that edge is 1.4e-19 at slow,
-about once in 4,600 years at 50 MS/s. The share takes the SR latch to start from the StrongARM's split and uses
+of conversions in which a THERM output is still unresolved at that edge is 9.7e-21 at slow,
+about once in 66,000 years at 50 MS/s. The share takes the SR latch to start from the StrongARM's split and uses
 slice 16 without mismatch for all 31 slices. An unresolved comparator reaches one Gray bit only, so
 such a conversion stays within 1 LSB of its code.
 
@@ -109,22 +117,22 @@ A comparator that never fires is given code 15, and one that always fires code 0
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| offset sigma before trim, 10 seeds (mV) | 3.1 | 3.14 | 3.7 | extracted slice |
-| residual offset after trim, worst of 10 seeds (mV) | 1.48 | 1.65 | 3.5 | extracted slice |
-| trim unit at 1.2 V and 27 C, mean of 10 seeds (mV) | 1.19 | 1.14 | 1.26 | extracted slice |
-| trim unit at the corner, mean of 10 seeds (mV) | 1.19 | 1.03 | 1.39 | extracted slice |
-| best-fit INL before trim, worst of 10 instances (LSB) | 0.518 | 0.543 | 0.333 | model |
-| best-fit INL after trim, worst of 10 instances (LSB) | 0.108 | 0.124 | 0.274 | model |
-| instances within 0.5 LSB before trim, of 200 (%) | 96.5 | 89.5 | 100 | model |
+| offset sigma before trim, 10 seeds (mV) | 3.02 | 3.28 | 3.68 | extracted slice |
+| residual offset after trim, worst of 10 seeds (mV) | 1.25 | 2 | 3.4 | extracted slice |
+| trim unit at 1.2 V and 27 C, mean of 10 seeds (mV) | 1.18 | 1.13 | 1.25 | extracted slice |
+| trim unit at the corner, mean of 10 seeds (mV) | 1.18 | 1.02 | 1.37 | extracted slice |
+| best-fit INL before trim, worst of 10 instances (LSB) | 0.579 | 0.615 | 0.511 | model |
+| best-fit INL after trim, worst of 10 instances (LSB) | 0.109 | 0.172 | 0.204 | model |
+| instances within 0.5 LSB before trim, of 200 (%) | 79 | 61.5 | 93 | model |
 | instances within 0.5 LSB after trim, of 200 (%) | 100 | 100 | 100 | model |
-| SFDR before trim, worst of 10 instances (dB) | 40.6 | 40.7 | 40.8 | model |
-| SFDR after trim, worst of 10 instances (dB) | 43 | 43.8 | 41.6 | model |
+| SFDR before trim, worst of 10 instances (dB) | 37.1 | 37.7 | 38.9 | model |
+| SFDR after trim, worst of 10 instances (dB) | 43.1 | 42.1 | 41.6 | model |
 
 ## Power
 
 | Part | typ | Source |
 |---|---|---|
-| analog blocks and reference, converter bench at 50 MS/s | 1.83 mW | extracted slice, whole converter |
+| analog blocks and reference, converter bench at 50 MS/s | 1.84 mW | extracted slice, whole converter |
 | encoder, stock flow's power report at 50 MHz | 0.11 mW | routed encoder, typical Liberty |
 | macro, both together | 1.95 mW | sum of the two |
 
@@ -136,37 +144,43 @@ ideal logic model, so the encoder's share is added here from the flow.
 A blank cell is a corner at which the row is not run. The encoder's rows are judged once, on the RTL
 and on the routed encoder at the slow and fast Liberty corners, and are given under typ.
 
+The converter bench's rows (sndr, model_agreement, function, power, hold_drift, therm_margin and
+decision_errors) come from its 64-sample record at -0.5 dBFS, 0.566 V p-p, not at the full scale of
+0.6 V p-p. track_hold_thd is taken at full scale. wake_time is timed on the tail current sources from
+the comparator array's own WAKE input, so it leaves out the delay of the macro's WAKE buffer.
+
 | Row | Limit | typ | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 28 dB | 31.49 | 31.15 | 31.25 | extracted slice | met |
-| model_agreement | ≤ 1.5 dB | 0.1176 | 0.2645 | 0.4958 | model against the extracted slice | met |
+| sndr | ≥ 28 dB | 31.83 | 31.7 | 31.98 | extracted slice | met |
+| model_agreement | ≤ 1.5 dB | 0.1943 | 0 | 0.1149 | model against the extracted slice | met |
 | function | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
-| power | ≤ 2 mW | 1.834 |  |  | extracted slice | met |
+| power | ≤ 2 mW | 1.838 |  |  | extracted slice | met |
 | function_typ | ≤ 0 | 0 |  |  | extracted slice | met |
-| trimmed_inl | ≤ 0.5 LSB | 0.108 | 0.1242 | 0.274 | model | met |
-| residual_offset | ≤ 6 mV | 1.483 | 1.651 | 3.5 | extracted slice | met |
-| wake_time | ≤ 4 ns |  | 0.2209 |  | extracted slice | met |
-| track_hold_thd | ≤ -50 dBc | -58.55 | -59.02 | -62.51 | schematic | met |
+| trimmed_inl | ≤ 0.5 LSB | 0.1086 | 0.1722 | 0.2044 | model | met |
+| residual_offset | ≤ 6 mV | 1.248 | 1.998 | 3.401 | extracted slice | met |
+| wake_time | ≤ 4 ns |  | 0.2219 |  | extracted slice, timed from the comparator array's own WAKE input | met |
+| track_hold_thd | ≤ -50 dBc | -61.14 | -59.73 | -63.11 | schematic track-and-hold driving the extracted slices | met |
 | encoder_bench | ≤ 0 | 0 |  |  | RTL in Icarus | met |
 | encoder_reset | ≤ 0 | 0 |  |  | RTL in Icarus | met |
 | encoder_setup_slack | ≥ 0 ns | 5.366 |  |  | routed encoder | met |
 | encoder_hold_slack | ≥ 0 ns | 0.1693 |  |  | routed encoder | met |
 | encoder_route_violations | ≤ 0 | 0 |  |  | routed encoder | met |
-| offset_sigma_untrimmed | none | 3.099 | 3.138 | 3.701 | extracted slice | stretch, gates nothing |
+| offset_sigma_untrimmed | none | 3.02 | 3.281 | 3.681 | extracted slice | stretch, gates nothing |
 | inl_yield | ≥ 95 % | 100 | 100 | 100 | model | stretch, gates nothing |
-| model_sfdr | ≥ 38 dB | 43.05 | 43.77 | 41.62 | model | stretch, gates nothing |
+| model_sfdr | ≥ 38 dB | 43.14 | 42.08 | 41.57 | model | stretch, gates nothing |
 | slice_step | ≤ 0 | 0 |  |  | extracted slice | met |
-| hold_drift | ≤ 1.9 mV | 5.619 | 9.87 | 6.417 | extracted slice | unmet, open in signoff/pending |
-| therm_margin | ≥ 1.5 ns | 15.16 | 13.35 | 15.58 | extracted slice | met |
-| preamp_at_latch | ≥ 14.8 mV | 11.86 | 11.53 | 10.39 | extracted slice | unmet, open in signoff/pending |
-| trim_unit_use | none | 1.195 | 1.026 | 1.389 | extracted slice | stretch, gates nothing |
-| trim_unit_search | none | 1.195 | 1.145 | 1.264 | extracted slice | stretch, gates nothing |
-| trim_carry_step | none | 1.852 | 1.695 | 1.992 | extracted slice | stretch, gates nothing |
-| trim_carry_spread | ≤ 0.1 | 0.05825 | 0.06098 | 0.05619 | extracted slice | met |
+| hold_drift | ≤ 1.9 mV | 5.098 | 3.136 | 6.836 | extracted slice | unmet, open in signoff/pending |
+| track_hold_block_thd | ≤ -50 dBc | -58.55 | -59.02 | -62.51 | schematic | met |
+| therm_margin | ≥ 1.5 ns | 15.14 | 13.82 | 15.6 | extracted slice | met |
+| preamp_at_latch | ≥ 14.8 mV | 11.61 | 12.52 | 10.17 | extracted slice | unmet, open in signoff/pending |
+| trim_unit_use | none | 1.184 | 1.019 | 1.374 | extracted slice | stretch, gates nothing |
+| trim_unit_search | none | 1.184 | 1.133 | 1.253 | extracted slice | stretch, gates nothing |
+| trim_carry_step | none | 2.305 | 2.055 | 2.539 | extracted slice | stretch, gates nothing |
+| trim_carry_spread | ≤ 0.1 | 0.09111 | 0.09393 | 0.0818 | extracted slice | met |
 | decision_errors | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
 | end_level_errors | ≤ 0 | 0 | 0 | 0 | extracted slice | met |
 | end_levels_judged | ≥ 31 | 31 | 31 | 31 | extracted slice | met |
-| unresolved_band | ≤ 10 uV |  | 0.005026 |  | extracted slice | met |
+| unresolved_band | ≤ 10 uV |  | 0.0003526 |  | extracted slice | met |
 
 ## Model
 
@@ -177,29 +191,29 @@ seeded slices for the mismatch, and one slice waking from standby.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| hold gain, track-and-hold driving the array | 1.023 | 1.043 | 0.9978 |
-| sampling delay after the CLK edge's midpoint (ps) | -30.2 | 50.5 | -87.2 |
-| wake delay of the tail to 95 % (ns) | 0.132 | 0.212 | 0.0948 |
+| hold gain, track-and-hold driving the array | 0.9845 | 0.9931 | 0.9792 |
+| sampling delay after the CLK edge's midpoint (ps) | -5.11 | 79.7 | -62.2 |
+| wake delay of the tail to 95 % (ns) | 0.132 | 0.213 | 0.0949 |
 | standby share of the tail current | 0.0265 | 0.023 | 0.0324 |
-| offset sigma at 1.2 V and 27 C, 6 seeds (mV) | 2.96 | 3.16 | 2.7 |
-| offset sigma at the corner, 6 seeds (mV) | 2.96 | 3.33 | 2.2 |
-| unit finger sigma (%) | 1.97 | 2.05 | 1.96 |
-| trim unit at 1.2 V and 27 C (mV) | 1.198 | 1.146 | 1.268 |
-| trim unit at the corner (mV) | 1.198 | 1.028 | 1.393 |
+| offset sigma at 1.2 V and 27 C, 6 seeds (mV) | 3.61 | 3.7 | 3.53 |
+| offset sigma at the corner, 6 seeds (mV) | 3.61 | 3.96 | 3.28 |
+| unit finger sigma (%) | 2.3 | 2.4 | 2.04 |
+| trim unit at 1.2 V and 27 C (mV) | 1.181 | 1.129 | 1.251 |
+| trim unit at the corner (mV) | 1.181 | 1.016 | 1.373 |
 
-The converter bench runs the model on its own 64-sample record with parameters from its own block
-runs, and compares the two.
+The converter bench runs the model on its own 64-sample record at -0.5 dBFS with parameters from its
+own block runs, and compares the two.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| SNDR of the transistors (dB) | 31.49 | 31.15 | 31.25 |
-| SNDR of the model on the same record (dB) | 31.37 | 31.42 | 31.74 |
-| ideal SNDR of the transistors' held samples (dB) | 31.1 | 31.18 | 31.61 |
-| codes that differ between model and transistors, of 64 | 3 | 6 | 5 |
-| hold gain, block run given to the model | 1.023 | 1.043 | 0.9978 |
-| hold gain fitted to the record itself, diagnostic | 1.023 | 1.044 | 0.9977 |
-| sampling delay, block run given to the model (ps) | -30.19 | 50.52 | -87.17 |
-| sampling delay fitted to the record itself, diagnostic (ps) | -24.11 | 57.35 | -81.16 |
+| SNDR of the transistors (dB) | 31.83 | 31.7 | 31.98 |
+| SNDR of the model on the same record (dB) | 32.03 | 31.7 | 31.86 |
+| ideal SNDR of the transistors' held samples (dB) | 32.08 | 31.76 | 32.13 |
+| codes that differ between model and transistors, of 64 | 5 | 0 | 5 |
+| hold gain, block run given to the model | 0.9845 | 0.9931 | 0.9792 |
+| hold gain fitted to the record itself, diagnostic | 0.9844 | 0.993 | 0.979 |
+| sampling delay, block run given to the model (ps) | -5.11 | 79.66 | -62.24 |
+| sampling delay fitted to the record itself, diagnostic (ps) | -5.43 | 80.57 | -63.23 |
 
 ## Noise
 

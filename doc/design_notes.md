@@ -367,21 +367,26 @@ decision with the SR latch reset by an initial condition. A scratch run with the
 from its operating point moved a seed's offset by 0.25 mV, because the latch's state changes the load
 on the StrongARM's outputs, so every run now starts from the same state.
 
-On the extracted slice, with the faster StrongARM and the search at 1.2 V and 27 C, the clean-clone
-CI run of commit 1b898c7 on 2026-12-22 gave the figures below (10 seeds a corner, LATCH at 13.5 ns,
-range as 15 mean units at use over sigma).
+On the extracted slice with the 10/0.5 loads and the search at 1.2 V and 27 C, the clean-clone CI
+run of commit 1908e4d on 2026-12-23 gave the figures below (10 seeds a corner, LATCH at 13.5 ns, range
+as 15 mean units at use over sigma, carry step as its mean over the seeds).
 
 | Corner | Sigma before trim | Mean offset | Mean unit at use | Mean unit at 1.2 V, 27 C | Range | Carry step, mean and sigma/mean | Worst residual |
 |---|---|---|---|---|---|---|---|
-| typ | 3.10 mV | 1.50 mV | 1.195 mV | 1.195 mV | 5.78 sigma | 1.72 mV, 0.058 | 1.48 mV |
-| slow | 3.14 mV | 1.32 mV | 1.026 mV | 1.145 mV | 4.91 sigma | 1.57 mV, 0.061 | 1.65 mV |
-| fast | 3.70 mV | 2.22 mV | 1.389 mV | 1.264 mV | 5.63 sigma | 1.85 mV, 0.056 | 3.50 mV |
+| typ | 3.02 mV | -0.53 mV | 1.184 mV | 1.184 mV | 5.88 sigma | 2.03 mV, 0.091 | 1.25 mV |
+| slow | 3.28 mV | -0.83 mV | 1.019 mV | 1.133 mV | 4.66 sigma | 1.80 mV, 0.094 | 2.00 mV |
+| fast | 3.68 mV | -0.05 mV | 1.374 mV | 1.253 mV | 5.60 sigma | 2.25 mV, 0.082 | 3.40 mV |
 
 Sigma at fast is over the plan's 3.5 mV, within the 24 % that 10 seeds resolve, and the range covers
-at least 4.5 sigma at every corner. The StrongARM's interleaved pair took most of the layout's
-systematic offset out at fast (section on the StrongARM pair's drains). The carry step is still short
-of two units by 28 % at typ, 24 % at slow and 33 % at fast, for the cause given under the carry step
-on the drawn slice below, and its spread now meets the row trim_carry_spread at every corner.
+at least 4.5 sigma at every corner. The carry step is short of two units by 14 % at typ, 12 % at slow
+and 18 % at fast, for the cause given under the carry step on the drawn slice below, and its spread
+meets the row trim_carry_spread at every corner, with 0.006 to spare at slow.
+
+The same seeds on the slice with 5/1 loads and 2.9 um neutralisers (clean-clone CI run of commit
+1b898c7 on 2026-12-22) had given sigmas of 3.10, 3.14 and 3.70 mV, mean offsets of 1.50, 1.32 and
+2.22 mV, carry steps of 1.72, 1.57 and 1.85 mV with spreads of 0.058, 0.061 and 0.056, and worst
+residuals of 1.48, 1.65 and 3.50 mV. The StrongARM's interleaved pair took most of the layout's
+systematic offset out at fast (section on the StrongARM pair's drains).
 
 The run of 2026-12-21 on the slice before the faster StrongARM had given sigmas of 3.52, 2.86 and
 5.73 mV and worst residuals of 1.31, 1.27 and 2.13 mV. Its units at 1.2 V and 27 C (1.198, 1.012 and
@@ -419,7 +424,7 @@ open unless the unit is made to follow the input pair's gm.
 The codes are found at 1.2 V and 27 C and used at the corner, so the residual at use is the search's
 own quantisation plus two moves between the conditions: the unit's, which scales the correction, and
 the offset's own. The budget below is worked at 2.5 sigma of correction from the clean-clone CI run of
-commit 1b898c7 (table above). The offset's move is measured from the same run. For each seed the
+commit 1b898c7, on the slice with 5/1 loads, and was not worked again on the present slice. The offset's move is measured from the same run. For each seed the
 correction that its code gives at 1.2 V and 27 C, (2c - 15) times the unit there, is taken from its
 offset at use, and the spread of that difference over the 10 seeds is 0.58 mV at typ, where the two
 conditions are the same and only the quantisation and the DAC's steps act, 1.06 mV at slow and 1.90
@@ -1105,48 +1110,50 @@ sine record, was 0.102 mW.
 ## Sign-off time
 
 Each bench prints its CPU time: the decks through ngspice's `rusage` (its total analysis time), the
-converter as ngspice_cpu_s, and the trim, model and regeneration benches as bench_cpu_s, since ngspice
-runs in their own processes. The table is from the clean-clone CI run of commit 1b898c7 on 2026-12-22,
-which had the machine's 8 cores to itself. Wall times are from the run folders' file times.
+converter and the track-and-hold as ngspice_cpu_s, and the trim, model and regeneration benches as
+bench_cpu_s, since ngspice runs in their own processes. The table is from the clean-clone CI run of
+commit 1908e4d on 2026-12-23, which had the machine's 8 cores to itself. Wall times are from the run
+folders' file times, and start times count from the start of `.ci/run`.
 
-| Bench | Runs | CPU of one run | CPU in all | Wall time of one run | minutes |
-|---|---|---|---|---|---|
-| converter, with the model's block runs | 3 corners | 1,387 s typ, 1,397 s slow, 1,373 s fast | 4,157 s | 16.9 to 17.4 min | 32 |
-| model | 3 corners | 462 s typ, 633 s slow, 604 s fast | 1,699 s | 8.9 to 12.0 min | 30 |
-| staircase | typ | 995 s | 995 s | 16.8 min | 36 |
-| wake | slow | 607 s | 607 s | 10.1 min | 26 |
-| trim | 10 seeds at each corner | 59 s to 76 s | 1,979 s | up to 2.5 min | 4 |
-| end_levels | 3 corners | 104 s to 107 s | 319 s | 1.9 min | 6 |
-| regeneration | slow | 140 s | 140 s | 2.3 min | 8 |
-| track_hold | 3 corners | 37 s to 38 s | 113 s | | 3 |
-| slice_step | 3 corners | 11 s to 12 s | 35 s | | 1 |
-| encoder | once | 0.6 s of Icarus | 0.6 s | | 1 |
-| encoder_flow | once | 59 s | 59 s | 1.0 min | 4 |
+| Bench | Runs | CPU of one run | CPU in all | Wall time of one run | Started | minutes |
+|---|---|---|---|---|---|---|
+| converter, with the model's block runs | 3 corners | 1,240 s typ, 1,295 s slow, 1,246 s fast | 3,780 s | 15.1 to 15.3 min | at once | 32 |
+| model | 3 corners | 444 s typ, 595 s slow, 564 s fast | 1,603 s | 8.3 to 11.6 min | at once | 30 |
+| staircase | typ | 905 s | 905 s | 15.3 min | at once | 36 |
+| trim | 10 seeds at each corner | 60 s to 69 s | 1,916 s | up to 2.2 min | at once | 8 |
+| track_hold, array-loaded | 3 corners | 1,056 s typ, 1,084 s slow, 1,048 s fast | 3,188 s | 10.0 to 10.4 min | 17 min | 48 |
+| wake | slow | 661 s | 661 s | 12.5 min | 17 min | 26 |
+| track_hold_block | 3 corners | 50 s to 67 s | 179 s | 0.9 to 1.1 min | 18 min | 3 |
+| end_levels | 3 corners | 156 s to 166 s | 479 s | 2.7 to 2.9 min | 19 min | 6 |
+| regeneration | slow | 155 s | 155 s | 3.4 min | 19 min | 8 |
+| slice_step | 3 corners | 15 s to 21 s | 53 s | | 18 min | 1 |
+| encoder | once | 1.0 s of Icarus | 1.0 s | | 17 min | 1 |
+| encoder_flow | once | 64 s | 64 s | 1.5 min | 17 min | 4 |
 
-The specification's part of `signoff run signoff/virta.toml` took 1,685 s and its three planted faults
-675 s, of which the trim polarity fault's three model runs took 674 s, the bootstrap fault 82 s and the
-bubble fault 2 s, side by side. The comparator's configuration, with DRC, LVS, extraction and its
-slice_step, took about 30 s, and the clone under a folder with capital letters ran its encoder test and
-a 5-sample converter run beside the sign-off. The whole `.ci/run` took 40 min 16 s of wall time and
-199 min 17 s of CPU, against the plan's 30 min and 150 min. Each converter record took 23 min of CPU,
-inside its 25 min. On 2 cores the run would take about 100 min, inside CI's 120 minutes. The run of
-commit 44006a3 on 2026-12-21 had taken 45 min 38 s and 234 min, and the run of 7766ee2 on a faster
-machine 38 min 17 s and 177 min.
+The specification's part of `signoff run signoff/virta.toml` took 1,726 s and its three planted faults
+690 s, of which the trim polarity fault's three model runs took 688 s, the bootstrap fault 78 s and the
+bubble fault 1 s, side by side. The comparator's configuration, with DRC, LVS, extraction and its
+slice_step, took about 34 s, and the clone under a folder with capital letters ran its encoder test and
+a 5-sample converter run beside the sign-off. The whole `.ci/run` took 41 min 8 s of wall time and
+246 min of CPU (the machine's busy time from /proc/stat), against the plan's 30 min and 150 min. Each
+converter record took 21 min of CPU, inside its 25 min. The array-loaded track-and-hold bench adds
+53 min of CPU, and on 2 cores the run would take at least 123 min, past CI's 120 minutes. The run of
+commit 1b898c7 on 2026-12-22, before the track-and-hold bench drove the array, had taken 40 min 16 s
+and 199 min.
 
-The run starts its benches in the order of the locked rows, so the records, the staircase and the
-model benches took the cores first, and the wake bench started only 18 minutes in, when they had
-finished, and set the end of the specification's part at 28 minutes. The faults then added 11 minutes.
-Two changes would bring the run inside 30 minutes. Starting the wake bench with the records would end
-the specification's part near 18 minutes, but the order of the locked rows is the specification
-owner's to change. The trim polarity fault reruns the model bench at every corner, and the model's
-block runs are 350 s to 530 s of its 460 s to 630 s, so fewer seeded slices or a coarser bisection in
-them would take the faults from 11 minutes to about 5. The converter's record, at 17 minutes of wall
-time, would then set the run, at about 25 minutes.
+The run starts its benches in the order of the locked rows, so the records, the staircase, the model
+and the trim seeds took the cores first, and the track-and-hold and wake benches started only
+17 minutes in, when the records had finished, and set the end of the specification's part at
+29 minutes. The faults then added 11.5 minutes. Starting the wake and track-and-hold benches with the
+records would end the specification's part near 18 minutes, but the order of the locked rows is the
+specification owner's to change. The trim polarity fault reruns the model bench at every corner, and
+the model's block runs are 330 s to 480 s of its 440 s to 600 s, so fewer seeded slices or a coarser
+bisection in them would take the faults from 11.5 minutes to about 5.
 
 The CPU times of the make targets in the README come from this run (sim and model at one corner, mc
 and trim from the trim bench's 10 seeds, encoder-flow, regeneration), from `make mc CORNER=typ
-SEEDS=10` (627 s of CPU), `make latch-sweep` (1,043 s) and `make crossings` (46 min of CPU, 18 min of
-wall time) on the same date, and from the runs of 2026-12-21 named in the sections above for the rest.
+SEEDS=10` (627 s of CPU), `make latch-sweep` (1,043 s) and `make crossings` (201 min of CPU, 40 min of
+wall time) on the dates named in the sections above.
 
 ## Trim search ran at the corner's temperature
 
