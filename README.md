@@ -124,6 +124,15 @@ was right at the crossings of run C (design notes). The routed encoder's power a
 above the plan's 1.9 mW. The required wake lead is 4.0 ns, from a sweep run once outside CI on the
 slice before its StrongARM was made faster and its loads widened, and recorded in the design notes.
 
+The drawn slice measures 90.7 µm by 118.8 µm. doc/datasheet.md holds the ports, timing, trim
+procedure, power and results at every corner, with these plots and the transfer curve.
+
+![Model and transistor spectra](doc/spectra.png)
+
+![Comparator thresholds before and after trim](doc/offsets.png)
+
+![The drawn comparator slice](doc/comparator_layout.png)
+
 ## Stability and start-up
 
 The specification asks for each feedback amplifier's stability and each self-biased block's start-up

@@ -424,9 +424,9 @@ open unless the unit is made to follow the input pair's gm.
 The codes are found at 1.2 V and 27 C and used at the corner, so the residual at use is the search's
 own quantisation plus two moves between the conditions: the unit's, which scales the correction, and
 the offset's own. The budget below is worked at 2.5 sigma of correction from the clean-clone CI run of
-commit 1b898c7, on the slice with 5/1 loads, and was not worked again on the present slice. The offset's move is measured from the same run. For each seed the
-correction that its code gives at 1.2 V and 27 C, (2c - 15) times the unit there, is taken from its
-offset at use, and the spread of that difference over the 10 seeds is 0.58 mV at typ, where the two
+commit 1b898c7, on the slice with 5/1 loads, and was not worked again on the present slice. The
+offset's move is measured from the same run. For each seed the correction that its code gives at
+1.2 V and 27 C, (2c - 15) times the unit there, is taken from its offset at use, and the spread of that difference over the 10 seeds is 0.58 mV at typ, where the two
 conditions are the same and only the quantisation and the DAC's steps act, 1.06 mV at slow and 1.90
 mV at fast. Taking typ's part out in quadrature leaves an offset move of 0.89 mV at slow and 1.81 mV
 at fast for one sigma.
